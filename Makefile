@@ -1,0 +1,36 @@
+# ------------------------------------------------------------------------
+# Makefile   Build, simulation and test targets of Fatrix
+# ------------------------------------------------------------------------
+
+SIGNOFF ?= signoff
+CONFIG  := signoff/fatrix.toml
+CORNERS := tt,ss_cold,ss_hot,ff_cold
+SEED    ?= 7
+
+.PHONY: all typ calib iip3 test clean
+all: build/cosim/calib_fsm_cosim.so
+
+include rtl/rtl.mk
+
+# ------------------------------------------------------------------------
+# Simulation
+# ------------------------------------------------------------------------
+
+typ: all
+	$(SIGNOFF) sim $(CONFIG) receive --corner tt
+
+calib: all
+	$(SIGNOFF) sim $(CONFIG) calib --corner $(CORNERS) --samples 1 --seed $(SEED)
+
+iip3:
+	$(SIGNOFF) sim signoff/records.toml mixer_iip3 --corner ss_cold,ff_cold
+
+# ------------------------------------------------------------------------
+# Tests
+# ------------------------------------------------------------------------
+
+test: all
+	bash tests/run.sh
+
+clean:
+	rm -rf build

@@ -1,0 +1,58 @@
+Fatrix LNA noise figure with the QFN package
+* ------------------------------------------------------------------------
+* lna_noise.spice   LNA noise referred to the source EMF
+* ------------------------------------------------------------------------
+
+.include common.spice
+.include ../ip/bias.spice
+.include ../ip/mixer.spice
+
+VDD     vdd  0  {vdd}
+Vmute   mute 0  dc 0
+
+* ------------------------------------------------------------------------
+* Source, package and LNA
+* ------------------------------------------------------------------------
+
+Xsrc    board  0  rf_source  acmag=1
+Xpkg    board  pad  vdd  0  qfn_package
+Xlna    pad  tank  tank  mute  ib_lna  vdd  0  lna
+Xtank   vdd  tank  tank_inductor
+
+* ------------------------------------------------------------------------
+* Mixer load, LO held at DC
+* ------------------------------------------------------------------------
+
+Xmix_i  tank  vdd  0  bb_ip  bb_in  ib_mix_i  vdd  0  mixer
+Xmix_q  tank  vdd  0  bb_qp  bb_qn  ib_mix_q  vdd  0  mixer
+Xload_i bb_ip  bb_in  0  channel_load
+Xload_q bb_qp  bb_qn  0  channel_load
+
+* ------------------------------------------------------------------------
+* Bias
+* ------------------------------------------------------------------------
+
+Xbias   ib_lna  ib_mix_i  ib_mix_q  ib_dac_i  ib_dac_q  ib_cmp_i  ib_cmp_q  vdd  0  bias
+XMdac_i ib_dac_i  ib_dac_i  0  0  sg13_lv_nmos  w=2u  l=0.5u
+XMdac_q ib_dac_q  ib_dac_q  0  0  sg13_lv_nmos  w=2u  l=0.5u
+XMcmp_i ib_cmp_i  ib_cmp_i  0  0  sg13_lv_nmos  w=2u  l=0.5u
+XMcmp_q ib_cmp_q  ib_cmp_q  0  0  sg13_lv_nmos  w=2u  l=0.5u
+
+.control
+set num_threads=1
+op
+
+noise v(tank) v.xsrc.vemf lin 31 2.17G 2.20G
+setplot noise1
+
+* Noise figure against the 50 ohm source at 290 K
+let nf = 10 * log10(inoise_spectrum^2 / (4 * 1.380649e-23 * 290 * 50))
+let nf_peek_db = vecmax(nf)
+print nf_peek_db
+
+set wr_singlescale
+set wr_vecnames
+wrdata noise.dat inoise_spectrum
+.endc
+
+.end

@@ -1,0 +1,185 @@
+.. ------------------------------------------------------------------------
+.. design_review.rst   Faults found in the Fatrix plan
+.. ------------------------------------------------------------------------
+
+=========================
+Fatrix design review
+=========================
+
+1 Method
+========
+
+The plan was read against the requirements by readers who had no part in
+it. Each worked concrete cases by hand (headroom, range, stability and
+start-up at the worst corner, the logic's sequences, the CPU time of the
+longest run) and reported only faults that a failing case shows. No
+simulation was run for the review itself. The plan was then changed, and
+no limit was eased. A second reading of the plan added the cases of
+section 3.
+
+2 Findings of the first reading
+===============================
+
+The table below gives each finding, its severity, the change made and the
+test or run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - A high-impedance tank cannot give a low noise figure. Matched, the
+       LNA gain is R_F/R_s - 1, so 12 dB sets R_F = 250 ohm. The match
+       gives gm = 1/R_s + (R_F - R_s)/(R_s R_T), so a 2 nH tank at Q 10
+       (R_T = 275 ohm) allows only 35 mS, and NF reaches 4.8 to 5.4 dB
+       at 105 C.
+     - serious
+     - Gain 13 dB with R_F about 275 ohm, gm about 90 mS and R_T about
+       65 ohm (0.5 nH at Q 10 with 10 pF), LNA current up to 10 mA. The
+       hand calculation is in section 4.
+     - lna_noise_figure at every corner and bond wire (bench lna_noise)
+   * - 2
+     - Chain IIP3 drops below -12 dBm at -40 C. With 7 dB of mixer gain and
+       a 0.30 V load drop the pair overdrive is 0.15 V, and constant-gm
+       bias scales it by 0.7 at -40 C, so the chain reaches about
+       -13 dBm at ss_cold.
+     - serious
+     - Gain split 13 dB and 6 dB. The gm pair is linearized for an
+       overdrive of at least 0.2 V at ss_cold.
+     - make iip3 (mixer power sweep at ss_cold and ff_cold, outside CI).
+       The chain row waits for the model.
+   * - 3
+     - A matched shunt-feedback stage has T below 1 at resonance (0.74
+       for 275 and 64 ohm), so a phase margin at a crossing does not
+       exist, and a default value would pass a loop at 0.98 and -175 deg.
+     - serious
+     - The margin is 2 asin(min abs(1 + T) / 2) over 10 MHz to 30 GHz,
+       with the peak of abs(T) printed beside it.
+     - lna_stability (bench lna_loop) at three bond wires; the tests
+       loop.crossing_margin, loop.unit_circle_margin and
+       loop.no_crossing_margin
+   * - 4
+     - The residual budget leaves out settling and reaches 8 to 8.75 mV
+       at ss_hot (half step 3.0, quarter-step strobe error 1.5,
+       comparator 2.0, carry error up to 2.25 mV).
+     - serious
+     - Strobe at 1/32 step (tau below 8 ns), comparator offset at most
+       1.5 mV 3 sigma (preamp pair W L at least 120 um^2, latch behind a
+       gain of 10), carry error at most 0.2 step. Total 5.9 mV.
+     - residual_offset (bench calib, 5 seeds at 4 corners)
+   * - 5
+     - A step that tracks I R_L spans only +/-39 mV at ss_cold. A flat
+       step instead lets a trim taken cold drift about 2.2 times by
+       105 C, because the load and switch offsets scale with I R_L.
+     - serious
+     - The step tracks I R_L, the offset before trim stays within 60% of
+       the span at every corner, and calib_fsm has a start input for a
+       retrim after retune or a change of temperature.
+     - bench calib prints the offset before trim and the final code per
+       channel at every corner and seed; make calib SEED=N
+   * - 6
+     - A dead bias passes. Settling timed from t = 0 fails a healthy core
+       on the 100 us ramp, and timed against its own final value a core
+       stuck at zero reads 0 us. In calib a dead bias leaves both
+       outputs at vdd, so the residual reads 0 mV.
+     - serious
+     - settle_us runs from vdd at 1.14 V to every mirror output within 1%
+       of its value in a forced-start .op. calib and receive fail when an
+       output sits within 0.1 V of vdd or a bias current is below half
+       its .op value.
+     - bias_startup (bench startup); the fault startup_wrong_net; the
+       cases calib_dead_bias and startup_dead
+   * - 7
+     - model_agreement cannot see the third-order term: at -40 dBm the
+       compression is 0.007 dB, so any a3 up to 140 times the true one
+       agrees within 1 dB.
+     - serious
+     - The model is compared at -40 and -20 dBm, a3 comes from power
+       sweeps at reltol 1e-5, and a fit that is not compressive fails.
+     - Waits for the model (listed in signoff/pending)
+   * - 8
+     - CI time is over budget: about 350 PSP devices and 64 steps per LO
+       period give 39 minutes on 8 cores.
+     - moderate
+     - DAC bit weights from the kit transistor's m, at most 40 steps per
+       LO period, about 150 devices.
+     - CPU time of each bench at tt, recorded in the README
+
+Two proposals were not taken. A flat DAC step would fix the span at
+-40 C but make every trim drift with temperature, so the tracking step
+with a retrim input was kept. Running the tone inside one calib sample
+saves no run, because the gain rows and the mismatch rows use different
+points.
+
+3 Cases of the second reading
+=============================
+
+The cases below were found by reading the plan. Each is answered as
+follows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - A -40 dBm signal 4 MHz from the LO at a retune puts a 28 mV tone on
+       the output during the search. A bit decided on the tone's peak
+       leaves up to 24 mV of offset, and done rises normally.
+     - serious
+     - search also mutes the LNA (see the LNA cell), while the mixers stay
+       biased.
+     - bench calib_tone (tt, the tone applied throughout)
+   * - 2
+     - The power-up search can end before the bias and the coupled gates
+       have settled, so arbitrary codes are kept.
+     - serious
+     - rst_n must stay low until the bias has started and the gate bias
+       has settled after vdd reaches 1.14 V (datasheet, trim
+       procedure).
+     - Rule in the README trim procedure. A whole-receiver run from a
+       supply ramp is not built yet (signoff/pending)
+   * - 3
+     - C-only extraction hides the 0.3 ohm of tank wiring that lowers R_T
+       from 65 to about 46 ohm, costing 2.5 dB of gain and moving R_in to
+       63 ohm.
+     - serious
+     - The drawn LNA will be extracted with resistance on the tank,
+       source, gate and supply nets, and that netlist used in receive,
+       input_match and lna_noise.
+     - Not built yet (layout, signoff/pending)
+   * - 4
+     - The stability figure alone reports 60 degrees for the inverted
+       resonance T = -4/(1 + jx), which encircles -1.
+     - serious
+     - The measure counts the net turn of 1 + T over the sweep and gives
+       no value unless it is zero.
+     - tests loop.inverted_resonance and case.loop_inverted_resonance
+   * - 5
+     - The directions of the code and the half-step cell were undefined,
+       so the final error could lie between -1.5 and -0.5 step.
+     - moderate
+     - A higher code raises bb_p - bb_n, search lowers it by half a step,
+       and a bit is cleared when cmp is high (pin table in the README).
+     - bench calib (residual_offset at every corner and seed)
+
+4 LNA hand calculation
+======================
+
+With R_s = 50 ohm and the matched gain A = R_F/R_s - 1, 13 dB (A = 4.5)
+gives R_F = 275 ohm. A 0.5 nH tank at 2.185 GHz has a reactance of
+6.9 ohm, so Q = 10 gives 0.69 ohm in series and R_T = Q^2 r = 69 ohm in
+parallel, about 65 ohm with the mixer load. The match then needs
+gm = 1/R_s + (R_F - R_s)/(R_s R_T) = 20 mS + 225/(50 x 65) = 89 mS. At a
+gm/I_D of about 9 /V this takes 10 mA. The channel-noise term falls as
+1/(gm R_s), so with gm about 90 mS the expected NF is 2.5 dB at tt and
+3.1 dB at ss_hot against the 3.5 dB limit.

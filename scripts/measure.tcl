@@ -1,0 +1,414 @@
+# ------------------------------------------------------------------------
+# measure.tcl   Figures from ngspice data files
+# ------------------------------------------------------------------------
+
+namespace eval measure {
+    variable boltzmann 1.380649e-23
+    variable pi        3.14159265358979323846
+}
+
+# ------------------------------------------------------------------------
+# Data files
+# ------------------------------------------------------------------------
+# Files come from wrdata with wr_singlescale and wr_vecnames set. A complex
+# vector fills two columns under one name, read back as {re im} pairs.
+
+proc measure::read_table {path} {
+    if {![file readable $path]} {
+        error "data file $path is missing"
+    }
+    set handle [open $path r]
+    set text [read $handle]
+    close $handle
+
+    set lines [lsearch -all -inline -not -regexp [split $text "\n"] {^\s*$}]
+    if {[llength $lines] < 2} {
+        error "data file $path holds no data rows"
+    }
+    set names [regexp -all -inline {\S+} [lindex $lines 0]]
+    set width [llength $names]
+
+    set columns {}
+    set order {}
+    for {set index 0} {$index < $width} {incr index} {
+        set name [lindex $names $index]
+        if {$index + 1 < $width && [lindex $names [expr {$index + 1}]] eq $name} {
+            lappend order [list $name complex $index]
+            incr index
+        } else {
+            lappend order [list $name real $index]
+        }
+        dict set columns $name {}
+    }
+
+    set row 1
+    foreach line [lrange $lines 1 end] {
+        incr row
+        set fields [regexp -all -inline {\S+} $line]
+        if {[llength $fields] != $width} {
+            error "data file $path, row $row: [llength $fields] fields, expected $width"
+        }
+        foreach field $fields {
+            if {![string is double -strict $field] || [string match -nocase *nan* $field] || [string match -nocase *inf* $field]} {
+                error "data file $path, row $row: '$field' is not a number"
+            }
+        }
+        foreach entry $order {
+            lassign $entry name kind index
+            if {$kind eq "complex"} {
+                dict lappend columns $name [list [lindex $fields $index] [lindex $fields [expr {$index + 1}]]]
+            } else {
+                dict lappend columns $name [lindex $fields $index]
+            }
+        }
+    }
+    return $columns
+}
+
+proc measure::column {table name} {
+    if {![dict exists $table $name]} {
+        error "no column '$name' among: [dict keys $table]"
+    }
+    return [dict get $table $name]
+}
+
+# ------------------------------------------------------------------------
+# Complex helpers
+# ------------------------------------------------------------------------
+
+proc measure::cabs {z} {
+    lassign $z re im
+    return [expr {hypot($re, $im)}]
+}
+
+proc measure::cdiv {a b} {
+    lassign $a ar ai
+    lassign $b br bi
+    set scale [expr {$br * $br + $bi * $bi}]
+    if {$scale == 0.0} {
+        error "division by a complex zero"
+    }
+    return [list [expr {($ar * $br + $ai * $bi) / $scale}] [expr {($ai * $br - $ar * $bi) / $scale}]]
+}
+
+# ------------------------------------------------------------------------
+# Input match
+# ------------------------------------------------------------------------
+
+proc measure::s11_db {impedances {reference 50.0}} {
+    if {[llength $impedances] == 0} {
+        error "no impedance points"
+    }
+    set worst -inf
+    foreach z $impedances {
+        lassign $z re im
+        set gamma [cabs [cdiv [list [expr {$re - $reference}] $im] [list [expr {$re + $reference}] $im]]]
+        if {$gamma <= 0.0} {
+            set value -300.0
+        } else {
+            set value [expr {20.0 * log10($gamma)}]
+        }
+        set worst [expr {max($worst, $value)}]
+    }
+    return $worst
+}
+
+# ------------------------------------------------------------------------
+# Noise figure
+# ------------------------------------------------------------------------
+# inoise is referred to the source EMF and contains the source resistor's
+# own noise, so F is its ratio to the source resistor's 4kTR at 290 K.
+
+proc measure::nf_db {densities {resistance 50.0} {kelvin 290.0}} {
+    variable boltzmann
+    if {[llength $densities] == 0} {
+        error "no noise points"
+    }
+    set source [expr {4.0 * $boltzmann * $kelvin * $resistance}]
+    set worst -inf
+    foreach density $densities {
+        if {$density <= 0.0} {
+            error "noise density $density is not positive"
+        }
+        set worst [expr {max($worst, 10.0 * log10($density * $density / $source))}]
+    }
+    return $worst
+}
+
+# ------------------------------------------------------------------------
+# Loop stability
+# ------------------------------------------------------------------------
+# The margin is 2 asin(min |1 + T| / 2), 180 where T stays 2 or more from
+# -1. A small distance alone misses a loop that encircles -1, so the net
+# turn of 1 + T is counted too. For a real circuit the sweep and its mirror
+# image close the contour, and the count is the net turn over pi. A count
+# other than zero, or one too far from a whole number, gives no value.
+
+proc measure::stability {frequencies returns} {
+    variable pi
+    if {[llength $returns] < 3 || [llength $returns] != [llength $frequencies]} {
+        error "stability needs matching frequency and return ratio lists of 3 points or more"
+    }
+    set previous_frequency -inf
+    foreach frequency $frequencies {
+        if {$frequency <= $previous_frequency} {
+            error "frequencies do not rise at $frequency"
+        }
+        set previous_frequency $frequency
+    }
+
+    set nearest inf
+    set peak 0.0
+    set turn 0.0
+    set previous {}
+    foreach t $returns {
+        lassign $t re im
+        set distance [expr {hypot(1.0 + $re, $im)}]
+        set nearest [expr {min($nearest, $distance)}]
+        set peak [expr {max($peak, hypot($re, $im))}]
+        if {$distance == 0.0} {
+            error "T passes through -1"
+        }
+        set angle [expr {atan2($im, 1.0 + $re)}]
+        if {$previous ne {}} {
+            set step [expr {$angle - $previous}]
+            while {$step > $pi} { set step [expr {$step - 2.0 * $pi}] }
+            while {$step <= -$pi} { set step [expr {$step + 2.0 * $pi}] }
+            if {abs($step) > $pi / 2.0} {
+                error "the sweep is too coarse to follow 1 + T (a step of [format %.0f [expr {$step * 180.0 / $pi}]] degrees)"
+            }
+            set turn [expr {$turn + $step}]
+        }
+        set previous $angle
+    }
+
+    set count [expr {$turn / $pi}]
+    set whole [expr {round($count)}]
+    if {abs($count - $whole) > 0.25} {
+        error "the encirclement count [format %.2f $count] is undecided; the sweep ends must lie near the real axis"
+    }
+    if {$whole != 0} {
+        error "T encircles -1 (count $whole), so the closed loop is unstable"
+    }
+
+    if {$nearest >= 2.0} {
+        set margin 180.0
+    } else {
+        set margin [expr {2.0 * asin($nearest / 2.0) * 180.0 / $pi}]
+    }
+    return [dict create margin_deg $margin peak_mag $peak min_distance $nearest encirclements $whole]
+}
+
+# ------------------------------------------------------------------------
+# Start-up time
+# ------------------------------------------------------------------------
+# Time from the supply first reaching the threshold until every current
+# stays within tolerance of its operating-point value. A current that is
+# outside the band at the end of the run has no settling time.
+
+proc measure::settle_time {times supply currents targets {threshold 1.14} {tolerance 0.01}} {
+    set count [llength $times]
+    if {$count < 2 || [llength $supply] != $count} {
+        error "settle_time needs matching time and supply lists"
+    }
+    set start {}
+    for {set index 0} {$index < $count} {incr index} {
+        if {[lindex $supply $index] >= $threshold} {
+            set start [lindex $times $index]
+            break
+        }
+    }
+    if {$start eq {}} {
+        error "the supply never reaches $threshold V"
+    }
+
+    set settled $start
+    dict for {name values} $currents {
+        if {![dict exists $targets $name]} {
+            error "no operating-point value for $name"
+        }
+        set target [dict get $targets $name]
+        if {$target <= 0.0} {
+            error "the operating-point value of $name is $target, not a running current"
+        }
+        if {[llength $values] != $count} {
+            error "current $name has [llength $values] points, expected $count"
+        }
+        set last_out {}
+        for {set index 0} {$index < $count} {incr index} {
+            if {abs([lindex $values $index] - $target) > $tolerance * $target} {
+                set last_out $index
+            }
+        }
+        if {$last_out eq [expr {$count - 1}]} {
+            error "$name never enters the band: [lindex $values end] against $target"
+        }
+        if {$last_out ne {}} {
+            set settled [expr {max($settled, [lindex $times [expr {$last_out + 1}]])}]
+        }
+    }
+    return [expr {$settled - $start}]
+}
+
+# ------------------------------------------------------------------------
+# Waveform windows
+# ------------------------------------------------------------------------
+# Transient steps are uneven, so integrals use the trapezoid rule with
+# exact window ends by linear interpolation.
+
+proc measure::interpolate {times values at} {
+    set count [llength $times]
+    if {$at < [lindex $times 0] || $at > [lindex $times end]} {
+        error "time $at lies outside the run ([lindex $times 0] to [lindex $times end])"
+    }
+    set low 0
+    set high [expr {$count - 1}]
+    while {$high - $low > 1} {
+        set middle [expr {($low + $high) / 2}]
+        if {[lindex $times $middle] <= $at} {
+            set low $middle
+        } else {
+            set high $middle
+        }
+    }
+    set t0 [lindex $times $low]
+    set t1 [lindex $times $high]
+    set v0 [lindex $values $low]
+    set v1 [lindex $values $high]
+    if {$t1 == $t0} {
+        return $v1
+    }
+    return [expr {$v0 + ($v1 - $v0) * ($at - $t0) / ($t1 - $t0)}]
+}
+
+# Samples inside (from, to) with the interpolated ends added.
+proc measure::window {times values from to} {
+    if {$to <= $from} {
+        error "window from $from to $to is empty"
+    }
+    set window_times [list $from]
+    set window_values [list [interpolate $times $values $from]]
+    foreach time $times value $values {
+        if {$time > $from && $time < $to} {
+            lappend window_times $time
+            lappend window_values $value
+        }
+    }
+    lappend window_times $to
+    lappend window_values [interpolate $times $values $to]
+    return [list $window_times $window_values]
+}
+
+proc measure::mean {times values from to} {
+    lassign [window $times $values $from $to] window_times window_values
+    set sum 0.0
+    foreach t0 [lrange $window_times 0 end-1] t1 [lrange $window_times 1 end] \
+            v0 [lrange $window_values 0 end-1] v1 [lrange $window_values 1 end] {
+        set sum [expr {$sum + 0.5 * ($v0 + $v1) * ($t1 - $t0)}]
+    }
+    return [expr {$sum / ($to - $from)}]
+}
+
+# Amplitude of the component at frequency over a whole number of periods.
+proc measure::tone_amplitude {times values frequency from {periods 2}} {
+    variable pi
+    if {$frequency <= 0.0 || $periods < 1} {
+        error "tone_amplitude needs a positive frequency and at least one period"
+    }
+    set to [expr {$from + $periods / double($frequency)}]
+    lassign [window $times $values $from $to] window_times window_values
+    set omega [expr {2.0 * $pi * $frequency}]
+    set in_phase 0.0
+    set quadrature 0.0
+    foreach t0 [lrange $window_times 0 end-1] t1 [lrange $window_times 1 end] \
+            v0 [lrange $window_values 0 end-1] v1 [lrange $window_values 1 end] {
+        set step [expr {$t1 - $t0}]
+        set in_phase [expr {$in_phase + 0.5 * $step * ($v0 * cos($omega * $t0) + $v1 * cos($omega * $t1))}]
+        set quadrature [expr {$quadrature + 0.5 * $step * ($v0 * sin($omega * $t0) + $v1 * sin($omega * $t1))}]
+    }
+    set span [expr {$to - $from}]
+    return [expr {2.0 * hypot($in_phase, $quadrature) / $span}]
+}
+
+# Window that starts at from and holds a whole number of periods.
+proc measure::whole_periods {from last period} {
+    set count [expr {int(floor(($last - $from) / $period + 1e-9))}]
+    if {$count < 1} {
+        error "less than one period between $from and $last"
+    }
+    return [list $from [expr {$from + $count * $period}]]
+}
+
+# ------------------------------------------------------------------------
+# Logic events
+# ------------------------------------------------------------------------
+
+# Times at which a logic waveform crosses half the supply in one direction.
+proc measure::crossings {times values level direction} {
+    set found {}
+    set previous_time {}
+    set previous_value {}
+    foreach time $times value $values {
+        if {$previous_time ne {}} {
+            set rising [expr {$previous_value < $level && $value >= $level}]
+            set falling [expr {$previous_value > $level && $value <= $level}]
+            if {($direction eq "rise" && $rising) || ($direction eq "fall" && $falling)} {
+                lappend found [expr {$previous_time + ($level - $previous_value) * ($time - $previous_time) / ($value - $previous_value)}]
+            }
+        }
+        set previous_time $time
+        set previous_value $value
+    }
+    return $found
+}
+
+proc measure::first_after {events time} {
+    foreach event $events {
+        if {$event > $time} {
+            return $event
+        }
+    }
+    return {}
+}
+
+# Rising clock edges from reset release up to and including the one that
+# raised done.
+proc measure::settle_cycles {clock_edges reset_release done_rise} {
+    if {$done_rise <= $reset_release} {
+        error "done rose before reset was released"
+    }
+    set count 0
+    foreach edge $clock_edges {
+        if {$edge > $reset_release && $edge <= $done_rise} {
+            incr count
+        }
+    }
+    if {$count == 0} {
+        error "no clock edge between reset release and done"
+    }
+    return $count
+}
+
+# ------------------------------------------------------------------------
+# Dead-circuit guards
+# ------------------------------------------------------------------------
+
+proc measure::check_outputs {names levels supply {guard 0.1}} {
+    foreach name $names level $levels {
+        if {$level > $supply - $guard} {
+            error "output $name sits at [format %.3f $level] V, within $guard V of the supply, so the circuit is dead"
+        }
+    }
+}
+
+proc measure::check_currents {running targets} {
+    dict for {name target} $targets {
+        if {![dict exists $running $name]} {
+            error "no running value of bias current $name"
+        }
+        set value [dict get $running $name]
+        if {$target <= 0.0 || $value < 0.5 * $target} {
+            error "bias current $name is $value against $target at the operating point"
+        }
+    }
+}

@@ -1,0 +1,332 @@
+#!/usr/bin/env tclsh
+# ------------------------------------------------------------------------
+# measure_test.tcl   Known-answer tests of the bench measurements
+# ------------------------------------------------------------------------
+# Usage: tclsh tests/measure_test.tcl
+# Ends with the line 'N passed, N failed'. Cases listed in tests/misses
+# are known misses: they run and print, and do not count as failures.
+
+set here [file dirname [file normalize [info script]]]
+source [file join $here .. scripts measure.tcl]
+source [file join $here .. scripts post.tcl]
+
+set passed 0
+set failed 0
+set missed 0
+set known_misses {}
+if {[file readable [file join $here misses]]} {
+    set handle [open [file join $here misses]]
+    foreach line [split [read $handle] "\n"] {
+        if {[regexp {^\s*([\w.]+)} $line -> name]} {
+            lappend known_misses $name
+        }
+    }
+    close $handle
+}
+set scratch [file join [pwd] build tests]
+file mkdir $scratch
+
+# ------------------------------------------------------------------------
+# Harness
+# ------------------------------------------------------------------------
+
+proc report {name ok detail} {
+    global passed failed missed known_misses
+    if {$ok} {
+        incr passed
+        puts "pass  $name"
+    } elseif {$name in $known_misses} {
+        incr missed
+        puts "miss  $name  (listed in tests/misses) $detail"
+    } else {
+        incr failed
+        puts "FAIL  $name  $detail"
+    }
+}
+
+proc near {name script expected tolerance} {
+    if {[catch {uplevel 1 $script} value]} {
+        report $name 0 "error: $value"
+    } elseif {abs($value - $expected) > $tolerance} {
+        report $name 0 "got $value, expected $expected +/- $tolerance"
+    } else {
+        report $name 1 ""
+    }
+}
+
+proc fails {name script pattern} {
+    if {[catch {uplevel 1 $script} message]} {
+        report $name [string match -nocase *$pattern* $message] "error was: $message"
+    } else {
+        report $name 0 "returned $message instead of failing"
+    }
+}
+
+proc write_file {path text} {
+    file mkdir [file dirname $path]
+    set handle [open $path w]
+    puts -nonewline $handle $text
+    close $handle
+    return $path
+}
+
+proc write_table {path names rows} {
+    set text [join $names " "]\n
+    foreach row $rows {
+        append text [join [lmap value $row {format %.9e $value}] " "]\n
+    }
+    return [write_file $path $text]
+}
+
+set pi 3.14159265358979323846
+
+# ------------------------------------------------------------------------
+# Data files
+# ------------------------------------------------------------------------
+
+set path [write_file $scratch/complex.dat " frequency zin zin other\n 1e9 50 -10 3\n 2e9 40 5 4\n"]
+set table [measure::read_table $path]
+near read.complex_real {lindex [lindex [measure::column $table zin] 1] 0} 40 0
+near read.complex_imag {lindex [lindex [measure::column $table zin] 0] 1} -10 0
+near read.real_column {lindex [measure::column $table other] 1} 4 0
+fails read.missing_file {measure::read_table $scratch/none.dat} missing
+fails read.garbled_number {measure::read_table [write_file $scratch/bad.dat "a b\n1 2\n3 x4\n"]} "not a number"
+fails read.short_row {measure::read_table [write_file $scratch/short.dat "a b\n1 2\n3\n"]} fields
+fails read.header_only {measure::read_table [write_file $scratch/empty.dat "a b\n"]} "no data"
+fails read.nan_value {measure::read_table [write_file $scratch/nan.dat "a b\n1 nan\n"]} "not a number"
+fails read.absent_column {measure::column $table zout} "no column"
+
+# ------------------------------------------------------------------------
+# Input match
+# ------------------------------------------------------------------------
+# 100 and 25 ohm both give |gamma| = 1/3, -9.54 dB; 50 + j50 gives 0.447.
+
+near s11.double_resistance {measure::s11_db {{100 0}}} -9.542 0.01
+near s11.half_resistance {measure::s11_db {{25 0}}} -9.542 0.01
+near s11.reactive {measure::s11_db {{50 50}}} -6.990 0.01
+near s11.worst_last {measure::s11_db {{52 0} {100 0}}} -9.542 0.01
+near s11.worst_first {measure::s11_db {{100 0} {52 0}}} -9.542 0.01
+fails s11.empty {measure::s11_db {}} "no impedance"
+
+# ------------------------------------------------------------------------
+# Noise figure
+# ------------------------------------------------------------------------
+
+set source_density [expr {sqrt(4 * 1.380649e-23 * 290 * 50)}]
+near nf.source_only {measure::nf_db [list $source_density]} 0 1e-6
+near nf.doubled_power {measure::nf_db [list [expr {$source_density * sqrt(2)}]]} 3.0103 1e-3
+near nf.worst_last {measure::nf_db [list $source_density [expr {$source_density * 2}]]} 6.0206 1e-3
+near nf.worst_first {measure::nf_db [list [expr {$source_density * 2}] $source_density]} 6.0206 1e-3
+fails nf.zero_density {measure::nf_db {0}} "not positive"
+fails nf.empty {measure::nf_db {}} "no noise"
+
+# ------------------------------------------------------------------------
+# Loop stability
+# ------------------------------------------------------------------------
+
+proc sweep {function {low 1e-3} {high 1e3} {points 2000}} {
+    set frequencies {}
+    set returns {}
+    for {set index 0} {$index < $points} {incr index} {
+        set x [expr {$low * pow($high / $low, $index / double($points - 1))}]
+        lappend frequencies $x
+        lappend returns [$function $x]
+    }
+    return [list $frequencies $returns]
+}
+
+# Unit magnitude, lag rising to 135 degrees and back: margin exactly 45.
+proc unit_circle {x} {
+    set lag [expr {135.0 * exp(-pow(log10($x), 2)) * 3.14159265358979 / 180.0}]
+    return [list [expr {cos($lag)}] [expr {-sin($lag)}]]
+}
+
+# Fixed 135 degree lag, magnitude through 1 to 3: the ray misses -1 by
+# sin 45 degrees, so the margin is 2 asin(0.3536) = 41.41, below the
+# classical 45 at the crossing.
+proc crossing_ray {x} {
+    set magnitude [expr {3.0 * exp(-pow(log10($x), 2))}]
+    set lag [expr {135.0 * 3.14159265358979 / 180.0}]
+    return [list [expr {$magnitude * cos($lag)}] [expr {-$magnitude * sin($lag)}]]
+}
+
+# Matched stage, T = 0.74 / (1 + jx): never crosses 1, min |1 + T| = 1.
+proc matched_stage {x} {
+    return [measure::cdiv {0.74 0} [list 1.0 $x]]
+}
+
+# Inverted resonance, T = -4 / (1 + jx): |1 + T| >= 1, yet it encircles.
+proc inverted_resonance {x} {
+    return [measure::cdiv {-4 0} [list 1.0 $x]]
+}
+
+proc far_loop {x} {
+    return [measure::cdiv {1.5 0} [list 1.0 $x]]
+}
+
+lassign [sweep unit_circle] frequencies returns
+near loop.unit_circle_margin {dict get [measure::stability $frequencies $returns] margin_deg} 45.0 0.05
+lassign [sweep crossing_ray] frequencies returns
+near loop.crossing_margin {dict get [measure::stability $frequencies $returns] margin_deg} 41.41 0.05
+near loop.crossing_peak {dict get [measure::stability $frequencies $returns] peak_mag} 3.0 0.01
+lassign [sweep matched_stage] frequencies returns
+near loop.no_crossing_margin {dict get [measure::stability $frequencies $returns] margin_deg} 60.0 0.1
+near loop.no_crossing_peak {dict get [measure::stability $frequencies $returns] peak_mag} 0.74 0.001
+lassign [sweep inverted_resonance] frequencies returns
+fails loop.inverted_resonance {measure::stability $frequencies $returns} encircles
+lassign [sweep far_loop 1e-3 0.3 200] frequencies returns
+near loop.far_from_minus_one {dict get [measure::stability $frequencies $returns] margin_deg} 180.0 0
+lassign [sweep inverted_resonance 1e-3 1e3 3] frequencies returns
+fails loop.coarse_sweep {measure::stability $frequencies $returns} coarse
+fails loop.unequal_lists {measure::stability {1 2 3} {{0 0} {0 0}}} matching
+fails loop.falling_frequency {measure::stability {1 3 2} {{0 0} {0 0} {0 0}}} rise
+
+# ------------------------------------------------------------------------
+# Start-up time
+# ------------------------------------------------------------------------
+# Supply ramps to 1.2 V in 1 us, so it reaches 1.14 V at 0.95 us. A current
+# starting at 1 us with tau 0.2 us is within 1% at 1.921 us: 0.971 us.
+
+proc startup_run {taus {dead {}}} {
+    set times {}
+    set supply {}
+    set currents {}
+    for {set step 0} {$step <= 6000} {incr step} {
+        set time [expr {$step * 1e-9}]
+        lappend times $time
+        lappend supply [expr {min(1.2, 1.2 * $time / 1e-6)}]
+        foreach {name tau} $taus {
+            if {$name in $dead || $time < 1e-6} {
+                dict lappend currents $name 0.0
+            } else {
+                dict lappend currents $name [expr {50e-6 * (1.0 - exp(-($time - 1e-6) / $tau))}]
+            }
+        }
+    }
+    return [list $times $supply $currents]
+}
+
+set targets {a 50e-6 b 50e-6}
+lassign [startup_run {a 0.2e-6 b 0.1e-6}] times supply currents
+near startup.slow_first {measure::settle_time $times $supply $currents $targets} 0.971e-6 2e-9
+lassign [startup_run {a 0.1e-6 b 0.2e-6}] times supply currents
+near startup.slow_last {measure::settle_time $times $supply $currents $targets} 0.971e-6 2e-9
+lassign [startup_run {a 0.2e-6 b 0.1e-6} b] times supply currents
+fails startup.dead_mirror {measure::settle_time $times $supply $currents $targets} "never enters"
+fails startup.low_supply {measure::settle_time $times [lmap value $supply {expr {$value * 0.9}}] $currents $targets} "never reaches"
+fails startup.dead_target {measure::settle_time $times $supply $currents {a 0 b 50e-6}} "not a running"
+fails startup.missing_target {measure::settle_time $times $supply $currents {a 50e-6}} "no operating-point"
+
+# ------------------------------------------------------------------------
+# Waveform windows
+# ------------------------------------------------------------------------
+# A 3 mV tone at 4 MHz on 0.9 V, with LO ripple and an 8 MHz spur, sampled
+# with uneven steps.
+
+set times {}
+set tone {}
+set time 0.0
+set step 0
+while {$time < 1.2e-6} {
+    lappend times $time
+    lappend tone [expr {0.9 + 3e-3 * sin(2 * $pi * 4e6 * $time + 0.7) + 1e-3 * cos(2 * $pi * 8e6 * $time)
+                        + 2e-3 * sin(2 * $pi * 2.181e9 * $time)}]
+    set time [expr {$time + ([incr step] % 3 + 1) * 4e-12}]
+}
+near window.tone_amplitude {measure::tone_amplitude $times $tone 4e6 0.3e-6 2} 3e-3 3e-6
+near window.spur_amplitude {measure::tone_amplitude $times $tone 8e6 0.3e-6 2} 1e-3 3e-6
+near window.mean {measure::mean $times $tone 0.3e-6 0.8e-6} 0.9 2e-6
+fails window.outside_run {measure::tone_amplitude $times $tone 4e6 1.0e-6 2} outside
+near window.whole_periods {lindex [measure::whole_periods 0.0 1.0e-9 0.3e-9] 1} 0.9e-9 1e-15
+
+# ------------------------------------------------------------------------
+# Logic events
+# ------------------------------------------------------------------------
+# Clock high from 50 ns in each 100 ns period; reset released at 20 ns;
+# done rising just after the seventh rising edge.
+
+set times {}
+set clock {}
+set reset {}
+set done {}
+for {set step 0} {$step <= 10000} {incr step} {
+    set time [expr {$step * 0.1e-9}]
+    lappend times $time
+    set phase [expr {fmod($time, 100e-9)}]
+    lappend clock [expr {$phase >= 50e-9 ? 1.2 : 0.0}]
+    lappend reset [expr {$time >= 20e-9 ? 1.2 : 0.0}]
+    lappend done [expr {$time >= 651e-9 ? 1.2 : 0.0}]
+}
+set edges [measure::crossings $times $clock 0.6 rise]
+near events.first_rise {lindex $edges 0} 50e-9 0.1e-9
+near events.first_fall {lindex [measure::crossings $times $clock 0.6 fall] 0} 100e-9 0.1e-9
+set release [lindex [measure::crossings $times $reset 0.6 rise] 0]
+set done_rise [lindex [measure::crossings $times $done 0.6 rise] 0]
+near events.cycles {measure::settle_cycles $edges $release $done_rise} 7 0
+fails events.done_before_reset {measure::settle_cycles $edges $done_rise $release} "before reset"
+
+# ------------------------------------------------------------------------
+# Dead-circuit guards
+# ------------------------------------------------------------------------
+
+near guard.live_outputs {measure::check_outputs {p n} {0.9 0.91} 1.2; expr 1} 1 0
+fails guard.output_at_supply {measure::check_outputs {p n} {0.9 1.15} 1.2} dead
+fails guard.output_at_supply_first {measure::check_outputs {p n} {1.15 0.9} 1.2} dead
+fails guard.half_current {measure::check_currents {a 20e-6 b 50e-6} {a 50e-6 b 50e-6}} "bias current a"
+near guard.live_currents {measure::check_currents {a 45e-6} {a 50e-6}; expr 1} 1 0
+
+# ------------------------------------------------------------------------
+# Bench cases
+# ------------------------------------------------------------------------
+# Each folder in tests/cases holds the data files of one run and the
+# figures expected from it, or the error that it must give.
+
+set ::env(SIGNOFF_VDD) 1.2
+foreach case [lsort [glob -nocomplain -type d [file join $here cases *]]] {
+    set name case.[file tail $case]
+    set handle [open [file join $case expect]]
+    set expect [read $handle]
+    close $handle
+    set bench [lindex $expect 0]
+    set post::out [open [file join $scratch case.out] w]
+    set status [catch {post::main [list $bench $case]} message]
+    close $post::out
+    set post::out stdout
+    if {[lindex $expect 1] eq "fails"} {
+        report $name [expr {$status != 0 && [string match -nocase "*[lindex $expect 2]*" $message]}] "error was: $message"
+        continue
+    }
+    if {$status} {
+        report $name 0 "error: $message"
+        continue
+    }
+    set handle [open [file join $scratch case.out]]
+    set printed [read $handle]
+    close $handle
+    # The n-th expected value of a figure is held to its n-th printed value.
+    set ok 1
+    set seen {}
+    foreach {figure value tolerance} [lrange $expect 1 end] {
+        set found [lmap {whole number} [regexp -all -inline -line "^$figure = (\\S+)" $printed] {set number}]
+        set index [expr {[dict exists $seen $figure] ? [dict get $seen $figure] : 0}]
+        dict set seen $figure [expr {$index + 1}]
+        if {$index >= [llength $found]} {
+            set ok 0
+            append detail " $figure missing;"
+            continue
+        }
+        set number [lindex $found $index]
+        if {abs($number - $value) > $tolerance} {
+            set ok 0
+            append detail " $figure = $number, expected $value;"
+        }
+    }
+    report $name $ok [expr {[info exists detail] ? $detail : ""}]
+    unset -nocomplain detail
+}
+
+if {$missed} {
+    puts "$missed known misses listed in tests/misses"
+}
+puts "$passed passed, $failed failed"
+exit [expr {$failed > 0}]
