@@ -42,14 +42,16 @@ Xesd_l  vdd  pad  vss  diodevss_2kv
 * ------------------------------------------------------------------------
 * Quadrature LO, four 50 ohm sources, rail to rail
 * ------------------------------------------------------------------------
-* Pulse width is a half period less one edge, so the duty cycle is 50%
-* at mid swing. Q lags I by a quarter period.
+* Each phase is vdd/2 (1 + tanh(4 sin(wt - phase))), which rises in 40 ps
+* from 10% to 90%. Pulse sources set a breakpoint at every corner, 16 per
+* LO period, and held the whole receiver near 70 steps a period. These
+* smooth edges let it run at 40. Q lags I by a quarter period.
 
 .subckt lo_quadrature lo_ip lo_in lo_qp lo_qn vss
-Vip  s_ip  vss  pulse(0 {vdd} 0          40p 40p {t_lo/2-40p} {t_lo})
-Vin  s_in  vss  pulse(0 {vdd} {t_lo/2}   40p 40p {t_lo/2-40p} {t_lo})
-Vqp  s_qp  vss  pulse(0 {vdd} {t_lo/4}   40p 40p {t_lo/2-40p} {t_lo})
-Vqn  s_qn  vss  pulse(0 {vdd} {3*t_lo/4} 40p 40p {t_lo/2-40p} {t_lo})
+Bip  s_ip  vss  v = {vdd}*0.5*(1 + tanh(4*sin(2*pi*{f_lo}*time)))
+Bin  s_in  vss  v = {vdd}*0.5*(1 + tanh(4*sin(2*pi*{f_lo}*time - pi)))
+Bqp  s_qp  vss  v = {vdd}*0.5*(1 + tanh(4*sin(2*pi*{f_lo}*time - pi/2)))
+Bqn  s_qn  vss  v = {vdd}*0.5*(1 + tanh(4*sin(2*pi*{f_lo}*time - 3*pi/2)))
 Rip  s_ip  lo_ip  50
 Rin  s_in  lo_in  50
 Rqp  s_qp  lo_qp  50

@@ -23,7 +23,7 @@ XMNB   drain_b   nbias   vss      vss     sg13_lv_nmos  w=8u    l=4u   ng=1  m=1
 * ------------------------------------------------------------------------
 
 XMPC   ncas      pbias   vdd      vdd     sg13_lv_pmos  w=6u    l=2u   ng=1  m=1  $ 5 uA
-XMNC   ncas      ncas    vss      vss     sg13_lv_nmos  w=1u    l=3u   ng=1  m=1  $ ncas 0.55 V, mirror vds 0.2 V
+XMNC   ncas      ncas    vss      vss     sg13_lv_nmos  w=1u    l=3u   ng=1  m=1  $ ncas about 0.5 V, mirror vds 0.2 V
 
 * ------------------------------------------------------------------------
 * Start-up

@@ -17,15 +17,16 @@ XMpb    vbp    vbp    vdd   vdd  sg13_lv_pmos  w=4u   l=1u    m=3    $ 8.3 uA pe
 * Preamplifier
 * ------------------------------------------------------------------------
 * The PMOS sources carry most of the branch current, so the
-* 20 kohm loads drop only 0.34 V at 17 uA and the input pair keeps its headroom
-* at 0.95 V input common mode.
+* 20 kohm loads drop only 0.34 V at 17 uA and the input pair keeps
+* its headroom at 0.95 V input common mode. The loads are long rppd
+* strips, because rhigh mismatch would add 0.5 mV of offset.
 
 XMinp   amp_n  in_p   tail  vss  sg13_lv_nmos  w=10u  l=3u    m=8    $ 240 um2, 0.36 mV pair sigma
 XMinn   amp_p  in_n   tail  vss  sg13_lv_nmos  w=10u  l=3u    m=8    $ 240 um2, 0.36 mV pair sigma
 XMlp    amp_n  vbp    vdd   vdd  sg13_lv_pmos  w=4u   l=1u    m=7    $ 58 uA of the 75 uA branch
 XMln    amp_p  vbp    vdd   vdd  sg13_lv_pmos  w=4u   l=1u    m=7    $ 58 uA of the 75 uA branch
-XRlp    vdd    amp_n  vss        rhigh         w=1u   l=15u   b=0    $ 20 kohm, gain about 13
-XRln    vdd    amp_p  vss        rhigh         w=1u   l=15u   b=0    $ 20 kohm, gain about 13
+XRlp    vdd    amp_n  vss        rppd          w=1u   l=76u   b=0    $ 20 kohm, 0.07 mV offset sigma
+XRln    vdd    amp_p  vss        rppd          w=1u   l=76u   b=0    $ 20 kohm, 0.07 mV offset sigma
 
 * ------------------------------------------------------------------------
 * Clock inverter
@@ -39,13 +40,13 @@ XMckn   clk_b  clk    vss   vss  sg13_lv_nmos  w=2u   l=0.13u
 * ------------------------------------------------------------------------
 * It resets while clk is high and decides when clk falls.
 
-XMlt    ltail  clk_b  vss   vss  sg13_lv_nmos  w=4u   l=0.13u
-XMla    xa     amp_p  ltail vss  sg13_lv_nmos  w=4u   l=0.5u          $ 2 um2, offset divided by the preamp gain
-XMlb    xb     amp_n  ltail vss  sg13_lv_nmos  w=4u   l=0.5u
-XMna    lat_a  lat_b  xa    vss  sg13_lv_nmos  w=2u   l=0.13u
-XMnb2   lat_b  lat_a  xb    vss  sg13_lv_nmos  w=2u   l=0.13u
-XMpa    lat_a  lat_b  vdd   vdd  sg13_lv_pmos  w=2u   l=0.13u
-XMpb2   lat_b  lat_a  vdd   vdd  sg13_lv_pmos  w=2u   l=0.13u
+XMlt    ltail  clk_b  vss   vss  sg13_lv_nmos  w=8u   l=0.13u
+XMla    xa     amp_p  ltail vss  sg13_lv_nmos  w=8u   l=1u            $ 2 mV pair sigma before the preamp gain
+XMlb    xb     amp_n  ltail vss  sg13_lv_nmos  w=8u   l=1u
+XMna    lat_a  lat_b  xa    vss  sg13_lv_nmos  w=4u   l=0.5u
+XMnb2   lat_b  lat_a  xb    vss  sg13_lv_nmos  w=4u   l=0.5u
+XMpa    lat_a  lat_b  vdd   vdd  sg13_lv_pmos  w=4u   l=0.5u
+XMpb2   lat_b  lat_a  vdd   vdd  sg13_lv_pmos  w=4u   l=0.5u
 XMra    lat_a  clk_b  vdd   vdd  sg13_lv_pmos  w=1u   l=0.13u
 XMrb    lat_b  clk_b  vdd   vdd  sg13_lv_pmos  w=1u   l=0.13u
 XMrxa   xa     clk_b  vdd   vdd  sg13_lv_pmos  w=1u   l=0.13u

@@ -7,24 +7,26 @@
 * ------------------------------------------------------------------------
 * Bias mirrors
 * ------------------------------------------------------------------------
+* The bleed sources feed the switch sources, so the gm pair runs at
+* 0.45 mA per side while the loads carry about 0.12 mA.
 
 XMnb     ib    ib    vss  vss  sg13_lv_nmos  w=8u    l=0.5u  m=4    $ 12.5 uA per unit
-XMtail   tail  ib    vss  vss  sg13_lv_nmos  w=8u    l=0.5u  m=80   $ 1.0 mA tail
+XMtail   tail  ib    vss  vss  sg13_lv_nmos  w=8u    l=0.5u  m=80   $ 0.9 mA tail
 XMnp     vbp   ib    vss  vss  sg13_lv_nmos  w=8u    l=0.5u  m=4    $ 50 uA into the PMOS diode
 
 XMpb     vbp   vbp   vdd  vdd  sg13_lv_pmos  w=1u    l=0.3u  m=4    $ 12.5 uA per unit
-XMbleedp sw_p  vbp   vdd  vdd  sg13_lv_pmos  w=1u    l=0.3u  m=23   $ 290 uA bleed
-XMbleedn sw_n  vbp   vdd  vdd  sg13_lv_pmos  w=1u    l=0.3u  m=23   $ 290 uA bleed
+XMbleedp sw_p  vbp   vdd  vdd  sg13_lv_pmos  w=1u    l=0.3u  m=23   $ 0.3 mA bleed, load drop 0.22 V
+XMbleedn sw_n  vbp   vdd  vdd  sg13_lv_pmos  w=1u    l=0.3u  m=23   $ 0.3 mA bleed, load drop 0.22 V
 XMrepp   vbg   vbp   vdd  vdd  sg13_lv_pmos  w=1u    l=0.3u  m=4    $ 50 uA replica feed
 
 * ------------------------------------------------------------------------
 * Gate bias replica
 * ------------------------------------------------------------------------
-* The replica runs at the gm pair current density, so its source drop
-* sets the tail headroom.
+* The replica runs at the gm pair current density, so its source
+* resistor sets the tail headroom.
 
 XMrep    vbg   vbg   shift vss  sg13_lv_nmos  w=1.85u l=0.35u m=1    $ 1/10 of one gm device
-XRshift  shift vss   vss        rppd          w=1u    l=13u   b=0    $ 0.2 V tail headroom
+XRshift  shift vss   vss        rppd          w=1u    l=13u   b=0    $ 3.4 kohm, 0.2 V tail headroom
 XRbp     vbg   gate_p vss       rhigh         w=0.5u  l=7u    b=0    $ 20 kohm gate feed
 XRbn     vbg   gate_n vss       rhigh         w=0.5u  l=7u    b=0    $ 20 kohm gate feed
 
@@ -39,14 +41,14 @@ XCgnd    gate_n vss     cap_cmim  w=36u  l=36u                      $ 2 pF AC gr
 * Transconductor
 * ------------------------------------------------------------------------
 
-XMgp     sw_p  gate_p tail vss  sg13_lv_nmos  w=1.85u l=0.35u m=10   $ 0.5 mA, 0.2 V overdrive
-XMgn     sw_n  gate_n tail vss  sg13_lv_nmos  w=1.85u l=0.35u m=10   $ 0.5 mA, 0.2 V overdrive
+XMgp     sw_p  gate_p tail vss  sg13_lv_nmos  w=1.85u l=0.35u m=10   $ 0.45 mA, 0.25 V overdrive at tt
+XMgn     sw_n  gate_n tail vss  sg13_lv_nmos  w=1.85u l=0.35u m=10   $ 0.45 mA, 0.25 V overdrive at tt
 
 * ------------------------------------------------------------------------
 * Switching quad
 * ------------------------------------------------------------------------
 
-XMs1     bb_n  lo_p  sw_p  vss  sg13_lv_nmos  w=1u    l=0.13u m=8    $ 0.21 mA when on
+XMs1     bb_n  lo_p  sw_p  vss  sg13_lv_nmos  w=1u    l=0.13u m=8    $ 0.12 mA when on, 0.55 V source
 XMs2     bb_p  lo_n  sw_p  vss  sg13_lv_nmos  w=1u    l=0.13u m=8
 XMs3     bb_p  lo_p  sw_n  vss  sg13_lv_nmos  w=1u    l=0.13u m=8
 XMs4     bb_n  lo_n  sw_n  vss  sg13_lv_nmos  w=1u    l=0.13u m=8
@@ -55,9 +57,9 @@ XMs4     bb_n  lo_n  sw_n  vss  sg13_lv_nmos  w=1u    l=0.13u m=8
 * Load and IF filter
 * ------------------------------------------------------------------------
 
-XRlp     vdd   bb_p  vss        rppd          w=2u    l=12u    b=0    $ 1.2 kohm
-XRln     vdd   bb_n  vss        rppd          w=2u    l=12u    b=0    $ 1.2 kohm
-XCifp    bb_p  vdd   cap_cmim  w=26u  l=26u                         $ 1.35 pF
-XCifn    bb_n  vdd   cap_cmim  w=26u  l=26u                         $ 1.35 pF
+XRlp     vdd   bb_p  vss        rppd          w=2u    l=12u   b=0    $ 1.6 kohm, 6 dB gain
+XRln     vdd   bb_n  vss        rppd          w=2u    l=12u   b=0    $ 1.6 kohm, 6 dB gain
+XCifp    bb_p  vdd   cap_cmim  w=26u  l=26u                         $ 1 pF, tau 6 ns with the loads
+XCifn    bb_n  vdd   cap_cmim  w=26u  l=26u                         $ 1 pF, tau 6 ns with the loads
 
 .ends mixer
