@@ -1,0 +1,87 @@
+.. ------------------------------------------------------------------------
+.. failures.rst   Design failures met and their fixes
+.. ------------------------------------------------------------------------
+
+=======================
+Fatrix design failures
+=======================
+
+Each failure met while the first cut was built is listed below with its
+cause and fix. All were seen in schematic simulations.
+
+1 Blocks
+========
+
+The failures of the leaf blocks are listed in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 36 26 26
+
+   * - Block
+     - Failure
+     - Cause
+     - Fix
+   * - lna
+     - No LNA current, gain -9.7 dB.
+     - The replica diode sat on an unconnected node instead of ib.
+     - Replica connected to ib.
+   * - lna
+     - Input impedance capacitive at 2.3 nH, best match at 2.8 nH.
+     - A 7.35 pF input coupling cap left too much series reactance.
+     - Coupling cap raised to 12 pF.
+   * - lna
+     - S11 of -7 to -9 dB at the ss and ff corners.
+     - The MIM tolerance of +/-10% moved the tank by +/-5%, and the tank
+       phase then set the input impedance.
+     - About 70% of the tank capacitance is an NMOS gate capacitor, whose
+       corner shift opposes the MIM's.
+   * - bias
+     - Supply sensitivity of 35 to 40 %/V, too slow on the 100 us ramp at
+       ff_cold.
+     - NMOS ratio device with the resistor at ground, and the kit NMOS
+       has an Early voltage of only 3 to 10 V.
+     - Ratio and resistor moved to the PMOS side, NMOS mirror cascoded.
+   * - bias
+     - Current almost flat with temperature.
+     - The 16x PMOS ratio device had no source-bulk tie.
+     - K = 4 with the source tied to the bulk.
+   * - bias
+     - Start-up device left partly on at ss_cold.
+     - The sense node sat at 0.4 V.
+     - Sense device made a copy of the mirror device, pull-up lengthened
+       to 20 um.
+   * - bias
+     - 4.6 us to settle on the 1 us ramp.
+     - About 30 pF of gate area on pbias with 4 um PMOS.
+     - PMOS length 2 um, settling 1.1 us.
+
+2 Whole receiver
+================
+
+The failures of the whole-receiver benches are listed in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 36 26 26
+
+   * - Bench
+     - Failure
+     - Cause
+     - Fix
+   * - calib
+     - Five samples at tt had not finished after 30 minutes.
+     - Pulse LO sources set 16 breakpoints a period, and ngspice cuts
+       trtol to 1 when XSPICE devices are present. The run took about
+       170 steps per LO period at 3.7 iterations each.
+     - LO phases made from tanh of a sine with the same 40 ps edges, and
+       trtol restored by xtrtol. The run now takes 40 steps a period.
+   * - receive
+     - The run ended with an ngspice error after the transient.
+     - A '>' in a control-block expression was read as an output
+       redirect.
+     - The comparison is written with gt.
+   * - receive
+     - The dead-bias guard tripped on a live circuit.
+     - PSP gives a PMOS drain current with a negative sign.
+     - The bias currents are taken without a sign change.
