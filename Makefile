@@ -23,7 +23,7 @@ calib: all
 	$(SIGNOFF) sim $(CONFIG) calib --corner $(CORNERS) --samples 1 --seed $(SEED)
 
 iip3:
-	$(SIGNOFF) sim signoff/records.toml mixer_iip3 --corner ss_cold,ff_cold
+	$(SIGNOFF) sim benches/records.toml mixer_iip3 --corner ss_cold,ff_cold
 
 # ------------------------------------------------------------------------
 # Tests

@@ -136,9 +136,11 @@ follows.
        the output during the search. A bit decided on the tone's peak
        leaves up to 24 mV of offset, and done rises normally.
      - serious
-     - search also mutes the LNA (see the LNA cell), while the mixers stay
-       biased.
-     - bench calib_tone (tt, the tone applied throughout)
+     - search also mutes the LNA while the mixers stay biased. The mute
+       attenuates the LNA by 38 to 42 dB at the four corners (LNA block
+       runs on the schematic).
+     - A calib run with a -40 dBm tone applied throughout is not built yet
+       (signoff/pending)
    * - 2
      - The power-up search can end before the bias and the coupled gates
        have settled, so arbitrary codes are kept.
