@@ -7,7 +7,7 @@ CONFIG  := signoff/fatrix.toml
 CORNERS := tt,ss_cold,ss_hot,ff_cold
 SEED    ?= 7
 
-.PHONY: all typ calib iip3 test clean
+.PHONY: all typ calib iip3 test signoff clean
 all: build/cosim/calib_fsm_cosim.so
 
 include rtl/rtl.mk
@@ -31,6 +31,10 @@ iip3:
 
 test: all
 	bash tests/run.sh
+
+# Every configuration but the locked limits, as tests/run.sh does
+signoff: all
+	for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do $(SIGNOFF) run $$config || exit 1; done
 
 clean:
 	rm -rf build
