@@ -7,7 +7,7 @@ CONFIG  := signoff/fatrix.toml
 CORNERS := tt,ss_cold,ss_hot,ff_cold
 SEED    ?= 7
 
-.PHONY: all typ calib iip3 test signoff clean
+.PHONY: all typ calib iip3 ramp test signoff clean
 all: build/cosim/calib_fsm_cosim.so
 
 include rtl/rtl.mk
@@ -22,8 +22,15 @@ typ: all
 calib: all
 	$(SIGNOFF) sim $(CONFIG) calib --corner $(CORNERS) --samples 1 --seed $(SEED)
 
-iip3:
-	$(SIGNOFF) sim benches/records.toml mixer_iip3 --corner ss_cold,ff_cold
+# Mixer two-tone power sweep, 8 to 64 mV of EMF a tone, at the cold
+# corners; recorded outside CI
+iip3: all
+	$(SIGNOFF) sim benches/records.toml mixer_iip3 --corner ss_cold,ff_cold --at tone=0.008,0.016,0.032,0.064
+
+# The whole receiver from a supply ramp, reset released by the trim
+# procedure's rule; about 1.5 h of CPU, recorded outside CI
+ramp: all
+	$(SIGNOFF) sim benches/records.toml supply_ramp --corner tt
 
 # ------------------------------------------------------------------------
 # Tests

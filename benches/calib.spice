@@ -8,6 +8,8 @@ Fatrix offset calibration testbench
 .include receiver.spice
 
 .param t_release = 40n
+.param v_start   = {vdd}
+.param t_ramp    = 1n
 
 Xsrc     board 0  rf_source amp=0
 
@@ -38,7 +40,7 @@ save v(bb_ip) v(bb_in) v(bb_qp) v(bb_qn) vdd#branch v(clk) v(rst_n) v(done)
 + @n.xdut.xbias.xmo1.nsg13_lv_pmos[ids] @n.xdut.xbias.xmo2.nsg13_lv_pmos[ids] @n.xdut.xbias.xmo3.nsg13_lv_pmos[ids]
 + @n.xdut.xbias.xmo4.nsg13_lv_pmos[ids] @n.xdut.xbias.xmo5.nsg13_lv_pmos[ids] @n.xdut.xbias.xmo6.nsg13_lv_pmos[ids]
 + @n.xdut.xbias.xmo7.nsg13_lv_pmos[ids]
-tran 11.46p 0.8u
+tran 11.46p 0.76u
 let i_supply = -vdd#branch
 let i_lna   = @n.xdut.xbias.xmo1.nsg13_lv_pmos[ids]
 let i_mix_i = @n.xdut.xbias.xmo2.nsg13_lv_pmos[ids]
@@ -61,7 +63,7 @@ let index         = 0
 let f_lo          = 2.181e9
 let t_before_from = 15n
 let t_quiet       = 50n
-let t_trim_end    = 0.8u
+let t_trim_end    = 0.76u
 wrdata params.dat f_lo t_before_from t_quiet t_trim_end
 .endc
 

@@ -3,9 +3,13 @@ Fatrix chain noise testbench
 * chain_noise.spice   Whole-chain noise with the LO frozen
 * ------------------------------------------------------------------------
 * The switches are held with lo_p high, so .noise sees the chain as a
-* linear amplifier. This is an estimate: it leaves out the 2/pi
-* conversion loss of the switching quad and the noise folded from the LO
-* harmonics, so it reads low against a switching chain.
+* linear amplifier. This is an estimate, and a poor one: it leaves out the
+* 2/pi conversion loss of the switching quad and the noise folded from the
+* LO harmonics, and it refers the baseband noise through the gain at RF to
+* the baseband nodes, which the IF capacitors and the channel load short
+* at 2.2 GHz. The 13 to 18 dB that it gave in the first sign-off runs is
+* therefore no figure of the switching chain. The stretch row waits for a
+* better method.
 
 .include common.spice
 .include ../ip/fatrix.spice

@@ -8,6 +8,8 @@ Fatrix receive testbench
 .include receiver.spice
 
 .param t_release = 40n
+.param v_start   = {vdd}
+.param t_ramp    = 1n
 .param t_tone    = 0.72u
 
 * -40 dBm available from 50 ohm is 6.325 mV of EMF peak.

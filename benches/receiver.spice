@@ -8,7 +8,9 @@
 * The bench clock buffer has its own source, so the supply current of the
 * IP is read from VDD alone.
 
-VDD      vdd     0  {vdd}
+* VDD ramps from v_start to vdd in t_ramp; a deck that starts powered sets
+* v_start = vdd. The .op always sees vdd.
+VDD      vdd     0  dc {vdd} pwl(0 {v_start} {t_ramp} {vdd})
 Vbench   vbench  0  {vdd}
 
 * ------------------------------------------------------------------------

@@ -51,8 +51,10 @@ test or run that covers it.
      - serious
      - Gain split 13 dB and 6 dB. The gm pair is linearized for an
        overdrive of at least 0.2 V at ss_cold.
-     - make iip3 (mixer power sweep at ss_cold and ff_cold, outside CI).
-       The chain row waits for the model.
+     - make iip3 (mixer power sweep at ss_cold and ff_cold, outside CI),
+       recorded in Fatrix recorded runs, section 1: -5.4 to -2.9 dBm at
+       ss_cold, about -18 to -16 dBm referred to the chain input, so the
+       fix is not enough yet. The chain row waits for the model.
    * - 3
      - A matched shunt-feedback stage has T below 1 at resonance (0.74
        for 275 and 64 ohm), so a phase margin at a crossing does not
@@ -136,20 +138,25 @@ follows.
        the output during the search. A bit decided on the tone's peak
        leaves up to 24 mV of offset, and done rises normally.
      - serious
-     - search also mutes the LNA while the mixers stay biased. The mute
-       attenuates the LNA by 38 to 42 dB at the four corners (LNA block
-       runs on the schematic).
-     - A calib run with a -40 dBm tone applied throughout is not built yet
-       (signoff/pending)
+     - search also mutes the LNA while the mixers stay biased, so the
+       tone falls by the mute attenuation during the decisions. The
+       residual budget leaves 2.1 mV of slack, so at least 30 dB is
+       asked: the -40 dBm tone then stays below 0.9 mV.
+     - rows lna_mute_attenuation (bench lna_mute, every corner) and
+       residual_offset_with_tone (bench calib_tone: a -40 dBm tone 4 MHz
+       from the LO throughout the search, tt) in the project's
+       configuration
    * - 2
      - The power-up search can end before the bias and the coupled gates
        have settled, so arbitrary codes are kept.
      - serious
-     - rst_n must stay low until the bias has started and the gate bias
-       has settled after vdd reaches 1.14 V (datasheet, trim
-       procedure).
-     - Rule in the README trim procedure. A whole-receiver run from a
-       supply ramp is not built yet (signoff/pending)
+     - rst_n stays low for at least 7 us after vdd reaches 1.14 V: 5 us
+       for the bias start-up row and 2 us for the gate bias (the LNA
+       gate's 10 kohm feed with about 16 pF, tau 0.16 us; the mixer
+       gates' 20 kohm with 3 pF, tau 60 ns).
+     - Rule in the README trim procedure; make ramp, a whole-receiver
+       run from a 1 us supply ramp with rst_n released 7 us after vdd
+       reaches 1.14 V (bench supply_ramp, recorded outside CI)
    * - 3
      - C-only extraction hides the 0.3 ohm of tank wiring that lowers R_T
        from 65 to about 46 ohm, costing 2.5 dB of gain and moving R_in to
@@ -163,8 +170,8 @@ follows.
      - The stability figure alone reports 60 degrees for the inverted
        resonance T = -4/(1 + jx), which encircles -1.
      - serious
-     - The measure counts the net turn of 1 + T over the sweep and gives
-       no value unless it is zero.
+     - The measure counts the net turn of 1 + T over the sweep. Unless
+       the count is zero the run reads 'failed', so the row fails.
      - tests loop.inverted_resonance and case.loop_inverted_resonance
    * - 5
      - The directions of the code and the half-step cell were undefined,

@@ -70,6 +70,22 @@ The failures of the whole-receiver benches are listed in the table below.
      - Cause
      - Fix
    * - calib
+     - At ss_cold two of five mismatch samples failed the dead-circuit
+       guard: an output sat 93 to 100 mV below vdd on a live receiver.
+     - The mixer load carries the difference of the gm pair and bleed
+       currents, 0.05 mA at ss_cold against 0.12 mA at tt, because the
+       tail is starved at ss_cold.
+     - Bleed lowered from 23 to 20 units, so the load carries 0.07 mA at
+       ss_cold (0.14 V drop).
+   * - receive
+     - With the bleed at 18 units and the load at 1.76 kohm, the gain at
+       ss_hot fell from 16.2 to 15.6 dB while every other corner rose.
+     - The larger switch current raised the switch Vgs, so the gm pair's
+       drain-source voltage fell to 0.23 V against its 0.30 V saturation
+       voltage at ss_hot.
+     - Switches widened from 8 to 20 um, bleed at 20 units: the pair has
+       0.31 V at ss_hot.
+   * - calib
      - Five samples at tt had not finished after 30 minutes.
      - Pulse LO sources set 16 breakpoints a period, and ngspice cuts
        trtol to 1 when XSPICE devices are present. The run took about
@@ -85,3 +101,31 @@ The failures of the whole-receiver benches are listed in the table below.
      - The dead-bias guard tripped on a live circuit.
      - PSP gives a PMOS drain current with a negative sign.
      - The bias currents are taken without a sign change.
+
+3 Measurements and sign-off
+===========================
+
+The failures of the measurements and of their use in sign-off are listed
+in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 36 26 26
+
+   * - Part
+     - Failure
+     - Cause
+     - Fix
+   * - startup
+     - The planted start-up fault was not counted as caught by
+       bias_startup in the CI run, although the faulty bias never
+       started.
+     - The post script stopped with an error on the dead run, which
+       sign-off reads as a run that cannot be judged, like a crash, and
+       not as a failed row.
+     - The measures tell a failed circuit (code MEASURE CIRCUIT: a dead
+       bias, a current that never settles, a loop that encircles -1)
+       from a broken input. On a failed circuit the post script prints
+       each figure of its bench as 'failed', the form of a failed
+       ngspice measure, so the row fails; a broken input still stops it
+       with an error.

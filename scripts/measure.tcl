@@ -7,6 +7,17 @@ namespace eval measure {
     variable pi        3.14159265358979323846
 }
 
+# Two kinds of error leave a measure. A broken input (a missing file, a
+# garbled row, lists that do not match) is a plain error: the run has no
+# figure and cannot be judged. A circuit that did not do what is measured
+# (a dead bias, a current that never settles, a loop that encircles -1)
+# raises an error with the code {MEASURE CIRCUIT}: the run was read in
+# full, and its figure is a failure.
+
+proc measure::circuit_failed {message} {
+    return -code error -errorcode {MEASURE CIRCUIT} $message
+}
+
 # ------------------------------------------------------------------------
 # Data files
 # ------------------------------------------------------------------------
@@ -114,6 +125,59 @@ proc measure::s11_db {impedances {reference 50.0}} {
 }
 
 # ------------------------------------------------------------------------
+# Mute attenuation
+# ------------------------------------------------------------------------
+# Gains at the same frequencies with the mute off and on; the figure is
+# the smallest ratio over the band, in dB.
+
+proc measure::attenuation_db {frequencies_on gains_on frequencies_off gains_off} {
+    set count [llength $gains_on]
+    if {$count == 0 || [llength $gains_off] != $count
+            || [llength $frequencies_on] != $count || [llength $frequencies_off] != $count} {
+        error "attenuation needs two sweeps of the same length"
+    }
+    set worst inf
+    foreach f_on $frequencies_on f_off $frequencies_off on $gains_on off $gains_off {
+        if {abs($f_on - $f_off) > 1e-6 * abs($f_on)} {
+            error "the sweeps differ in frequency: $f_on and $f_off"
+        }
+        set off_magnitude [cabs $off]
+        if {$off_magnitude <= 0.0} {
+            error "the muted gain at $f_on is zero"
+        }
+        set worst [expr {min($worst, 20.0 * log10([cabs $on] / $off_magnitude))}]
+    }
+    return $worst
+}
+
+# ------------------------------------------------------------------------
+# Two-tone intercept
+# ------------------------------------------------------------------------
+# With both tones at pin_dbm, IIP3 = P_in + (P_fund - P_IM3)/2. The worse
+# case is taken: the smaller wanted tone against the larger IM3 product.
+
+proc measure::dbm {amplitude {resistance 50.0}} {
+    if {$amplitude <= 0.0} {
+        error "amplitude $amplitude is not positive"
+    }
+    return [expr {10.0 * log10($amplitude * $amplitude / (2.0 * $resistance) / 1e-3)}]
+}
+
+proc measure::iip3_dbm {pin_dbm fundamentals products} {
+    if {[llength $fundamentals] == 0 || [llength $products] == 0} {
+        error "iip3 needs the wanted tones and the IM3 products"
+    }
+    foreach amplitude [concat $fundamentals $products] {
+        if {$amplitude <= 0.0} {
+            error "amplitude $amplitude is not positive"
+        }
+    }
+    set fundamental [tcl::mathfunc::min {*}$fundamentals]
+    set product [tcl::mathfunc::max {*}$products]
+    return [expr {$pin_dbm + 10.0 * log10($fundamental / $product)}]
+}
+
+# ------------------------------------------------------------------------
 # Noise figure
 # ------------------------------------------------------------------------
 # inoise is referred to the source EMF and contains the source resistor's
@@ -167,7 +231,7 @@ proc measure::stability {frequencies returns} {
         set nearest [expr {min($nearest, $distance)}]
         set peak [expr {max($peak, hypot($re, $im))}]
         if {$distance == 0.0} {
-            error "T passes through -1"
+            circuit_failed "T passes through -1"
         }
         set angle [expr {atan2($im, 1.0 + $re)}]
         if {$previous ne {}} {
@@ -188,7 +252,7 @@ proc measure::stability {frequencies returns} {
         error "the encirclement count [format %.2f $count] is undecided; the sweep ends must lie near the real axis"
     }
     if {$whole != 0} {
-        error "T encircles -1 (count $whole), so the closed loop is unstable"
+        circuit_failed "T encircles -1 (count $whole), so the closed loop is unstable"
     }
 
     if {$nearest >= 2.0} {
@@ -241,7 +305,7 @@ proc measure::settle_time {times supply currents targets {threshold 1.14} {toler
             }
         }
         if {$last_out eq [expr {$count - 1}]} {
-            error "$name never enters the band: [lindex $values end] against $target"
+            circuit_failed "$name never enters the band: [lindex $values end] against $target"
         }
         if {$last_out ne {}} {
             set settled [expr {max($settled, [lindex $times [expr {$last_out + 1}]])}]
@@ -396,7 +460,7 @@ proc measure::settle_cycles {clock_edges reset_release done_rise} {
 proc measure::check_outputs {names levels supply {guard 0.1}} {
     foreach name $names level $levels {
         if {$level > $supply - $guard} {
-            error "output $name sits at [format %.3f $level] V, within $guard V of the supply, so the circuit is dead"
+            circuit_failed "output $name sits at [format %.3f $level] V, within $guard V of the supply, so the circuit is dead"
         }
     }
 }
@@ -407,8 +471,11 @@ proc measure::check_currents {running targets} {
             error "no running value of bias current $name"
         }
         set value [dict get $running $name]
-        if {$target <= 0.0 || $value < 0.5 * $target} {
-            error "bias current $name is $value against $target at the operating point"
+        if {$target <= 0.0} {
+            error "the operating-point value of $name is $target, not a running current"
+        }
+        if {$value < 0.5 * $target} {
+            circuit_failed "bias current $name is $value against $target at the operating point, so the circuit is dead"
         }
     }
 }

@@ -4,13 +4,32 @@
 # ------------------------------------------------------------------------
 # Usage: tclsh scripts/post.tcl BENCH [FOLDER]
 # FOLDER defaults to $SIGNOFF_DIR. Any missing or garbled input ends the
-# script with an error, so the run has no figure.
+# script with an error (exit 1), so the run cannot be judged. A run that
+# was read in full but shows the circuit failing (measure.tcl's code
+# {MEASURE CIRCUIT}) prints each of the bench's figures as 'name = failed',
+# the form of an ngspice measure that found nothing, gives the reason on
+# stderr and exits 0, so the row fails on that run.
 
 source [file join [file dirname [info script]] measure.tcl]
 
 namespace eval post {
     variable bias_names {i_lna i_mix_i i_mix_q i_dac_i i_dac_q i_cmp_i i_cmp_q}
     variable out stdout
+    # The figures that each bench's rows read
+    variable figures {
+        input_match {s11_db}
+        lna_noise   {nf_db}
+        lna_mute    {mute_db}
+        mixer_iip3  {pin_dbm gain_db im3_dbc iip3_dbm}
+        chain_noise {nf_db}
+        lna_loop    {phase_margin_deg}
+        startup     {settle_us}
+        calib       {residual_mv settle_cycles}
+        calib_tone  {residual_mv settle_cycles}
+        supply_ramp {settle_us release_after_supply_us settle_cycles residual_mv}
+        receive     {cg_db pdc_mw settle_cycles}
+    }
+    variable err stderr
 }
 
 proc post::figure {name value} {
@@ -55,6 +74,13 @@ proc post::input_match {folder} {
     figure s11_db [measure::s11_db [measure::column $table zin]]
 }
 
+proc post::lna_mute {folder} {
+    set on [table $folder gain_on.dat]
+    set off [table $folder gain_off.dat]
+    figure mute_db [measure::attenuation_db [measure::column $on frequency] [measure::column $on gain] \
+                        [measure::column $off frequency] [measure::column $off gain]]
+}
+
 proc post::lna_noise {folder} {
     set table [table $folder noise.dat]
     figure nf_db [measure::nf_db [measure::column $table inoise_spectrum]]
@@ -70,6 +96,24 @@ proc post::lna_loop {folder} {
     set result [measure::stability [measure::column $table frequency] [measure::column $table t]]
     figure phase_margin_deg [dict get $result margin_deg]
     figure t_peak [dict get $result peak_mag]
+}
+
+# Mixer two-tone run: tones at 2.184 and 2.186 GHz, IF tones at 3 and
+# 5 MHz, IM3 products at 1 and 7 MHz, over the 1 us after the first sample.
+proc post::mixer_iip3 {folder} {
+    set table [table $folder iip3.dat]
+    set times [measure::column $table time]
+    set from [lindex $times 0]
+    set rf [measure::column $table vrf]
+    set bb [measure::column $table vbb]
+    set pin [measure::tone_amplitude $times $rf 2.184e9 $from 2184]
+    set wanted [list [measure::tone_amplitude $times $bb 3e6 $from 3] [measure::tone_amplitude $times $bb 5e6 $from 5]]
+    set products [list [measure::tone_amplitude $times $bb 1e6 $from 1] [measure::tone_amplitude $times $bb 7e6 $from 7]]
+    set pin_dbm [measure::dbm $pin]
+    figure pin_dbm $pin_dbm
+    figure gain_db [expr {20.0 * log10([tcl::mathfunc::min {*}$wanted] / $pin)}]
+    figure im3_dbc [expr {20.0 * log10([tcl::mathfunc::max {*}$products] / [tcl::mathfunc::min {*}$wanted])}]
+    figure iip3_dbm [measure::iip3_dbm $pin_dbm $wanted $products]
 }
 
 # ------------------------------------------------------------------------
@@ -89,13 +133,16 @@ proc post::operating_currents {folder} {
 proc post::startup {folder} {
     variable bias_names
     set targets [operating_currents $folder]
+    set found {}
     foreach ramp {ramp_1us ramp_100us} {
         set table [table $folder $ramp.dat]
         set currents {}
         foreach name $bias_names {
             dict set currents $name [measure::column $table $name]
         }
-        set seconds [measure::settle_time [measure::column $table time] [measure::column $table vdd] $currents $targets]
+        lappend found [measure::settle_time [measure::column $table time] [measure::column $table vdd] $currents $targets]
+    }
+    foreach seconds $found {
         figure settle_us [expr {$seconds * 1e6}]
     }
 }
@@ -120,13 +167,19 @@ proc post::receiver {folder} {
     }
     set done [measure::first_after [measure::crossings $times [measure::column $run done] $half rise] $release]
     if {$done eq {}} {
-        error "done never rises"
+        measure::circuit_failed "done never rises"
     }
     set edges [measure::crossings $times [measure::column $run clk] $half rise]
 
+    # The window after done holds whole LO periods, or whole periods of
+    # f_window where a deck gives it (a tone on the RF input).
     set period [expr {1.0 / [param $values f_lo]}]
+    set window_period $period
+    if {[dict exists $values f_window]} {
+        set window_period [expr {1.0 / [param $values f_window]}]
+    }
     set start [expr {$done + [param $values t_quiet]}]
-    lassign [measure::whole_periods $start [param $values t_trim_end] $period] from to
+    lassign [measure::whole_periods $start [param $values t_trim_end] $window_period] from to
 
     set outputs {bb_ip bb_in bb_qp bb_qn}
     set levels {}
@@ -178,6 +231,43 @@ proc post::calib {folder} {
     }
 }
 
+# Calibration with a tone on the RF input throughout: the residual is the
+# mean over whole tone periods after done.
+proc post::calib_tone {folder} {
+    set state [receiver $folder]
+    dict with state {}
+    figure settle_cycles [measure::settle_cycles $edges $release $done]
+    foreach channel {i q} {
+        set difference [differential $run bb_${channel}p bb_${channel}n]
+        figure residual_mv [expr {abs([measure::mean $times $difference $from $to]) * 1e3}]
+    }
+}
+
+# Power-up from a supply ramp: the bias settling of the whole receiver, the
+# reset release after vdd reaches 1.14 V, and the trim that follows.
+proc post::supply_ramp {folder} {
+    variable bias_names
+    set state [receiver $folder]
+    dict with state {}
+    set currents {}
+    foreach name $bias_names {
+        dict set currents $name [measure::column $run $name]
+    }
+    set supply_column [measure::column $run vdd]
+    set seconds [measure::settle_time $times $supply_column $currents [operating_currents $folder]]
+    figure settle_us [expr {$seconds * 1e6}]
+    set powered [lindex [measure::crossings $times $supply_column 1.14 rise] 0]
+    if {$powered eq {}} {
+        error "vdd never reaches 1.14 V"
+    }
+    figure release_after_supply_us [expr {($release - $powered) * 1e6}]
+    figure settle_cycles [measure::settle_cycles $edges $release $done]
+    foreach channel {i q} {
+        set difference [differential $run bb_${channel}p bb_${channel}n]
+        figure residual_mv [expr {abs([measure::mean $times $difference $from $to]) * 1e3}]
+    }
+}
+
 proc post::receive {folder} {
     set state [receiver $folder]
     offsets $state
@@ -202,7 +292,10 @@ proc post::receive {folder} {
 # ------------------------------------------------------------------------
 
 proc post::main {arguments} {
-    set benches {input_match lna_noise chain_noise lna_loop startup calib receive}
+    variable figures
+    variable out
+    variable err
+    set benches [dict keys $figures]
     if {[llength $arguments] < 1 || [lindex $arguments 0] ni $benches} {
         error "usage: post.tcl BENCH \[FOLDER\], BENCH one of: $benches"
     }
@@ -214,7 +307,15 @@ proc post::main {arguments} {
     } else {
         error "no run folder given and SIGNOFF_DIR is not set"
     }
-    $bench $folder
+    if {[catch {$bench $folder} message options]} {
+        if {[dict get $options -errorcode] ne {MEASURE CIRCUIT}} {
+            return -code error -errorcode [dict get $options -errorcode] $message
+        }
+        puts $err "post.tcl: the circuit failed: $message"
+        foreach name [dict get $figures $bench] {
+            puts $out "$name = failed"
+        }
+    }
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {

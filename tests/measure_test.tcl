@@ -54,9 +54,21 @@ proc near {name script expected tolerance} {
     }
 }
 
+# A broken input: a plain error, never the code of a failed circuit.
 proc fails {name script pattern} {
-    if {[catch {uplevel 1 $script} message]} {
-        report $name [string match -nocase *$pattern* $message] "error was: $message"
+    if {[catch {uplevel 1 $script} message options]} {
+        set circuit [expr {[dict get $options -errorcode] eq {MEASURE CIRCUIT}}]
+        report $name [expr {!$circuit && [string match -nocase *$pattern* $message]}] "error was: $message (circuit code: $circuit)"
+    } else {
+        report $name 0 "returned $message instead of failing"
+    }
+}
+
+# A circuit that did not do what is measured: the code {MEASURE CIRCUIT}.
+proc circuit_fails {name script pattern} {
+    if {[catch {uplevel 1 $script} message options]} {
+        set circuit [expr {[dict get $options -errorcode] eq {MEASURE CIRCUIT}}]
+        report $name [expr {$circuit && [string match -nocase *$pattern* $message]}] "error was: $message (circuit code: $circuit)"
     } else {
         report $name 0 "returned $message instead of failing"
     }
@@ -121,6 +133,33 @@ fails nf.zero_density {measure::nf_db {0}} "not positive"
 fails nf.empty {measure::nf_db {}} "no noise"
 
 # ------------------------------------------------------------------------
+# Two-tone intercept
+# ------------------------------------------------------------------------
+# 0.1 V on 50 ohm is -10 dBm. Wanted tones 1.0 and 0.5, products 0.005 and
+# 0.01: the worse pair is 0.5 against 0.01, 34 dB, so IIP3 = P_in + 17 dB.
+
+near iip3.dbm {measure::dbm 0.1} -10.0 1e-9
+near iip3.worst_last {measure::iip3_dbm -30.0 {1.0 0.5} {0.005 0.01}} -13.0103 1e-3
+near iip3.worst_first {measure::iip3_dbm -30.0 {0.5 1.0} {0.01 0.005}} -13.0103 1e-3
+fails iip3.zero_product {measure::iip3_dbm -30.0 {1.0 0.5} {0.0 0.01}} "not positive"
+fails iip3.no_products {measure::iip3_dbm -30.0 {1.0 0.5} {}} "IM3"
+
+# ------------------------------------------------------------------------
+# Mute attenuation
+# ------------------------------------------------------------------------
+# Gain 4.5 unmuted; muted 0.045 (40 dB) at one point and 0.09 (34 dB) at
+# the other, in both orders. A muted gain above the unmuted one gives a
+# negative figure, so a swapped pair cannot pass.
+
+set f {2.17e9 2.20e9}
+near mute.worst_last {measure::attenuation_db $f {{4.5 0} {0 4.5}} $f {{0.045 0} {0 0.09}}} 33.979 1e-3
+near mute.worst_first {measure::attenuation_db $f {{0 4.5} {4.5 0}} $f {{0.09 0} {0 0.045}}} 33.979 1e-3
+near mute.swapped {measure::attenuation_db $f {{0.045 0} {0.09 0}} $f {{4.5 0} {4.5 0}}} -39.999 1e-3
+fails mute.unequal {measure::attenuation_db $f {{4.5 0}} $f {{0.045 0} {0.09 0}}} "same length"
+fails mute.other_frequencies {measure::attenuation_db $f {{4.5 0} {4.5 0}} {2.17e9 2.21e9} {{0.045 0} {0.09 0}}} "differ in frequency"
+fails mute.zero_muted {measure::attenuation_db $f {{4.5 0} {4.5 0}} $f {{0 0} {0.09 0}}} "zero"
+
+# ------------------------------------------------------------------------
 # Loop stability
 # ------------------------------------------------------------------------
 
@@ -173,7 +212,7 @@ lassign [sweep matched_stage] frequencies returns
 near loop.no_crossing_margin {dict get [measure::stability $frequencies $returns] margin_deg} 60.0 0.1
 near loop.no_crossing_peak {dict get [measure::stability $frequencies $returns] peak_mag} 0.74 0.001
 lassign [sweep inverted_resonance] frequencies returns
-fails loop.inverted_resonance {measure::stability $frequencies $returns} encircles
+circuit_fails loop.inverted_resonance {measure::stability $frequencies $returns} encircles
 lassign [sweep far_loop 1e-3 0.3 200] frequencies returns
 near loop.far_from_minus_one {dict get [measure::stability $frequencies $returns] margin_deg} 180.0 0
 lassign [sweep inverted_resonance 1e-3 1e3 3] frequencies returns
@@ -212,7 +251,7 @@ near startup.slow_first {measure::settle_time $times $supply $currents $targets}
 lassign [startup_run {a 0.1e-6 b 0.2e-6}] times supply currents
 near startup.slow_last {measure::settle_time $times $supply $currents $targets} 0.971e-6 2e-9
 lassign [startup_run {a 0.2e-6 b 0.1e-6} b] times supply currents
-fails startup.dead_mirror {measure::settle_time $times $supply $currents $targets} "never enters"
+circuit_fails startup.dead_mirror {measure::settle_time $times $supply $currents $targets} "never enters"
 fails startup.low_supply {measure::settle_time $times [lmap value $supply {expr {$value * 0.9}}] $currents $targets} "never reaches"
 fails startup.dead_target {measure::settle_time $times $supply $currents {a 0 b 50e-6}} "not a running"
 fails startup.missing_target {measure::settle_time $times $supply $currents {a 50e-6}} "no operating-point"
@@ -270,9 +309,9 @@ fails events.done_before_reset {measure::settle_cycles $edges $done_rise $releas
 # ------------------------------------------------------------------------
 
 near guard.live_outputs {measure::check_outputs {p n} {0.9 0.91} 1.2; expr 1} 1 0
-fails guard.output_at_supply {measure::check_outputs {p n} {0.9 1.15} 1.2} dead
-fails guard.output_at_supply_first {measure::check_outputs {p n} {1.15 0.9} 1.2} dead
-fails guard.half_current {measure::check_currents {a 20e-6 b 50e-6} {a 50e-6 b 50e-6}} "bias current a"
+circuit_fails guard.output_at_supply {measure::check_outputs {p n} {0.9 1.15} 1.2} dead
+circuit_fails guard.output_at_supply_first {measure::check_outputs {p n} {1.15 0.9} 1.2} dead
+circuit_fails guard.half_current {measure::check_currents {a 20e-6 b 50e-6} {a 50e-6 b 50e-6}} "bias current a"
 near guard.live_currents {measure::check_currents {a 45e-6} {a 50e-6}; expr 1} 1 0
 
 # ------------------------------------------------------------------------
@@ -289,11 +328,24 @@ foreach case [lsort [glob -nocomplain -type d [file join $here cases *]]] {
     close $handle
     set bench [lindex $expect 0]
     set post::out [open [file join $scratch case.out] w]
+    set post::err [open [file join $scratch case.err] w]
     set status [catch {post::main [list $bench $case]} message]
     close $post::out
+    close $post::err
     set post::out stdout
+    set post::err stderr
     if {[lindex $expect 1] eq "fails"} {
         report $name [expr {$status != 0 && [string match -nocase "*[lindex $expect 2]*" $message]}] "error was: $message"
+        continue
+    }
+    if {[lindex $expect 1] eq "failed"} {
+        # The circuit fails: every figure of the bench reads 'failed', the
+        # reason goes to stderr, and the post itself ends normally.
+        set printed [string trim [read [set handle [open [file join $scratch case.out]]]]][close $handle]
+        set reason [read [set handle [open [file join $scratch case.err]]]][close $handle]
+        set wanted [join [lmap figure [dict get $post::figures $bench] {string cat "$figure = failed"}] "\n"]
+        set ok [expr {!$status && $printed eq $wanted && [string match -nocase "*[lindex $expect 2]*" $reason]}]
+        report $name $ok "status $status, printed '$printed', reason '$reason' $message"
         continue
     }
     if {$status} {

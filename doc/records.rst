@@ -1,0 +1,100 @@
+.. ------------------------------------------------------------------------
+.. records.rst   Long runs recorded outside CI
+.. ------------------------------------------------------------------------
+
+===========================
+Fatrix recorded runs
+===========================
+
+The runs below take too long for CI. Each is a make target that runs one
+bench of benches/records.toml through ``signoff sim`` on the schematic
+(every block as kit transistors with estimated wire loads), and its
+figures are copied here by hand from the run's output. None comes from an
+extracted layout or from the model.
+
+1 Mixer two-tone power sweep
+============================
+
+Run: ``make iip3``, bench mixer_iip3 at ss_cold and ff_cold, 8, 16, 32 and
+64 mV of EMF a tone. One I mixer with its bias generator, its trim DAC at
+mid-scale, its comparator and the channel filter load; tones at 2.184 and
+2.186 GHz from two 50 ohm sources in series, LO at 2.181 GHz. The input
+level is the power of one tone on 50 ohm at the mixer's rf pin. IM3 is the
+larger of the products at 1 and 7 MHz against the smaller wanted tone at 3
+and 5 MHz, and IIP3 = P_in + (P_fund - P_IM3)/2 at each level.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - EMF a tone
+     - P_in
+     - Gain
+     - IM3
+     - IIP3
+   * - ss_cold
+     - 8 mV
+     - -32.0 dBm
+     - 5.74 dB
+     - -58.8 dBc
+     - -2.6 dBm
+   * - ss_cold
+     - 16 mV
+     - -26.0 dBm
+     - 5.64 dB
+     - -41.2 dBc
+     - -5.4 dBm
+   * - ss_cold
+     - 32 mV
+     - -20.0 dBm
+     - 5.31 dB
+     - -34.3 dBc
+     - -2.9 dBm
+   * - ss_cold
+     - 64 mV
+     - -14.0 dBm
+     - 4.04 dB
+     - -23.5 dBc
+     - -2.2 dBm
+   * - ff_cold
+     - 8 mV
+     - -32.0 dBm
+     - 7.76 dB
+     - -48.7 dBc
+     - -7.7 dBm
+   * - ff_cold
+     - 16 mV
+     - -26.0 dBm
+     - 7.69 dB
+     - -42.8 dBc
+     - -4.6 dBm
+   * - ff_cold
+     - 32 mV
+     - -20.0 dBm
+     - 7.50 dB
+     - -38.3 dBc
+     - -0.8 dBm
+   * - ff_cold
+     - 64 mV
+     - -14.0 dBm
+     - 6.70 dB
+     - -26.9 dBc
+     - -0.6 dBm
+
+Reading of the sweep:
+
+- At 8 mV the products (1e-5 to 7e-5 V) lie near the run's floor, seen as
+  2 to 3e-5 V at 2 and 4 MHz where no product is expected, so those rows
+  are not IIP3 figures.
+- At 64 mV the gain has compressed by 1.7 dB (ss_cold) and 1.1 dB
+  (ff_cold), so that row is past the small-signal range.
+- Between 16 and 32 mV the products do not grow alike: at ss_cold the 1
+  MHz product grows by 18 dB (a slope of 3) but the 7 MHz product by only
+  13 dB for 6 dB more input (at ff_cold 17 and 10 dB). A single IIP3 does
+  not describe the mixer there, and the figure moves with the level. The
+  cause of the uneven 7 MHz product has not been found.
+- Referred to the receiver input through the LNA's voltage gain of 4.5
+  (13 dB), a mixer IIP3 of -5.4 to -2.9 dBm at ss_cold is about -18 to
+  -16 dBm at the chain input, below the chain IIP3 row's -12 dBm. The
+  chain row waits for the model (signoff/pending); this sweep says that
+  the mixer, not the model, is likely to miss it at ss_cold.

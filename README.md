@@ -76,11 +76,11 @@ The pins of the top cell fatrix are listed below. Buses are single pins in SPICE
 
 ## 4 Trim procedure
 
-The tuner holds rst_n low until vdd has reached 1.14 V, the bias has started (5 us at most) and the LNA gate bias has settled. calib_fsm then sets both codes to 10000 and raises search on the first rising clock edge. On each later rising edge it clears the trial bit when the comparator output is high and sets the next lower bit. On the seventh rising edge search falls with the final codes in place, and done rises. A start pulse repeats the search, which the tuner does after a retune and after a change of temperature. While search is high the LNA is muted, so a signal at the antenna does not disturb the decisions.
+The tuner holds rst_n low for at least 7 us after vdd has reached 1.14 V, with the LO running: 5 us for the bias to start (the bias start-up row) and 2 us for the gate bias of the LNA (10 kohm with about 16 pF, tau 0.16 us) and of the mixers (20 kohm with 3 pF, tau 60 ns) to settle. calib_fsm then sets both codes to 10000 and raises search on the first rising clock edge. On each later rising edge it clears the trial bit when the comparator output is high and sets the next lower bit. On the seventh rising edge search falls with the final codes in place, and done rises. A start pulse repeats the search, which the tuner does after a retune and after a change of temperature. While search is high the LNA is muted, so a signal at the antenna does not disturb the decisions.
 
 ## 5 Documents
 
-The design review of the plan and the cases that cover it are in doc/design_review.rst, and each design failure met is in doc/failures.rst.
+The folder doc/ holds three documents: Fatrix design review (the faults found in the plan and the test or run that covers each), Fatrix design failures (each design failure met, with its cause and fix) and Fatrix recorded runs (the long runs made outside CI: the mixer power sweep and the power-up from a supply ramp).
 
 ## 6 Tools
 
