@@ -2,7 +2,6 @@
 # Makefile   Build, simulation and test targets of Fatrix
 # ------------------------------------------------------------------------
 
-SIGNOFF ?= signoff
 CONFIG  := signoff/fatrix.toml
 CORNERS := tt,ss_cold,ss_hot,ff_cold
 SEED    ?= 7
@@ -17,20 +16,21 @@ include rtl/rtl.mk
 # ------------------------------------------------------------------------
 
 typ: all
-	$(SIGNOFF) sim $(CONFIG) receive --corner tt
+	signoff sim $(CONFIG) receive --corner tt
 
+# The mismatch draw SEED: five samples a corner, as the residual row
 calib: all
-	$(SIGNOFF) sim $(CONFIG) calib --corner $(CORNERS) --samples 1 --seed $(SEED)
+	signoff sim $(CONFIG) calib --corner $(CORNERS) --seed $(SEED)
 
 # Mixer two-tone power sweep, 8 to 64 mV of EMF a tone, at the cold
 # corners; recorded outside CI
 iip3: all
-	$(SIGNOFF) sim benches/records.toml mixer_iip3 --corner ss_cold,ff_cold --at tone=0.008,0.016,0.032,0.064
+	signoff sim benches/records.toml mixer_iip3 --corner ss_cold,ff_cold --at tone=0.008,0.016,0.032,0.064
 
 # The whole receiver from a supply ramp, reset released by the trim
 # procedure's rule; about 1.5 h of CPU, recorded outside CI
 ramp: all
-	$(SIGNOFF) sim benches/records.toml supply_ramp --corner tt
+	signoff sim benches/records.toml supply_ramp --corner tt
 
 # ------------------------------------------------------------------------
 # Tests
@@ -41,7 +41,7 @@ test: all
 
 # Every configuration but the locked limits, as tests/run.sh does
 signoff: all
-	for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do $(SIGNOFF) run $$config || exit 1; done
+	for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do signoff run $$config || exit 1; done
 
 clean:
 	rm -rf build

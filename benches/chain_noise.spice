@@ -7,7 +7,7 @@ Fatrix chain noise testbench
 * 2/pi conversion loss of the switching quad and the noise folded from the
 * LO harmonics, and it refers the baseband noise through the gain at RF to
 * the baseband nodes, which the IF capacitors and the channel load short
-* at 2.2 GHz. The 13 to 18 dB that it gave in the first sign-off runs is
+* at 2.2 GHz. The 12 to 18 dB that it gave in the sign-off runs so far is
 * therefore no figure of the switching chain. The stretch row waits for a
 * better method.
 

@@ -145,7 +145,8 @@ follows.
      - rows lna_mute_attenuation (bench lna_mute, every corner) and
        residual_offset_with_tone (bench calib_tone: a -40 dBm tone 4 MHz
        from the LO throughout the search, tt) in the project's
-       configuration
+       configuration; in the CI run of signoff, 38.3 dB at worst
+       (ss_hot) and 1.97 and 2.00 mV
    * - 2
      - The power-up search can end before the bias and the coupled gates
        have settled, so arbitrary codes are kept.
@@ -156,7 +157,9 @@ follows.
        gates' 20 kohm with 3 pF, tau 60 ns).
      - Rule in the README trim procedure; make ramp, a whole-receiver
        run from a 1 us supply ramp with rst_n released 7 us after vdd
-       reaches 1.14 V (bench supply_ramp, recorded outside CI)
+       reaches 1.14 V (bench supply_ramp, Fatrix recorded runs, section
+       2): bias settled 1.03 us after 1.14 V, the same codes and a
+       1.99 mV residual as the powered receive run
    * - 3
      - C-only extraction hides the 0.3 ohm of tank wiring that lowers R_T
        from 65 to about 46 ohm, costing 2.5 dB of gain and moving R_in to

@@ -71,20 +71,25 @@ The failures of the whole-receiver benches are listed in the table below.
      - Fix
    * - calib
      - At ss_cold two of five mismatch samples failed the dead-circuit
-       guard: an output sat 93 to 100 mV below vdd on a live receiver.
+       guard: an output sat 93 to 100 mV below vdd on a live receiver
+       (signoff run, bench calib).
      - The mixer load carries the difference of the gm pair and bleed
        currents, 0.05 mA at ss_cold against 0.12 mA at tt, because the
-       tail is starved at ss_cold.
+       tail is starved at ss_cold (an .op of one mixer with the bias
+       generator and the LO held static, at the four corners; a one-off
+       deck that was not kept).
      - Bleed lowered from 23 to 20 units, so the load carries 0.07 mA at
-       ss_cold (0.14 V drop).
+       ss_cold (0.14 V drop in the same .op).
    * - receive
      - With the bleed at 18 units and the load at 1.76 kohm, the gain at
-       ss_hot fell from 16.2 to 15.6 dB while every other corner rose.
+       ss_hot fell from 16.2 to 15.6 dB while every other corner rose
+       (signoff run, bench receive).
      - The larger switch current raised the switch Vgs, so the gm pair's
        drain-source voltage fell to 0.23 V against its 0.30 V saturation
-       voltage at ss_hot.
+       voltage at ss_hot (the same one-off .op).
      - Switches widened from 8 to 20 um, bleed at 20 units: the pair has
-       0.31 V at ss_hot.
+       0.31 V at ss_hot, and the gain over the corners is 18.1 to
+       20.8 dB (signoff run, bench receive).
    * - calib
      - Five samples at tt had not finished after 30 minutes.
      - Pulse LO sources set 16 breakpoints a period, and ngspice cuts

@@ -7,7 +7,7 @@ Fatrix recorded runs
 ===========================
 
 The runs below take too long for CI. Each is a make target that runs one
-bench of benches/records.toml through ``signoff sim`` on the schematic
+bench through ``signoff sim`` on the schematic
 (every block as kit transistors with estimated wire loads), and its
 figures are copied here by hand from the run's output. None comes from an
 extracted layout or from the model.
@@ -21,7 +21,9 @@ mid-scale, its comparator and the channel filter load; tones at 2.184 and
 2.186 GHz from two 50 ohm sources in series, LO at 2.181 GHz. The input
 level is the power of one tone on 50 ohm at the mixer's rf pin. IM3 is the
 larger of the products at 1 and 7 MHz against the smaller wanted tone at 3
-and 5 MHz, and IIP3 = P_in + (P_fund - P_IM3)/2 at each level.
+and 5 MHz, and IIP3 = P_in + (P_fund - P_IM3)/2 at each level. The eight
+runs ran side by side, about 17 minutes each (wall time, 9 runs on 8
+cores).
 
 .. list-table::
    :header-rows: 1
@@ -98,3 +100,74 @@ Reading of the sweep:
   -16 dBm at the chain input, below the chain IIP3 row's -12 dBm. The
   chain row waits for the model (signoff/pending); this sweep says that
   the mixer, not the model, is likely to miss it at ss_cold.
+
+2 Power-up from a supply ramp
+=============================
+
+Run: ``make ramp``, bench supply_ramp at tt, no mismatch. The whole
+receiver with the calibration logic, vdd ramped from 0 to 1.2 V in 1 us,
+the LO running throughout, and rst_n released by the trim procedure's
+rule: at least 7 us after vdd reaches 1.14 V. The run took 65 minutes
+(wall time, beside 8 to 13 other runs on 8 cores). Its figures:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+     - Meaning
+   * - settle_us
+     - 1.03 us
+     - every bias output of the whole receiver within 1% of its .op value,
+       from vdd at 1.14 V
+   * - release_after_supply_us
+     - 7.05 us
+     - rst_n rising, from vdd at 1.14 V
+   * - settle_cycles
+     - 7
+     - clock cycles from rst_n rising to done
+   * - residual_mv
+     - 1.99 mV (I), 1.99 mV (Q)
+     - output offset after done, over whole LO periods
+   * - code_i, code_q
+     - 16, 16
+     - final trim codes
+
+The codes and residuals equal those of the receive bench at tt, which
+starts powered (1.99 mV on both channels, codes 16 and 16), so a search
+released by the rule decides on settled blocks.
+
+3 Calibration, mismatch draw 7
+==============================
+
+Run: ``make calib SEED=7``, bench calib at the four corners, five samples
+a corner from mismatch draw 7 (the CI run uses draw 0). It ran about 20
+minutes on 8 cores. Residual offset after trim, I and Q together, and the
+final codes:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Offset before trim
+     - Residual after trim
+     - Codes
+   * - tt
+     - -2.77 to 1.49 mV
+     - 0.004 to 3.12 mV
+     - 15 or 16
+   * - ss_cold
+     - -3.77 to 0.81 mV
+     - 0.36 to 2.03 mV
+     - 15 or 16
+   * - ss_hot
+     - -3.36 to 1.10 mV
+     - 0.05 to 3.42 mV
+     - 15 or 16
+   * - ff_cold
+     - -2.35 to 1.68 mV
+     - 0.03 to 2.69 mV
+     - 15 or 16
+
+Every sample took 7 clock cycles, and the worst residual, 3.42 mV at
+ss_hot, is within half of the 8 mV limit.

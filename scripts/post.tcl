@@ -223,6 +223,17 @@ proc post::offsets {state} {
     return $after_offsets
 }
 
+# Residual offsets after done, I then Q, for the benches that have no
+# quiet window before reset release.
+proc post::residuals {state} {
+    dict with state {}
+    set result {}
+    foreach channel {i q} {
+        lappend result [measure::mean $times [differential $run bb_${channel}p bb_${channel}n] $from $to]
+    }
+    return $result
+}
+
 proc post::calib {folder} {
     set state [receiver $folder]
     figure settle_cycles [measure::settle_cycles [dict get $state edges] [dict get $state release] [dict get $state done]]
@@ -237,9 +248,8 @@ proc post::calib_tone {folder} {
     set state [receiver $folder]
     dict with state {}
     figure settle_cycles [measure::settle_cycles $edges $release $done]
-    foreach channel {i q} {
-        set difference [differential $run bb_${channel}p bb_${channel}n]
-        figure residual_mv [expr {abs([measure::mean $times $difference $from $to]) * 1e3}]
+    foreach offset [residuals $state] {
+        figure residual_mv [expr {abs($offset) * 1e3}]
     }
 }
 
@@ -262,9 +272,8 @@ proc post::supply_ramp {folder} {
     }
     figure release_after_supply_us [expr {($release - $powered) * 1e6}]
     figure settle_cycles [measure::settle_cycles $edges $release $done]
-    foreach channel {i q} {
-        set difference [differential $run bb_${channel}p bb_${channel}n]
-        figure residual_mv [expr {abs([measure::mean $times $difference $from $to]) * 1e3}]
+    foreach offset [residuals $state] {
+        figure residual_mv [expr {abs($offset) * 1e3}]
     }
 }
 

@@ -91,6 +91,13 @@ params $folder {f_lo 2.181e9 t_before_from 60e-9 t_quiet 50e-9 t_trim_end 1.0e-6
 write_lines [file join $folder expect] {calib settle_cycles 7 0 offset_before_i_mv 20 0.01 offset_after_i_mv 2 0.01
     offset_before_q_mv -30 0.01 offset_after_q_mv -1 0.01}
 
+# Trim with a 28 mV tone throughout: the residual is the mean over one
+# whole 4 MHz period after done, so the tone drops out.
+set folder [file join $here calib_tone_present]
+receiver_run $folder {stop 1.1e-6 dead 0 offsets {0.020 0.002 -0.030 -0.001} tone 0.028 tone_start 0}
+params $folder {f_lo 2.181e9 t_before_from 60e-9 t_quiet 50e-9 t_trim_end 1.1e-6 f_window 4e6}
+write_lines [file join $folder expect] {calib_tone settle_cycles 7 0 residual_mv 2 0.01 residual_mv 1 0.01}
+
 # Dead bias: outputs at the supply, bias currents at zero, done still rises.
 set folder [file join $here calib_dead_bias]
 receiver_run $folder {stop 1.0e-6 dead 1 offsets {0 0 0 0} tone 0 tone_start 0}

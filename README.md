@@ -18,33 +18,40 @@ Fatrix is a zero-IF receive front end for the 2.17 to 2.20 GHz DVB-SH satellite 
 
 ## 1 Results
 
-The figures below come from simulations of the schematic (every block as kit transistors, estimated wire loads, the tank inductor as a lumped L with series R at Q = 10). None comes from an extracted layout or from the model, which are not built yet. Each names the run that made it: `signoff sim signoff/fatrix.toml BENCH --corner tt` at the typical corner and `signoff run signoff/fatrix.toml` for the corners.
+The figures below come from simulations of the schematic: every block as kit transistors with estimated wire loads, the tank inductor as a lumped L with series R at Q = 10, the logic as calib_fsm under Verilator in d_cosim. None comes from an extracted layout or from the model, which are not built yet. The corner figures come from the CI run of `signoff run signoff/fatrix.toml` (corners tt, ss_cold, ss_hot, ff_cold; lbond 1.8, 2.3 and 2.8 nH where the row asks; five mismatch samples a corner for the calibration rows), and the tt column from the same run.
 
-| Row | Limit | tt | Worst over corners | Run |
+| Row | Limit | tt | Worst over corners | Bench |
 |---|---|---|---|---|
-| Conversion gain, I and Q | 16 to 22 dB | 19.04, 19.04 dB | see signoff/pending | receive, schematic |
-| LNA noise figure | at most 3.5 dB | 2.63 dB | 3.28 dB (ss_hot, 1.8 nH) | lna_noise, schematic |
-| S11 with package | at most -10 dB | -18.3 dB | -12.0 dB (ss_cold, 1.8 nH) | input_match, schematic |
-| Supply power | at most 23 mW | 14.3 mW | (tt only) | receive, schematic |
-| LNA stability margin | at least 45 deg | 56.4 deg | 56.0 deg (ff_cold) | lna_loop, schematic |
-| Bias start-up | at most 5 us | 1.14 us | see signoff/pending | startup, schematic |
-| Residual offset after trim | at most 8 mV | 1.93 mV (I and Q, no mismatch) | see signoff/pending | receive and calib, schematic |
-| Calibration cycles | at most 8 | 7 | see signoff/pending | receive and calib, schematic |
-| Chain IIP3 (model) | at least -12 dBm | not built | | |
-| Chain noise figure (stretch, estimate) | at most 6 dB | see the sign-off report | | chain_noise, schematic |
+| Conversion gain, I and Q | 16 to 22 dB | 20.39, 20.40 dB | 18.10 dB (ss_cold) to 20.78 dB (ff_cold) | receive |
+| LNA noise figure | at most 3.5 dB | 2.63 dB (1.8 nH) | 3.28 dB (ss_hot, 1.8 nH) | lna_noise |
+| S11 with package | at most -10 dB | -18.3 dB (1.8 nH) | -12.1 dB (ss_cold, 1.8 nH) | input_match |
+| Supply power | at most 23 mW | 14.28 mW | (tt only) | receive |
+| LNA stability margin | at least 45 deg | 56.4 deg (2.8 nH) | 55.9 deg (ff_cold, 2.8 nH) | lna_loop |
+| Bias start-up | at most 5 us | 1.14 us (1 us ramp) | 2.2 us (ff_cold, 100 us ramp) | startup |
+| Residual offset after trim | at most 8 mV | 1.52, 1.84 mV (worst sample, I and Q) | 2.04 mV (ss_hot, sample 1) | calib |
+| Calibration cycles | at most 8 | 7 | 7 in every sample | calib |
+| Chain IIP3 (model) | at least -12 dBm | not built; the mixer sweep in Fatrix recorded runs points to about -18 to -16 dBm at ss_cold | | |
+| Chain noise figure (stretch) | at most 6 dB | 13.7 dB | 16.2 dB (ss_hot); the LO-frozen estimate is no figure of the switching chain (signoff/pending) | chain_noise |
+| LNA mute attenuation (review case) | at least 30 dB | 39.8 dB | 38.3 dB (ss_hot) | lna_mute |
+| Residual offset with a -40 dBm tone during the search (review case) | at most 8 mV | 1.97, 2.00 mV | (tt only) | calib_tone |
 
-The typical figures of the receive bench were: offset before trim -1.66 mV (I) and -1.37 mV (Q), after trim +1.93 mV on both, with the final codes printed as code_i and code_q. The corner figures of the LNA benches come from runs at ss_cold, ss_hot and ff_cold with lbond at 1.8, 2.3 and 2.8 nH.
+All rows but the model rows, the logic rows and the stretch row are met. The model rows (chain IIP3, model agreement) and the logic rows (logic bench, reset, routing, setup and hold slack) have no bench yet and stand in signoff/pending. The receive bench at tt also printed the offset before trim, -1.50 mV (I) and -1.38 mV (Q), and after trim +1.99 mV on both, with the codes 16 and 16. Over the 20 calibration samples the final code was 15 or 16 on I and 16 on Q.
 
-The CPU time of each bench at tt, one ngspice thread, is listed below.
+The CPU time of each bench at tt (one ngspice thread; `time signoff sim signoff/fatrix.toml BENCH --corner tt`, with up to 14 runs sharing 8 cores) is listed below. A whole run of `bash .ci/run` on a clean clone took 25.5 minutes (1528 s) on 8 cores, while the CPU-time runs above and the supply-ramp record shared the cores for its first 20 minutes.
 
-| Bench | CPU time at tt |
-|---|---|
-| receive | 13 min |
-| calib | about 9 min for each sample |
-| input_match | 2 s |
-| lna_noise | 3 s |
-| lna_loop | 2 s |
-| startup | 2 s |
+| Bench | Runs at tt | CPU time at tt |
+|---|---|---|
+| receive | 1 | 8.7 min |
+| calib | 5 mismatch samples | 26.5 min, 5.3 min a sample |
+| calib_tone | 1 | 6.4 min |
+| input_match | 3 (bond wires) | 2.2 s |
+| lna_noise | 3 (bond wires) | 2.3 s |
+| lna_loop | 3 (bond wires) | 2.3 s |
+| lna_mute | 1 | 1.6 s |
+| startup | 1 (two ramps) | 1.7 s |
+| chain_noise | 1 | 2.0 s |
+
+Three long runs are recorded outside CI in Fatrix recorded runs: the mixer's two-tone power sweep at ss_cold and ff_cold (`make iip3`), the whole receiver powered up from a 1 us supply ramp with reset released by the trim procedure's rule (`make ramp`), and the calibration at every corner for mismatch draw 7 (`make calib SEED=7`, worst residual 3.42 mV at ss_hot).
 
 ## 2 Set-up
 
@@ -57,7 +64,7 @@ make typ      # builds the logic library, then the whole receiver at typical
 bash .ci/run  # installs what it uses, then make test
 ```
 
-`make test` builds everything from source, runs the measurement tests, runs `signoff run` on each configuration in signoff/, prints signoff/pending and ends with a line `N passed, N failed`. `make calib SEED=7` runs the calibration at every corner for one mismatch draw and prints the offset before and after trim and the final code per channel.
+`make test` builds everything from source, runs the measurement tests, runs `signoff run` on each configuration in signoff/, prints signoff/pending and ends with a line `N passed, N failed`. `make calib SEED=7` runs the calibration at every corner for the mismatch draw 7 (five samples a corner, as the residual row) and prints the offset before and after trim and the final code per channel. `make iip3` and `make ramp` repeat the other two recorded runs.
 
 ## 3 Pins
 
@@ -69,7 +76,7 @@ The pins of the top cell fatrix are listed below. Buses are single pins in SPICE
 | lo_ip, lo_in, lo_qp, lo_qn | in | Quadrature LO, rail to rail |
 | bb_ip, bb_in, bb_qp, bb_qn | out | Baseband outputs to the channel filter |
 | clk | in | 10 MHz calibration clock, the comparators decide on its falling edge |
-| code_i[4:0], code_q[4:0] | in | Trim codes, offset binary, 10000 at mid-scale. A higher code raises bb_p - bb_n by 2 I_u R_L a step (4 mV at tt) |
+| code_i[4:0], code_q[4:0] | in | Trim codes, offset binary, 10000 at mid-scale. A higher code raises bb_p - bb_n by 2 I_u R_L a step, with I_u about 1.47 uA at tt and R_L the mixer load |
 | search | in | High during the search. Lowers bb_p - bb_n by half a step and mutes the LNA |
 | cmp_i, cmp_q | out | Comparator decisions, high when bb_p is above bb_n |
 | vdd, vss | supply | 1.14 to 1.26 V |
@@ -80,7 +87,7 @@ The tuner holds rst_n low for at least 7 us after vdd has reached 1.14 V, with t
 
 ## 5 Documents
 
-The folder doc/ holds three documents: Fatrix design review (the faults found in the plan and the test or run that covers each), Fatrix design failures (each design failure met, with its cause and fix) and Fatrix recorded runs (the long runs made outside CI: the mixer power sweep and the power-up from a supply ramp).
+The folder doc/ holds three documents: Fatrix design review (the faults found in the plan and the test or run that covers each), Fatrix design failures (each design failure met, with its cause and fix) and Fatrix recorded runs (the long runs made outside CI: the mixer power sweep, the power-up from a supply ramp and a calibration with another mismatch draw).
 
 ## 6 Tools
 
