@@ -18,7 +18,7 @@ Fatrix is a zero-IF receive front end for the 2.17 to 2.20 GHz DVB-SH satellite 
 
 ## 1 Results
 
-The figures below come from simulations of the schematic: every block as kit transistors with estimated wire loads, the tank inductor as a lumped L with series R at Q = 10, the logic as calib_fsm under Verilator in d_cosim. None comes from an extracted layout or from the model, which are not built yet. The corner figures come from the CI run of `signoff run signoff/fatrix.toml` (corners tt, ss_cold, ss_hot, ff_cold; lbond 1.8, 2.3 and 2.8 nH where the row asks; five mismatch samples a corner for the calibration rows), and the tt column from the same run.
+The figures below come from simulations of the schematic: every block as kit transistors with estimated wire loads, the tank inductor as a lumped L with series R at Q = 10, the logic as calib_fsm under Verilator in d_cosim. None comes from an extracted layout or from the model, which are not built yet. The corner figures come from the run of `signoff run signoff/fatrix.toml` inside `bash .ci/run` on a clean clone (corners tt, ss_cold, ss_hot, ff_cold; lbond 1.8, 2.3 and 2.8 nH where the row asks; five mismatch samples a corner for the calibration rows), and the tt column from the same run.
 
 | Row | Limit | tt | Worst over corners | Bench |
 |---|---|---|---|---|
@@ -37,7 +37,7 @@ The figures below come from simulations of the schematic: every block as kit tra
 
 All rows but the model rows, the logic rows and the stretch row are met. The model rows (chain IIP3, model agreement) and the logic rows (logic bench, reset, routing, setup and hold slack) have no bench yet and stand in signoff/pending. The receive bench at tt also printed the offset before trim, -1.50 mV (I) and -1.38 mV (Q), and after trim +1.99 mV on both, with the codes 16 and 16. Over the 20 calibration samples the final code was 15 or 16 on I and 16 on Q.
 
-The CPU time of each bench at tt (one ngspice thread; `time signoff sim signoff/fatrix.toml BENCH --corner tt`, with up to 14 runs sharing 8 cores) is listed below. A whole run of `bash .ci/run` on a clean clone took 25.5 minutes (1528 s) on 8 cores, while the CPU-time runs above and the supply-ramp record shared the cores for its first 20 minutes.
+The CPU time of each bench at tt (one ngspice thread; `time signoff sim signoff/fatrix.toml BENCH --corner tt`, with up to 14 runs sharing 8 cores) is listed below. A whole run of `bash .ci/run` on a clean clone took 19.1 minutes (1146 s) on 8 cores with nothing else running, of which the spec check took 1133 s.
 
 | Bench | Runs at tt | CPU time at tt |
 |---|---|---|
