@@ -28,7 +28,7 @@ iip3: all
 	signoff sim benches/records.toml mixer_iip3 --corner ss_cold,ff_cold --at tone=0.008,0.016,0.032,0.064
 
 # The whole receiver from a supply ramp, reset released by the trim
-# procedure's rule; about 1.5 h of CPU, recorded outside CI
+# procedure's rule; about 65 minutes on one core, recorded outside CI
 ramp: all
 	signoff sim benches/records.toml supply_ramp --corner tt
 
