@@ -11,7 +11,7 @@ Fatrix offset calibration testbench with a signal at the antenna
 .include ../ip/fatrix.spice
 .include receiver.spice
 
-.param t_release = 40n
+.param t_release = 90n
 .param v_start   = {vdd}
 .param t_ramp    = 1n
 
@@ -45,7 +45,7 @@ save v(bb_ip) v(bb_in) v(bb_qp) v(bb_qn) vdd#branch v(clk) v(rst_n) v(done)
 + @n.xdut.xbias.xmo1.nsg13_lv_pmos[ids] @n.xdut.xbias.xmo2.nsg13_lv_pmos[ids] @n.xdut.xbias.xmo3.nsg13_lv_pmos[ids]
 + @n.xdut.xbias.xmo4.nsg13_lv_pmos[ids] @n.xdut.xbias.xmo5.nsg13_lv_pmos[ids] @n.xdut.xbias.xmo6.nsg13_lv_pmos[ids]
 + @n.xdut.xbias.xmo7.nsg13_lv_pmos[ids]
-tran 11.46p 0.96u
+tran 11.46p 1.01u
 let i_supply = -vdd#branch
 let i_lna   = @n.xdut.xbias.xmo1.nsg13_lv_pmos[ids]
 let i_mix_i = @n.xdut.xbias.xmo2.nsg13_lv_pmos[ids]
@@ -66,11 +66,10 @@ echo "code_q = $&code_q"
 setplot new
 let index         = 0
 let f_lo          = 2.181e9
-let t_before_from = 15n
 let t_quiet       = 50n
-let t_trim_end    = 0.96u
+let t_trim_end    = 1.01u
 let f_window      = 4e6
-wrdata params.dat f_lo t_before_from t_quiet t_trim_end f_window
+wrdata params.dat f_lo t_quiet t_trim_end f_window
 .endc
 
 .end

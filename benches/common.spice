@@ -61,10 +61,12 @@ Rqn  s_qn  lo_qn  50
 * ------------------------------------------------------------------------
 * 10 MHz calibration clock
 * ------------------------------------------------------------------------
-* First rising edge at half a period, so reset can be released before it.
+* First rising edge after one whole period. The outputs settle at
+* mid-scale before it, so the offset before trim can be read in reset and
+* reset released just ahead of the edge.
 
 .subckt clock_source clk vdd vss
-Vclk  sclk  vss  pulse(0 {vdd} {t_clk/2-0.5n} 1n 1n {t_clk/2-1n} {t_clk})
+Vclk  sclk  vss  pulse(0 {vdd} {t_clk-0.5n} 1n 1n {t_clk/2-1n} {t_clk})
 Rclk  sclk  clk_pin  50
 Xbuf  clk  clk_pin  vdd  vss  sg13g2_buf_4
 .ends clock_source

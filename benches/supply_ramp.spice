@@ -6,14 +6,15 @@ Fatrix power-up testbench: supply ramp, reset release, trim
 * at least 7 us after that: 5 us for the bias start-up row and 2 us for
 * the gate bias (the LNA gate's 10 kohm feed and about 16 pF, tau 0.16
 * us, and the mixer gates' 20 kohm and 3 pF, tau 60 ns). rst_n rises at
-* 8 us, so the search runs on settled blocks. The LO runs throughout.
+* 7.99 us, 10 ns ahead of a rising clock edge, so the search runs on
+* settled blocks. The LO runs throughout.
 * A long run, recorded outside CI (make ramp).
 
 .include common.spice
 .include ../ip/fatrix.spice
 .include receiver.spice
 
-.param t_release = 8u
+.param t_release = 7.99u
 .param v_start   = 0
 .param t_ramp    = 1u
 
@@ -67,10 +68,9 @@ echo "code_q = $&code_q"
 setplot new
 let index         = 0
 let f_lo          = 2.181e9
-let t_before_from = 15n
 let t_quiet       = 50n
 let t_trim_end    = 9u
-wrdata params.dat f_lo t_before_from t_quiet t_trim_end
+wrdata params.dat f_lo t_quiet t_trim_end
 .endc
 
 .end

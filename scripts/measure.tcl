@@ -403,6 +403,25 @@ proc measure::whole_periods {from last period} {
     return [list $from [expr {$from + $count * $period}]]
 }
 
+# Mean over whole periods from 'from' to 'last', read only where the
+# waveform has stopped moving: the means of the two halves may differ by
+# at most tolerance, otherwise the window still holds a settling output.
+proc measure::settled_mean {times values from last period tolerance} {
+    lassign [whole_periods $from $last $period] from to
+    set count [expr {round(($to - $from) / $period)}]
+    if {$count < 2} {
+        error "a settled mean needs at least two periods between $from and $last"
+    }
+    set middle [expr {$from + ($count / 2) * $period}]
+    set first [mean $times $values $from $middle]
+    set second [mean $times $values $middle $to]
+    if {abs($second - $first) > $tolerance} {
+        error [format "the waveform still settles from %.4g to %.4g s: its halves differ by %.3g against %.3g" \
+                   $from $to [expr {$second - $first}] $tolerance]
+    }
+    return [mean $times $values $from $to]
+}
+
 # ------------------------------------------------------------------------
 # Logic events
 # ------------------------------------------------------------------------
@@ -451,6 +470,93 @@ proc measure::settle_cycles {clock_edges reset_release done_rise} {
         error "no clock edge between reset release and done"
     }
     return $count
+}
+
+# ------------------------------------------------------------------------
+# Trim DAC transfer
+# ------------------------------------------------------------------------
+# levels holds the differential output at each code of codes, in any
+# order; every code from 0 to 31 must be there exactly once. The steps
+# keep their sign, so a reversed DAC or two codes out of order show as a
+# negative step. min_step_lsb and max_step_lsb are the smallest and
+# largest step over the size of the mean step.
+
+proc measure::dac_transfer {codes levels {count 32}} {
+    if {[llength $codes] != $count || [llength $levels] != $count} {
+        error "the transfer needs $count codes and $count levels, got [llength $codes] and [llength $levels]"
+    }
+    set by_code {}
+    foreach code $codes level $levels {
+        if {![string is double -strict $code] || $code != round($code) || $code < 0 || $code >= $count} {
+            error "code '$code' is not a whole number from 0 to [expr {$count - 1}]"
+        }
+        set code [expr {int(round($code))}]
+        if {[dict exists $by_code $code]} {
+            error "code $code appears twice"
+        }
+        dict set by_code $code $level
+    }
+
+    set span [expr {[dict get $by_code [expr {$count - 1}]] - [dict get $by_code 0]}]
+    set step [expr {$span / ($count - 1)}]
+    if {$step == 0.0} {
+        circuit_failed "the output does not move from code 0 to code [expr {$count - 1}]"
+    }
+    set min_step inf
+    set max_step -inf
+    set min_code {}
+    for {set code 1} {$code < $count} {incr code} {
+        set difference [expr {[dict get $by_code $code] - [dict get $by_code [expr {$code - 1}]]}]
+        if {$difference < $min_step} {
+            set min_step $difference
+            set min_code $code
+        }
+        set max_step [expr {max($max_step, $difference)}]
+    }
+    return [dict create step $step span $span min_step $min_step max_step $max_step min_code $min_code \
+                min_step_lsb [expr {$min_step / abs($step)}] max_step_lsb [expr {$max_step / abs($step)}]]
+}
+
+# The static sweep gives the shape of the transfer and a run with the LO
+# running gives its scale, from its levels at the lowest and highest code.
+# The static steps are scaled by the ratio of the spans, so the step
+# ratios are those of the static sweep.
+proc measure::running_transfer {static low high {count 32}} {
+    set span [expr {$high - $low}]
+    set static_span [dict get $static span]
+    if {$span * $static_span <= 0.0} {
+        circuit_failed [format "the running span %.4g V and the static span %.4g V differ in sign" $span $static_span]
+    }
+    set scale [expr {$span / $static_span}]
+    return [dict create step [expr {$span / ($count - 1)}] span $span scale $scale \
+                min_step [expr {[dict get $static min_step] * $scale}] min_step_lsb [dict get $static min_step_lsb] \
+                max_step_lsb [dict get $static max_step_lsb]]
+}
+
+# Mean shift of the output when search is raised, over the codes of both
+# transfers.
+proc measure::search_shift {codes_low levels_low codes_high levels_high} {
+    if {[llength $codes_low] == 0 || [llength $codes_low] != [llength $levels_low]
+            || [llength $codes_high] != [llength $levels_high]} {
+        error "search_shift needs matching code and level lists"
+    }
+    set low {}
+    foreach code $codes_low level $levels_low {
+        dict set low $code $level
+    }
+    set sum 0.0
+    set count 0
+    foreach code $codes_high level $levels_high {
+        if {![dict exists $low $code]} {
+            error "code $code has no level with search low"
+        }
+        set sum [expr {$sum + $level - [dict get $low $code]}]
+        incr count
+    }
+    if {$count != [dict size $low]} {
+        error "the transfers with search low and high hold different codes"
+    }
+    return [expr {$sum / $count}]
 }
 
 # ------------------------------------------------------------------------

@@ -28,8 +28,11 @@ namespace eval post {
         calib_tone  {residual_mv settle_cycles}
         supply_ramp {settle_us release_after_supply_us settle_cycles residual_mv}
         receive     {cg_db pdc_mw settle_cycles}
+        dac_transfer {step_mv min_step_lsb max_step_lsb}
     }
     variable err stderr
+    # The offset before trim is wanted to 1/20 of the 4 mV step.
+    variable settled_mv 0.2
 }
 
 proc post::figure {name value} {
@@ -148,6 +151,69 @@ proc post::startup {folder} {
 }
 
 # ------------------------------------------------------------------------
+# Trim DAC transfer
+# ------------------------------------------------------------------------
+# dac.dat holds one operating point a row: code, search (0 or 1) and the
+# two outputs. tran.dat holds the run with the LO running, at code 0 and
+# then code 31, with search low. The step, span and smallest step in mV
+# are those of the running LO; the ratios come from the static sweep.
+
+proc post::dac_transfer {folder} {
+    variable settled_mv
+    set table [table $folder dac.dat]
+    set positive [measure::column $table bb_p]
+    set negative [measure::column $table bb_n]
+    set levels {}
+    foreach column [list $positive $negative] {
+        lappend levels [expr {[tcl::mathop::+ {*}$column] / [llength $column]}]
+    }
+    measure::check_outputs {bb_p bb_n} $levels [supply]
+
+    # Static sweep
+    set transfers {0 {} 1 {}}
+    foreach code [measure::column $table code] search [measure::column $table search] p $positive n $negative {
+        if {$search != 0 && $search != 1} {
+            error "search is '$search', not 0 or 1"
+        }
+        dict lappend transfers [expr {int($search)}] [list $code [expr {$p - $n}]]
+    }
+    set static {}
+    set lists {}
+    foreach search {0 1} {
+        set rows [dict get $transfers $search]
+        set codes [lmap row $rows {lindex $row 0}]
+        set differences [lmap row $rows {lindex $row 1}]
+        dict set static $search [measure::dac_transfer $codes $differences]
+        lappend lists $codes $differences
+    }
+    set shift [measure::search_shift {*}$lists]
+
+    # Running LO
+    set run [table $folder tran.dat]
+    set values [params $folder]
+    set times [measure::column $run time]
+    set difference [differential $run bb_p bb_n]
+    set period [expr {1.0 / [param $values f_lo]}]
+    set tolerance [expr {$settled_mv * 1e-3}]
+    set low [measure::settled_mean $times $difference [param $values t_low_from] [param $values t_low_to] $period $tolerance]
+    set high [measure::settled_mean $times $difference [param $values t_high_from] [param $values t_high_to] $period $tolerance]
+    set running [measure::running_transfer [dict get $static 0] $low $high]
+    set scale [dict get $running scale]
+
+    figure step_mv [expr {[dict get $running step] * 1e3}]
+    figure span_mv [expr {[dict get $running span] * 1e3}]
+    figure static_step_mv [expr {[dict get $static 0 step] * 1e3}]
+    foreach search {0 1} {
+        figure min_step_mv [expr {[dict get $static $search min_step] * $scale * 1e3}]
+        figure min_step_lsb [dict get $static $search min_step_lsb]
+        figure min_step_code [dict get $static $search min_code]
+        figure max_step_lsb [dict get $static $search max_step_lsb]
+    }
+    figure half_step_mv [expr {$shift * $scale * 1e3}]
+    figure half_step_lsb [expr {$shift / abs([dict get $static 0 step])}]
+}
+
+# ------------------------------------------------------------------------
 # Whole receiver
 # ------------------------------------------------------------------------
 # Both transient benches write run.dat (time, the four baseband outputs,
@@ -206,15 +272,17 @@ proc post::differential {run positive negative} {
     return $result
 }
 
-# Offset before trim, in reset at mid-scale, and after done; returns the
-# offsets after trim.
+# Offset before trim, in reset at code 10000 with search low, and after
+# done; returns the offsets after trim. The window before trim runs from
+# t_before_from to reset release and must hold a settled output.
 proc post::offsets {state} {
+    variable settled_mv
     dict with state {}
-    lassign [measure::whole_periods [param $values t_before_from] $release $period] before_from before_to
+    set before_from [param $values t_before_from]
     set after_offsets {}
     foreach channel {i q} {
         set difference [differential $run bb_${channel}p bb_${channel}n]
-        set before [measure::mean $times $difference $before_from $before_to]
+        set before [measure::settled_mean $times $difference $before_from $release $period [expr {$settled_mv * 1e-3}]]
         set after [measure::mean $times $difference $from $to]
         figure offset_before_${channel}_mv [expr {$before * 1e3}]
         figure offset_after_${channel}_mv [expr {$after * 1e3}]

@@ -278,6 +278,29 @@ near window.mean {measure::mean $times $tone 0.3e-6 0.8e-6} 0.9 2e-6
 fails window.outside_run {measure::tone_amplitude $times $tone 4e6 1.0e-6 2} outside
 near window.whole_periods {lindex [measure::whole_periods 0.0 1.0e-9 0.3e-9] 1} 0.9e-9 1e-15
 
+# Offset before trim: 2 mV plus LO ripple, settling from -40 mV with tau
+# 8 ns, rising or falling. From 60 ns the halves differ by 0.03 mV; from
+# 15 ns by 1.2 mV, in either direction.
+proc settling {start final} {
+    global pi
+    set times {}
+    set values {}
+    for {set step 0} {$step <= 50000} {incr step} {
+        set time [expr {$step * 2e-12}]
+        lappend times $time
+        lappend values [expr {$final + ($start - $final) * exp(-$time / 8e-9) + 1e-3 * sin(2 * $pi * 2.181e9 * $time)}]
+    }
+    return [list $times $values]
+}
+set lo_period [expr {1 / 2.181e9}]
+lassign [settling -0.040 0.002] times values
+near settled.rising {measure::settled_mean $times $values 60e-9 100e-9 $lo_period 0.2e-3} 0.002 0.03e-3
+fails settled.rising_early {measure::settled_mean $times $values 15e-9 100e-9 $lo_period 0.2e-3} settles
+lassign [settling 0.040 -0.002] times values
+near settled.falling {measure::settled_mean $times $values 60e-9 100e-9 $lo_period 0.2e-3} -0.002 0.03e-3
+fails settled.falling_early {measure::settled_mean $times $values 15e-9 100e-9 $lo_period 0.2e-3} settles
+fails settled.one_period {measure::settled_mean $times $values 60e-9 60.8e-9 $lo_period 0.2e-3} "two periods"
+
 # ------------------------------------------------------------------------
 # Logic events
 # ------------------------------------------------------------------------
@@ -303,6 +326,74 @@ set release [lindex [measure::crossings $times $reset 0.6 rise] 0]
 set done_rise [lindex [measure::crossings $times $done 0.6 rise] 0]
 near events.cycles {measure::settle_cycles $edges $release $done_rise} 7 0
 fails events.done_before_reset {measure::settle_cycles $edges $done_rise $release} "before reset"
+
+# ------------------------------------------------------------------------
+# Trim DAC transfer
+# ------------------------------------------------------------------------
+# 4 mV a code from -62 mV; a dip at one code shortens the step into it by
+# 1 mV and lengthens the next, so the mean step stays 4 mV.
+
+proc transfer {{dip {}} {sign 1}} {
+    set levels {}
+    for {set code 0} {$code < 32} {incr code} {
+        set level [expr {$sign * (-0.062 + 0.004 * $code)}]
+        if {$code == $dip} {
+            set level [expr {$level - 0.001}]
+        }
+        lappend levels $level
+    }
+    return $levels
+}
+set codes {}
+for {set code 0} {$code < 32} {incr code} {
+    lappend codes $code
+}
+
+set result [measure::dac_transfer $codes [transfer 16]]
+near dac.step {dict get $result step} 0.004 1e-12
+near dac.span {dict get $result span} 0.124 1e-12
+near dac.carry_step {dict get $result min_step} 0.003 1e-12
+near dac.carry_lsb {dict get $result min_step_lsb} 0.75 1e-9
+near dac.carry_code {dict get $result min_code} 16 0
+near dac.largest_step {dict get $result max_step} 0.005 1e-12
+near dac.largest_lsb {dict get $result max_step_lsb} 1.25 1e-9
+near dac.dip_first {dict get [measure::dac_transfer $codes [transfer 1]] min_code} 1 0
+near dac.dip_last {dict get [measure::dac_transfer $codes [transfer 30]] min_code} 30 0
+near dac.dip_last_value {dict get [measure::dac_transfer $codes [transfer 30]] min_step} 0.003 1e-12
+
+# Rows in another order give the same transfer.
+set shuffled [lsort -command {apply {{a b} {expr {(($a * 7) % 32) - (($b * 7) % 32)}}}} $codes]
+set levels [transfer 16]
+near dac.shuffled_rows {dict get [measure::dac_transfer $shuffled [lmap code $shuffled {lindex $levels $code}]] min_step} 0.003 1e-12
+
+# Codes 15 and 16 out of order, and a reversed DAC, give negative steps.
+set swapped [lreplace $levels 15 16 [lindex $levels 16] [lindex $levels 15]]
+near dac.swapped_codes {dict get [measure::dac_transfer $codes $swapped] min_step_lsb} -0.75 1e-9
+set result [measure::dac_transfer $codes [transfer {} -1]]
+near dac.reversed_step {dict get $result step} -0.004 1e-12
+near dac.reversed_lsb {dict get $result min_step_lsb} -1.0 1e-9
+
+fails dac.missing_code {measure::dac_transfer [lrange $codes 0 30] [lrange $levels 0 30]} "32 codes"
+fails dac.repeated_code {measure::dac_transfer [lreplace $codes 31 31 30] $levels} twice
+fails dac.fractional_code {measure::dac_transfer [lreplace $codes 3 3 3.5] $levels} "whole number"
+fails dac.code_out_of_range {measure::dac_transfer [lreplace $codes 31 31 32] $levels} "whole number"
+circuit_fails dac.flat {measure::dac_transfer $codes [lrepeat 32 0.01]} "does not move"
+
+# The running LO at 0.95 times the static span scales every step; a
+# running span of the other sign, or none, is a failed circuit.
+set static [measure::dac_transfer $codes [transfer 16]]
+set result [measure::running_transfer $static -0.0589 0.0589]
+near dac.running_step {dict get $result step} 0.0038 1e-12
+near dac.running_min_step {dict get $result min_step} 0.00285 1e-12
+near dac.running_lsb {dict get $result min_step_lsb} 0.75 1e-9
+circuit_fails dac.running_reversed {measure::running_transfer $static 0.0589 -0.0589} sign
+circuit_fails dac.running_flat {measure::running_transfer $static 0.01 0.01} sign
+
+# Search lowers every code by 2 mV.
+set lowered [lmap level $levels {expr {$level - 0.002}}]
+near dac.search_shift {measure::search_shift $codes $levels $shuffled [lmap code $shuffled {lindex $lowered $code}]} -0.002 1e-12
+fails dac.search_other_codes {measure::search_shift $codes $levels [lrange $codes 0 30] [lrange $lowered 0 30]} "different codes"
+fails dac.search_unknown_code {measure::search_shift [lrange $codes 0 30] [lrange $levels 0 30] [lrange $codes 1 31] [lrange $lowered 1 31]} "no level"
 
 # ------------------------------------------------------------------------
 # Dead-circuit guards

@@ -42,7 +42,9 @@ proc operating_point {folder current} {
 # Reset is released at 100 ns, the clock rises at 50 ns and every 100 ns
 # after, and done rises 1 ns after the seventh rising edge past reset.
 # offsets holds the I and Q differential DC before and after trim; a
-# tone adds a 4 MHz differential tone from tone_start on.
+# tone adds a 4 MHz differential tone from tone_start on. An optional
+# settling pair {start tau} makes both outputs start at the offset start
+# and settle exponentially to their offsets before trim.
 
 proc receiver_run {folder options} {
     global pi bias_names
@@ -52,6 +54,10 @@ proc receiver_run {folder options} {
     lassign [dict get $options offsets] before_i after_i before_q after_q
     set tone_amplitude [dict get $options tone]
     set tone_start [dict get $options tone_start]
+    lassign {0 0} settle_start settle_tau
+    if {[dict exists $options settling]} {
+        lassign [dict get $options settling] settle_start settle_tau
+    }
 
     set lines [list "time bb_ip bb_in bb_qp bb_qn i_supply clk rst_n done [join $bias_names " "]"]
     for {set step 0} {$step * 0.5e-9 <= $stop + 1e-15} {incr step} {
@@ -67,6 +73,11 @@ proc receiver_run {folder options} {
             set trimmed [expr {$time >= 751e-9}]
             set offset_i [expr {$trimmed ? $after_i : $before_i}]
             set offset_q [expr {$trimmed ? $after_q : $before_q}]
+            if {$settle_tau > 0 && !$trimmed} {
+                set decay [expr {exp(-$time / $settle_tau)}]
+                set offset_i [expr {$offset_i + ($settle_start - $offset_i) * $decay}]
+                set offset_q [expr {$offset_q + ($settle_start - $offset_q) * $decay}]
+            }
             set tone_i 0.0
             set tone_q 0.0
             if {$tone_amplitude > 0 && $time >= $tone_start} {
@@ -90,6 +101,24 @@ receiver_run $folder {stop 1.0e-6 dead 0 offsets {0.020 0.002 -0.030 -0.001} ton
 params $folder {f_lo 2.181e9 t_before_from 60e-9 t_quiet 50e-9 t_trim_end 1.0e-6}
 write_lines [file join $folder expect] {calib settle_cycles 7 0 offset_before_i_mv 20 0.01 offset_after_i_mv 2 0.01
     offset_before_q_mv -30 0.01 offset_after_q_mv -1 0.01}
+
+# Outputs that start at -40 mV and settle with tau 8 ns to +2.3 mV (I)
+# and -3.1 mV (Q). From 60 ns to reset release both are within 0.02 mV.
+set folder [file join $here calib_settling]
+receiver_run $folder {stop 1.0e-6 dead 0 offsets {0.0023 0.0011 -0.0031 -0.0007} tone 0 tone_start 0
+    settling {-0.040 8e-9}}
+params $folder {f_lo 2.181e9 t_before_from 60e-9 t_quiet 50e-9 t_trim_end 1.0e-6}
+write_lines [file join $folder expect] {calib offset_before_i_mv 2.3 0.02 offset_before_q_mv -3.1 0.02
+    offset_after_i_mv 1.1 0.01 offset_after_q_mv -0.7 0.01 residual_mv 1.1 0.01 residual_mv 0.7 0.01}
+
+# The same run read from 15 ns, in the first settling. The mean would be
+# 1.69 mV on I against 2.30 mV settled, and the halves of the window
+# differ by 1.2 mV, so the window is refused.
+set folder [file join $here calib_settling_early_window]
+receiver_run $folder {stop 1.0e-6 dead 0 offsets {0.0023 0.0011 -0.0031 -0.0007} tone 0 tone_start 0
+    settling {-0.040 8e-9}}
+params $folder {f_lo 2.181e9 t_before_from 15e-9 t_quiet 50e-9 t_trim_end 1.0e-6}
+write_lines [file join $folder expect] {calib fails settles}
 
 # Trim with a 28 mV tone throughout: the residual is the mean over one
 # whole 4 MHz period after done, so the tone drops out.
@@ -122,6 +151,118 @@ set lines [split $text "\n"]
 lset lines 300 [string range [lindex $lines 300] 0 40]
 write_lines [file join $folder run.dat] $lines
 write_lines [file join $folder expect] {calib fails fields}
+
+# ------------------------------------------------------------------------
+# Trim DAC transfers
+# ------------------------------------------------------------------------
+# Static sweep: 4 mV a code from -62 mV around 0.9 V, the step into code
+# 16 shortened by 1 mV, and search lowering every code by 2 mV. order is
+# ascending or descending, the row order of the file. Running LO: 0.95
+# times the static levels, code 0 until 80 ns and code 31 after, each
+# settling with tau 3 ns; scale -0.95 reverses it.
+
+proc dac_running {folder scale} {
+    global pi
+    set lines [list "time bb_p bb_n"]
+    set low [expr {-0.062 * $scale}]
+    set high [expr {0.062 * $scale}]
+    for {set step 0} {$step * 0.1e-9 <= 150e-9 + 1e-15} {incr step} {
+        set time [expr {$step * 0.1e-9}]
+        if {$time < 80e-9} {
+            set level [expr {$low + 0.01 * exp(-$time / 3e-9)}]
+        } else {
+            set level [expr {$high + ($low - $high) * exp(-($time - 80e-9) / 3e-9)}]
+        }
+        set level [expr {$level + 2e-3 * sin(2 * $pi * 2.181e9 * $time)}]
+        lappend lines [row [list $time [expr {0.9 + $level / 2}] [expr {0.9 - $level / 2}]]]
+    }
+    write_lines [file join $folder tran.dat] $lines
+}
+
+proc dac_run {folder order search_levels dead {scale 0.95} {t_high_from 120e-9}} {
+    dac_running $folder $scale
+    params $folder [list f_lo 2.181e9 t_low_from 50e-9 t_low_to 80e-9 t_high_from $t_high_from t_high_to 150e-9]
+    set lines [list "index code search bb_p bb_n"]
+    set codes {}
+    for {set code 0} {$code < 32} {incr code} {
+        lappend codes $code
+    }
+    if {$order eq "descending"} {
+        set codes [lreverse $codes]
+    }
+    set row 0
+    foreach search $search_levels {
+        foreach code $codes {
+            set difference [expr {-0.062 + 0.004 * $code - ($code == 16 ? 0.001 : 0.0) - ($search == 1 ? 0.002 : 0.0)}]
+            set common [expr {$dead ? 1.2 : 0.9}]
+            lappend lines [row [list $row $code $search [expr {$common + $difference / 2}] [expr {$common - $difference / 2}]]]
+            incr row
+        }
+    }
+    write_lines [file join $folder dac.dat] $lines
+}
+
+set expect_carry {dac_transfer step_mv 3.8 1e-4 span_mv 117.8 3e-3 static_step_mv 4 1e-6
+    min_step_mv 2.85 1e-4 min_step_lsb 0.75 1e-6 min_step_code 16 0 max_step_lsb 1.25 1e-6
+    min_step_mv 2.85 1e-4 min_step_lsb 0.75 1e-6 min_step_code 16 0 max_step_lsb 1.25 1e-6
+    half_step_mv -1.9 1e-4 half_step_lsb -0.5 1e-6}
+
+set folder [file join $here dac_transfer_carry]
+dac_run $folder ascending {0 1} 0
+write_lines [file join $folder expect] $expect_carry
+
+set folder [file join $here dac_transfer_descending]
+dac_run $folder descending {0 1} 0
+write_lines [file join $folder expect] $expect_carry
+
+# Outputs at the supply: the bias is dead.
+set folder [file join $here dac_transfer_dead]
+dac_run $folder ascending {0 1} 1
+write_lines [file join $folder expect] {dac_transfer failed dead}
+
+# The running LO reverses the transfer of the static sweep.
+set folder [file join $here dac_transfer_reversed_running]
+dac_run $folder ascending {0 1} 0 -0.95
+write_lines [file join $folder expect] {dac_transfer failed sign}
+
+# The window at code 31 opens at 85 ns, while the output still settles.
+set folder [file join $here dac_transfer_unsettled]
+dac_run $folder ascending {0 1} 0 0.95 85e-9
+write_lines [file join $folder expect] {dac_transfer fails settles}
+
+# A search level that is neither low nor high.
+set folder [file join $here dac_transfer_half_search]
+dac_run $folder ascending {0 0.5} 0
+write_lines [file join $folder expect] {dac_transfer fails "not 0 or 1"}
+
+# The run stopped after 40 of its 64 rows.
+set folder [file join $here dac_transfer_short]
+dac_run $folder ascending {0 1} 0
+set handle [open [file join $folder dac.dat]]
+set lines [lrange [split [string trim [read $handle]] "\n"] 0 40]
+close $handle
+write_lines [file join $folder dac.dat] $lines
+write_lines [file join $folder expect] {dac_transfer fails "32 codes"}
+
+# A field cut in half.
+set folder [file join $here dac_transfer_garbled]
+dac_run $folder ascending {0 1} 0
+set handle [open [file join $folder dac.dat]]
+set lines [split [read $handle] "\n"]
+close $handle
+lset lines 20 [string range [lindex $lines 20] 0 30]
+write_lines [file join $folder dac.dat] $lines
+write_lines [file join $folder expect] {dac_transfer fails fields}
+
+# No static sweep, then no running-LO run.
+set folder [file join $here dac_transfer_missing]
+file delete -force $folder
+write_lines [file join $folder expect] {dac_transfer fails "dac.dat is missing"}
+
+set folder [file join $here dac_transfer_missing_run]
+dac_run $folder ascending {0 1} 0
+file delete [file join $folder tran.dat]
+write_lines [file join $folder expect] {dac_transfer fails "tran.dat is missing"}
 
 # ------------------------------------------------------------------------
 # Start-up runs
