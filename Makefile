@@ -2,11 +2,14 @@
 # Makefile   Build, simulation and test targets of Fatrix
 # ------------------------------------------------------------------------
 
-CONFIG  := signoff/fatrix.toml
-CORNERS := tt,ss_cold,ss_hot,ff_cold
-SEED    ?= 7
+CONFIG         := signoff/fatrix.toml
+CORNERS        := tt,ss_cold,ss_hot,ff_cold
+SEED           ?= 7
+JOBS           ?= 8
+DRIFT_SAMPLES  ?= 5
+SPREAD_SAMPLES ?= 30
 
-.PHONY: all typ calib iip3 ramp test signoff clean
+.PHONY: all typ calib iip3 ramp drift spread test signoff clean
 all: build/cosim/calib_fsm_cosim.so
 
 include rtl/rtl.mk
@@ -31,6 +34,21 @@ iip3: all
 # procedure's rule; about 65 minutes on one core, recorded outside CI
 ramp: all
 	signoff sim benches/records.toml supply_ramp --corner tt
+
+# Trim at ss_cold, then the codes held at ss_hot on the same mismatch
+# draw; recorded outside CI. The summary runs even when a row is missed.
+drift: all
+	signoff sim benches/records.toml calib_drift --corner ss_cold --samples $(DRIFT_SAMPLES) -j $(JOBS) --out build/signoff/drift; \
+	status=$$?; \
+	tclsh scripts/samples.tcl build/signoff/drift/spec/calib_drift residual_cold_mv residual_hot_mv drift_mv \
+	    offset_before_i_mv offset_before_q_mv && exit $$status
+
+# The calibration with 30 mismatch samples at ss_hot; recorded outside CI
+spread: all
+	signoff sim $(CONFIG) calib --corner ss_hot --samples $(SPREAD_SAMPLES) -j $(JOBS) --out build/signoff/spread; \
+	status=$$?; \
+	tclsh scripts/samples.tcl build/signoff/spread/spec/calib residual_mv offset_before_i_mv offset_before_q_mv \
+	    settle_cycles && exit $$status
 
 # ------------------------------------------------------------------------
 # Tests

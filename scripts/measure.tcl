@@ -560,6 +560,47 @@ proc measure::search_shift {codes_low levels_low codes_high levels_high} {
 }
 
 # ------------------------------------------------------------------------
+# Figures of many runs
+# ------------------------------------------------------------------------
+
+# Figures printed by a post script, 'name = number' a line, as a dict of
+# lists in the printed order. Any other line is garbled.
+proc measure::read_figures {path} {
+    if {![file readable $path]} {
+        error "figure file $path is missing"
+    }
+    set handle [open $path r]
+    set text [read $handle]
+    close $handle
+    set figures {}
+    foreach line [split $text "\n"] {
+        if {[string trim $line] eq ""} {
+            continue
+        }
+        if {![regexp {^(\w+) = (\S+)$} $line -> name value]
+                || ![string is double -strict $value] || [string match -nocase *nan* $value]} {
+            error "figure file $path: '$line' is not a figure"
+        }
+        dict lappend figures $name $value
+    }
+    return $figures
+}
+
+# Mean and sample standard deviation (n - 1).
+proc measure::mean_sigma {values} {
+    set count [llength $values]
+    if {$count < 2} {
+        error "a mean and sigma need at least two values, got $count"
+    }
+    set mean [expr {[tcl::mathop::+ {*}$values] / double($count)}]
+    set sum 0.0
+    foreach value $values {
+        set sum [expr {$sum + ($value - $mean) ** 2}]
+    }
+    return [list $mean [expr {sqrt($sum / ($count - 1))}]]
+}
+
+# ------------------------------------------------------------------------
 # Dead-circuit guards
 # ------------------------------------------------------------------------
 

@@ -29,6 +29,7 @@ namespace eval post {
         supply_ramp {settle_us release_after_supply_us settle_cycles residual_mv}
         receive     {cg_db pdc_mw settle_cycles}
         dac_transfer {step_mv min_step_lsb max_step_lsb}
+        calib_drift {settle_cycles residual_cold_mv residual_hot_mv drift_mv}
     }
     variable err stderr
     # The offset before trim is wanted to 1/20 of the 4 mV step.
@@ -342,6 +343,47 @@ proc post::supply_ramp {folder} {
     figure settle_cycles [measure::settle_cycles $edges $release $done]
     foreach offset [residuals $state] {
         figure residual_mv [expr {abs($offset) * 1e3}]
+    }
+}
+
+# Trim at the run's corner, then the same die at temp_hot with the codes
+# held: the residual there and its drift from the trimmed residual. The
+# warm run is checked before anything is printed, so a dead die prints
+# only failed figures.
+proc post::calib_drift {folder} {
+    variable bias_names
+    variable settled_mv
+    set state [receiver $folder]
+    dict with state {}
+
+    set warm [table $folder hot.dat]
+    set warm_times [measure::column $warm time]
+    set warm_from [param $values t_hot_from]
+    set warm_to [param $values t_hot_to]
+    set outputs {bb_ip bb_in bb_qp bb_qn}
+    set levels {}
+    foreach name $outputs {
+        lappend levels [measure::mean $warm_times [measure::column $warm $name] $warm_from $warm_to]
+    }
+    measure::check_outputs $outputs $levels $vdd
+    set running {}
+    foreach name $bias_names {
+        dict set running $name [measure::mean $warm_times [measure::column $warm $name] $warm_from $warm_to]
+    }
+    measure::check_currents $running [operating_currents $folder]
+    set warm_offsets {}
+    foreach channel {i q} {
+        lappend warm_offsets [measure::settled_mean $warm_times [differential $warm bb_${channel}p bb_${channel}n] \
+                                  $warm_from $warm_to $period [expr {$settled_mv * 1e-3}]]
+    }
+
+    figure settle_cycles [measure::settle_cycles $edges $release $done]
+    set trimmed [offsets $state]
+    figure temp_hot_c [param $values temp_hot]
+    foreach offset $trimmed hot $warm_offsets {
+        figure residual_cold_mv [expr {abs($offset) * 1e3}]
+        figure residual_hot_mv [expr {abs($hot) * 1e3}]
+        figure drift_mv [expr {($hot - $offset) * 1e3}]
     }
 }
 

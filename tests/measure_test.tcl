@@ -9,6 +9,7 @@
 set here [file dirname [file normalize [info script]]]
 source [file join $here .. scripts measure.tcl]
 source [file join $here .. scripts post.tcl]
+source [file join $here .. scripts samples.tcl]
 
 set passed 0
 set failed 0
@@ -394,6 +395,76 @@ set lowered [lmap level $levels {expr {$level - 0.002}}]
 near dac.search_shift {measure::search_shift $codes $levels $shuffled [lmap code $shuffled {lindex $lowered $code}]} -0.002 1e-12
 fails dac.search_other_codes {measure::search_shift $codes $levels [lrange $codes 0 30] [lrange $lowered 0 30]} "different codes"
 fails dac.search_unknown_code {measure::search_shift [lrange $codes 0 30] [lrange $levels 0 30] [lrange $codes 1 31] [lrange $lowered 1 31]} "no level"
+
+# ------------------------------------------------------------------------
+# Figures of many runs
+# ------------------------------------------------------------------------
+# 1, 2, 3 and 4 have mean 2.5 and sample sigma sqrt(5/3) = 1.291.
+
+near spread.mean {lindex [measure::mean_sigma {1 2 3 4}] 0} 2.5 1e-12
+near spread.sigma {lindex [measure::mean_sigma {1 2 3 4}] 1} 1.29099 1e-5
+near spread.sigma_reversed {lindex [measure::mean_sigma {4 3 2 1}] 1} 1.29099 1e-5
+fails spread.one_value {measure::mean_sigma {1}} "at least two"
+
+set path [write_file $scratch/post.log "residual_mv = 1.5\nresidual_mv = -0.25\nsettle_cycles = 7\n"]
+near figures.first {lindex [dict get [measure::read_figures $path] residual_mv] 0} 1.5 0
+near figures.second {lindex [dict get [measure::read_figures $path] residual_mv] 1} -0.25 0
+fails figures.missing {measure::read_figures $scratch/none.log} missing
+fails figures.garbled {measure::read_figures [write_file $scratch/bad.log "residual_mv = 1.5\nresidual_mv 2\n"]} "not a figure"
+fails figures.word {measure::read_figures [write_file $scratch/word.log "residual_mv = high\n"]} "not a figure"
+
+# Three samples, written out of order, of a bench that prints a residual
+# for I and Q and one offset before trim. Sample 10 sorts last.
+proc sample_folder {top name text} {
+    file mkdir [file join $top $name]
+    write_file [file join $top $name post.log] $text
+    write_file [file join $top $name run.log] "Circuit\ncode_i = 12\ncode_q = 19\n"
+}
+set top $scratch/samples
+file delete -force $top
+sample_folder $top ss_hot_sample_10 "offset_before_i_mv = 3\nresidual_mv = 1\nresidual_mv = 4\n"
+sample_folder $top ss_hot_sample_2 "offset_before_i_mv = -1\nresidual_mv = 3\nresidual_mv = 2\n"
+sample_folder $top ss_hot_sample_1 "offset_before_i_mv = 1\nresidual_mv = 2\nresidual_mv = 0\n"
+
+proc summary {arguments} {
+    set samples::out [open $::scratch/samples.out w]
+    set status [catch {samples::main $arguments} message]
+    close $samples::out
+    set samples::out stdout
+    set handle [open $::scratch/samples.out]
+    set text [read $handle]
+    close $handle
+    return [list $status $message $text]
+}
+proc summary_value {text label column} {
+    foreach line [split $text "\n"] {
+        if {[string trim [string range $line 0 33]] eq $label
+                && [regexp {mean\s+(\S+)\s+sigma\s+(\S+)\s+largest magnitude\s+(\S+)} $line -> mean sigma largest]} {
+            return [set $column]
+        }
+    }
+    error "no line '$label'"
+}
+lassign [summary [list $top offset_before_i_mv residual_mv]] status message text
+near samples.offset_mean {summary_value $text offset_before_i_mv mean} 1.0 1e-3
+near samples.offset_sigma {summary_value $text offset_before_i_mv sigma} 2.0 1e-3
+near samples.residual_i_mean {summary_value $text "residual_mv (I)" mean} 2.0 1e-3
+near samples.residual_q_largest {summary_value $text "residual_mv (Q)" largest} 4.0 1e-3
+near samples.residual_pooled_sigma {summary_value $text residual_mv sigma} 1.414 1e-3
+near samples.order {expr {[string first ss_hot_sample_2 $text] < [string first ss_hot_sample_10 $text]}} 1 0
+near samples.codes {regexp {ss_hot_sample_1 .* 12 +19} $text} 1 0
+
+sample_folder $top ss_hot_sample_3 "offset_before_i_mv = failed\nresidual_mv = failed\n"
+lassign [summary [list $top offset_before_i_mv residual_mv]] status message text
+near samples.failed_sample {expr {$status == 1 && [string match "*1 of 4*" $message] && [string match "*ss_hot_sample_3: the circuit failed*" $text]}} 1 0
+file delete [file join $top ss_hot_sample_3 post.log]
+lassign [summary [list $top offset_before_i_mv residual_mv]] status message text
+near samples.missing_figures {expr {$status == 1 && [string match "*ss_hot_sample_3: no figures*" $text]}} 1 0
+file delete -force [file join $top ss_hot_sample_3]
+lassign [summary [list $top offset_before_q_mv]] status message text
+near samples.absent_figure {expr {$status == 1 && [string match "*prints no offset_before_q_mv*" $message]}} 1 0
+lassign [summary [list $scratch/none offset_before_i_mv]] status message text
+near samples.no_folder {expr {$status == 1 && [string match "*no sample folders*" $message]}} 1 0
 
 # ------------------------------------------------------------------------
 # Dead-circuit guards

@@ -120,6 +120,49 @@ receiver_run $folder {stop 1.0e-6 dead 0 offsets {0.0023 0.0011 -0.0031 -0.0007}
 params $folder {f_lo 2.181e9 t_before_from 15e-9 t_quiet 50e-9 t_trim_end 1.0e-6}
 write_lines [file join $folder expect] {calib fails settles}
 
+# Trim drift: the trimmed run above, then the die warmed with the codes
+# held. The outputs settle with tau 8 ns from zero to +3.5 mV (I) and
+# -2.5 mV (Q), a drift of +1.5 and -1.5 mV from the trimmed +2 and -1 mV.
+proc warm_run {folder offsets supply_level current} {
+    global bias_names
+    lassign $offsets offset_i offset_q
+    set lines [list "time bb_ip bb_in bb_qp bb_qn [join $bias_names " "]"]
+    for {set step 0} {$step * 0.25e-9 <= 200e-9 + 1e-15} {incr step} {
+        set time [expr {$step * 0.25e-9}]
+        set settled [expr {1.0 - exp(-$time / 8e-9)}]
+        set i [expr {$offset_i * $settled}]
+        set q [expr {$offset_q * $settled}]
+        lappend lines [row [list $time [expr {$supply_level + $i / 2}] [expr {$supply_level - $i / 2}] \
+                                 [expr {$supply_level + $q / 2}] [expr {$supply_level - $q / 2}] \
+                                 {*}[lrepeat [llength $bias_names] $current]]]
+    }
+    write_lines [file join $folder hot.dat] $lines
+}
+
+set drift_params {f_lo 2.181e9 t_before_from 60e-9 t_quiet 50e-9 t_trim_end 1.0e-6
+    t_hot_from 60e-9 t_hot_to 200e-9 temp_hot 105}
+set folder [file join $here calib_drift_warmed]
+receiver_run $folder {stop 1.0e-6 dead 0 offsets {0.020 0.002 -0.030 -0.001} tone 0 tone_start 0}
+warm_run $folder {0.0035 -0.0025} 0.85 75e-6
+params $folder $drift_params
+write_lines [file join $folder expect] {calib_drift settle_cycles 7 0 offset_before_i_mv 20 0.01 offset_before_q_mv -30 0.01
+    temp_hot_c 105 0 residual_cold_mv 2 0.01 residual_hot_mv 3.5 0.01 drift_mv 1.5 0.01
+    residual_cold_mv 1 0.01 residual_hot_mv 2.5 0.01 drift_mv -1.5 0.01}
+
+# The warm die's outputs sit at the supply.
+set folder [file join $here calib_drift_dead_warm]
+receiver_run $folder {stop 1.0e-6 dead 0 offsets {0.020 0.002 -0.030 -0.001} tone 0 tone_start 0}
+warm_run $folder {0.0035 -0.0025} 1.2 75e-6
+params $folder $drift_params
+write_lines [file join $folder expect] {calib_drift failed dead}
+
+# The warm run is missing.
+set folder [file join $here calib_drift_missing_warm]
+receiver_run $folder {stop 1.0e-6 dead 0 offsets {0.020 0.002 -0.030 -0.001} tone 0 tone_start 0}
+file delete -force [file join $folder hot.dat]
+params $folder $drift_params
+write_lines [file join $folder expect] {calib_drift fails "hot.dat is missing"}
+
 # Trim with a 28 mV tone throughout: the residual is the mean over one
 # whole 4 MHz period after done, so the tone drops out.
 set folder [file join $here calib_tone_present]
