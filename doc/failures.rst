@@ -6,8 +6,9 @@
 Fatrix design failures
 =======================
 
-Each failure met while the first cut was built is listed below with its
-cause and fix. All were seen in schematic simulations.
+Each failure met while the receiver and its testbenches were built is
+listed below with its cause and fix. All were seen in schematic
+simulations.
 
 1 Blocks
 ========
@@ -55,6 +56,20 @@ The failures of the leaf blocks are listed in the table below.
      - 4.6 us to settle on the 1 us ramp.
      - About 30 pF of gate area on pbias with 4 um PMOS.
      - PMOS length 2 um, settling 1.1 us.
+   * - trim_dac
+     - The smallest step between adjacent codes is 0.78 of the mean step
+       at ss_cold sample 3, against the trim_monotonic row's 0.8, and
+       0.89 to 0.91 without mismatch at every corner, always at the code
+       7 to 8 carry (``signoff sim signoff/fatrix.toml dac_transfer``,
+       four corners, five samples).
+     - The 8-unit and 4-unit switches have the width of the 1-unit
+       switch, so they run at a higher current density. Their sources sit
+       lower and give about 1% less current a unit.
+     - Open, the row stands in signoff/pending. A copy of the DAC with
+       switch widths in proportion to the bit weight (4, 2, 1, 0.5 and
+       0.25 um, the half-step switch as the LSB) gave 0.99 at tt and
+       ss_cold without mismatch. Widening the 8-unit switch alone moved
+       the short step to the major carry (0.84 at ss_cold).
 
 2 Whole receiver
 ================
@@ -106,6 +121,18 @@ The failures of the whole-receiver benches are listed in the table below.
      - The dead-bias guard tripped on a live circuit.
      - PSP gives a PMOS drain current with a negative sign.
      - The bias currents are taken without a sign change.
+   * - calib, receive
+     - The offset before trim read -1.03 mV in calib sample 1 at tt in
+       the CI run, while the output settles to +2.29 mV at code 10000
+       with search low (``signoff sim signoff/fatrix.toml calib --corner
+       tt --samples 2``; the old window reads -1.08 mV in the same run).
+     - The window ran from 15 to 40 ns after the operating point, while
+       the outputs were still settling from about -55 mV. The settling
+       has a tail to about 60 ns from the mixer gate bias.
+     - The clock's first rising edge is at 100 ns and reset is released
+       at 90 ns, so the window runs from 60 ns to reset release. The
+       measure refuses a window whose halves differ by more than 0.2 mV.
+       Each whole-receiver run is 50 ns longer.
 
 3 Measurements and sign-off
 ===========================
@@ -121,6 +148,26 @@ in the table below.
      - Failure
      - Cause
      - Fix
+   * - dac_transfer
+     - With both LO inputs held at vdd, the static sweep gave a step of
+       3.20 mV at tt. With one switch of each pair on, it gave 4.42 mV,
+       over the trim_step row's 4.4 mV. A 150 ns run with the LO running
+       gave 4.19 mV (bench dac_transfer at tt).
+     - With every switch on, each pair's switches couple the two outputs
+       through their drain conductance. With one switch on, the overlap
+       of the running LO, which couples them for part of each period, is
+       missing.
+     - The static sweep, with one switch of each pair on, gives the
+       shape of the transfer and the step ratios. The run with the LO
+       running, from code 0 to code 31, gives the span, and the steps in
+       mV are scaled by it.
+   * - dac_transfer
+     - The sweep stopped with "Option 'singlescale' not possible".
+     - Each .op makes a new current plot, and a 'let' of a name that also
+       exists in the constants plot writes there instead.
+     - The sweep's vectors are created in the constants plot before the
+       first .op and are named with their plot after it. The output
+       vectors have names of their own.
    * - startup
      - The planted start-up fault was not counted as caught by
        bias_startup in the CI run, although the faulty bias never

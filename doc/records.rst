@@ -137,6 +137,11 @@ The codes and residuals equal those of the receive bench at tt, which
 starts powered (1.99 mV on both channels, codes 16 and 16), so a search
 released by the rule decides on settled blocks.
 
+The run was made with reset released at 8 us and the first clock edge
+at 50 ns. The clock's first edge has since moved to 100 ns, so the deck
+now releases reset at 7.99 us, 10 ns ahead of a rising edge (7.04 us
+after vdd reaches 1.14 V). The run has not been repeated since.
+
 3 Calibration, mismatch draw 7
 ==============================
 
@@ -171,3 +176,101 @@ final codes:
 
 Every sample took 7 clock cycles, and the worst residual, 3.42 mV at
 ss_hot, is within half of the 8 mV limit.
+
+The offsets before trim in this table were read from 15 to 40 ns after
+the operating point, while the outputs were still settling, so they are
+not the offset at code 10000 (Fatrix design failures, section 2). The
+window now runs from 60 ns to reset release at 90 ns. The run has not
+been repeated since.
+
+4 Trim drift from ss_cold to ss_hot
+===================================
+
+Run: ``make drift``, bench calib_drift of the record configuration at
+ss_cold, five mismatch samples (``DRIFT_SAMPLES``), then
+``scripts/samples.tcl`` over the sample folders. The whole receiver is
+trimmed at ss_cold as in the calib bench. The final codes and a low
+search are then driven through kit multiplexers (sg13g2_mux2_1) from
+bench sources, the temperature is raised to 105 C with ``option temp``,
+and a 200 ns run with the LO running gives the residual on the warm die.
+The row drift_residual holds it to 8 mV.
+
+The mismatch draw is held across the two temperatures because both parts
+are one ngspice run, which keeps its draw. ss_cold and ss_hot differ only
+in temperature (ss models, wcs passives, 1.14 V), so the second part is
+the ss_hot corner. This was checked with two diode-connected NMOS and an
+rppd resistor. An operating point at ss_cold followed by ``option temp =
+105`` gave the same node voltages, to every printed digit, as a separate
+run at ss_hot with the same sample, and each sample's seed is its number
+at every corner. A ``reset`` restores the corner's temperature, so the
+deck uses none after the change.
+
+The target was proved on two samples (``make drift JOBS=2
+DRIFT_SAMPLES=2``, 11 minutes on two cores, about 11 CPU-minutes a
+sample). The full run of five samples has not been made. The figures of
+the two samples are listed below, I then Q. The drift is the residual at
+ss_hot less the residual at ss_cold, with its sign.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Sample
+     - Offset before trim (ss_cold)
+     - Codes
+     - Residual at ss_cold
+     - Residual at ss_hot
+     - Drift
+   * - 1
+     - 3.66, 1.31 mV
+     - 15, 16
+     - 0.50, 1.33 mV
+     - 0.49, 1.56 mV
+     - -0.01, +0.23 mV
+   * - 2
+     - 1.52, -1.04 mV
+     - 15, 16
+     - 1.85, 1.04 mV
+     - 2.54, 0.26 mV
+     - -0.69, +1.30 mV
+
+The largest residual at ss_hot, 2.54 mV, is within a third of the 8 mV
+limit. The trim step grows from 3.06 mV at ss_cold to 4.64 mV at ss_hot
+(bench dac_transfer, no mismatch), so a residual that tracks I R_L grows
+about 1.5 times.
+
+5 Calibration spread at ss_hot
+==============================
+
+Run: ``make spread``, the calib bench at ss_hot with 30 mismatch samples
+(``SPREAD_SAMPLES``), then ``scripts/samples.tcl``, which prints the
+residual, offset before trim and final codes of every sample, and the
+mean and sample sigma (n - 1) of each figure over the samples. The
+offset before trim is read at code 10000 with search low, from 60 ns to
+reset release at 90 ns.
+
+The target was proved on two samples (``make spread JOBS=2
+SPREAD_SAMPLES=2``, 8.4 minutes on two cores, about 8.3 CPU-minutes a
+sample). The full run of 30 samples has not been made. The two samples
+gave the figures below, I then Q.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Sample
+     - Offset before trim
+     - Codes
+     - Residual
+     - Cycles
+   * - 1
+     - 2.63, 2.03 mV
+     - 15, 16
+     - 1.60, 2.04 mV
+     - 7
+   * - 2
+     - -0.81, -0.77 mV
+     - 16, 16
+     - 0.78, 0.76 mV
+     - 7
+
+Two samples give no useful sigma. The 30-sample run is needed for the
+mean and sigma of the offset before trim.
