@@ -65,11 +65,23 @@ The failures of the leaf blocks are listed in the table below.
      - The 8-unit and 4-unit switches have the width of the 1-unit
        switch, so they run at a higher current density. Their sources sit
        lower and give about 1% less current a unit.
-     - Open, the row stands in signoff/pending. A copy of the DAC with
-       switch widths in proportion to the bit weight (4, 2, 1, 0.5 and
-       0.25 um, the half-step switch as the LSB) gave 0.99 at tt and
-       ss_cold without mismatch. Widening the 8-unit switch alone moved
-       the short step to the major carry (0.84 at ss_cold).
+     - Every switch is now the 1 um unit switch repeated with m as often as
+       its source (16, 8, 4, 2 and 1, the half-step switch once), so every
+       source sits at the same voltage. Smallest step 0.91 and largest
+       1.14 of the mean step over four corners and five samples
+       (``signoff sim signoff/fatrix.toml dac_transfer``).
+   * - trim_dac
+     - Switch widths in proportion to the bit weight (4, 2, 1, 0.5 and
+       0.25 um, the half-step switch 0.25 um) cleared the code 7 to 8
+       carry, but the major carry rose to 1.10 of the mean step on
+       average and 1.23 at ss_cold sample 1, against the
+       trim_largest_step row's 1.2 (the same bench at ss_cold and tt,
+       five samples each).
+     - The narrow switches of the low bits have a higher threshold than
+       the wide ones, so equal current density does not give equal
+       gate-source voltage, and the low bits lost current.
+     - Switches built from one unit device repeated with m (previous
+       row).
 
 2 Whole receiver
 ================
