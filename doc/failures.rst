@@ -36,6 +36,55 @@ The failures of the leaf blocks are listed in the table below.
        phase then set the input impedance.
      - About 70% of the tank capacitance is an NMOS gate capacitor, whose
        corner shift opposes the MIM's.
+   * - lna
+     - With the input device and cascode in the kit's RF model as single
+       devices of 90 and 50 fingers, the noise figure was 6.35 dB and S11
+       -11.4 dB (benches lna_noise and input_match, ss_hot and ss_cold,
+       1.8 nH).
+     - The RF model puts its 40 ohm gate resistance once in every device,
+       whatever its finger count.
+     - Input device and cascode built from unit devices repeated with m.
+   * - lna
+     - Four-finger units (4 um fingers, m = 22) read 3.55 dB, and
+       four-finger units of 2 um fingers 3.72 dB, against 3.44 dB with
+       single-finger units (bench lna_noise, ss_hot, 1.8 nH).
+     - Fewer units leave more gate resistance, and narrow fingers add the
+       RF model's fixed edge charge of each finger to the gate
+       capacitance.
+     - Two-finger units of 5 x 0.13 um, the source on both sides, 40 of
+       them for 1.0 ohm of gate resistance.
+   * - lna
+     - Units of 8 um fingers drew 10.6 mA against 9.1 mA with 4 um fingers
+       at the same width ratio to the replica (bench input_match, ss_hot).
+     - The narrow replica and the wide fingers differ in their width
+       effects, so the mirror ratio is not the width ratio.
+     - The replica width is set from the simulated current, 9.9 mA at tt.
+   * - lna
+     - With the tank capacitance all MIM, the tank resonance moved from
+       2.126 to 2.367 GHz over the corners and S11 fell to -6.0 dB at
+       ff_cold (benches input_match and lna_mute).
+     - MIM moves by +10 and -10% with the capacitor corner.
+     - The tank keeps 70% NMOS gate capacitance, whose corner shift
+       opposes the MIM's, now with short channels (next row).
+   * - lna
+     - A tank MOS capacitor of four-finger units (5 x 0.3 um) has a Q of
+       20 in the RF model (a short .ac of the capacitor alone at the four
+       corners, a one-off deck that was not kept).
+     - The 40 ohm gate resistance of each device sets the Q, so a larger
+       device has a lower Q.
+     - 366 two-finger units of 3 x 0.2 um, Q 62 to 67, with two MIM plates
+       for 30% of the capacitance. The resonance holds within 0.75%.
+   * - lna
+     - With the new tank centred at 2.185 GHz, S11 was -10.7 dB at ss_cold
+       and 1.8 nH, with -25 ohm of reactance at the board (bench
+       input_match).
+     - The gate and pad present about 0.8 pF, so the real part at the
+       board cannot exceed 1/(2 omega C), about 45 ohm, and the low gm of
+       the cold corner raises the reactance.
+     - LNA current 9.9 mA at tt, cascode as wide as the input device (less
+       Miller capacitance), input coupling 25 pF, cascode gate 6 pF, and
+       the resonance placed 0.6% above the band centre. S11 is -13.0 dB at
+       the worst corner and bond wire.
    * - bias
      - Supply sensitivity of 35 to 40 %/V, too slow on the 100 us ramp at
        ff_cold.
