@@ -17,13 +17,15 @@
 * ------------------------------------------------------------------------
 * RF source, 50 ohm port
 * ------------------------------------------------------------------------
-* The source resistor is held at 290 K by its instance temperature, so
-* noise figure refers to the standard noise temperature at every corner.
-* amp is the EMF peak; -40 dBm available is 6.325 mV.
+* The port resistor is noiseless, and the noise measures add the
+* source's own 4kTR at 290 K. An instance temperature does not serve:
+* ngspice 45 gives such a resistor the noise of that temperature plus
+* TNOM, 317 K for temp=16.85. amp is the EMF peak; -40 dBm available is
+* 6.325 mV.
 
 .subckt rf_source board vss params: amp=0 freq=2.185e9 delay=0 acmag=0
 Vemf   emf  vss  dc 0 ac {acmag} sin(0 {amp} {freq} {delay})
-Rport  emf  board  50  temp=16.85
+Rport  emf  board  50  noisy=0
 .ends rf_source
 
 * ------------------------------------------------------------------------

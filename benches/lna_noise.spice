@@ -45,8 +45,8 @@ op
 noise v(tank) v.xsrc.vemf lin 31 2.17G 2.20G
 setplot noise1
 
-* Noise figure against the 50 ohm source at 290 K
-let nf = 10 * log10(inoise_spectrum^2 / (4 * 1.380649e-23 * 290 * 50))
+* Added noise over that of the 50 ohm source at 290 K
+let nf = 10 * log10(1 + inoise_spectrum^2 / (4 * 1.380649e-23 * 290 * 50))
 let nf_peek_db = vecmax(nf)
 print nf_peek_db
 

@@ -183,3 +183,14 @@ in the table below.
        each figure of its bench as 'failed', the form of a failed
        ngspice measure, so the row fails; a broken input still stops it
        with an error.
+   * - lna_noise
+     - The noise figure read 0.21 to 0.26 dB high at every corner, 2.94
+       against 2.73 dB at ss_hot and 1.8 nH (bench lna_noise, four
+       corners). A .noise run of a bare resistor gave its noise
+       temperature as 317 K.
+     - ngspice 45 gives a resistor with an instance temperature the noise
+       of that temperature raised by TNOM (27 C), so the 50 ohm port set
+       to 16.85 C made the noise of 317 K, not 290 K.
+     - The port resistor is noiseless, and the measure adds the source's
+       4kTR at 290 K: F = 1 + added/source. The corrected figures equal
+       the old ones less 27/290 in F at every corner and bond wire.

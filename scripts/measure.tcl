@@ -180,8 +180,9 @@ proc measure::iip3_dbm {pin_dbm fundamentals products} {
 # ------------------------------------------------------------------------
 # Noise figure
 # ------------------------------------------------------------------------
-# inoise is referred to the source EMF and contains the source resistor's
-# own noise, so F is its ratio to the source resistor's 4kTR at 290 K.
+# inoise is referred to the source EMF and holds only the noise that the
+# circuit adds, because the bench's port resistor is noiseless. F is one
+# plus its ratio to the source resistor's 4kTR at 290 K.
 
 proc measure::nf_db {densities {resistance 50.0} {kelvin 290.0}} {
     variable boltzmann
@@ -194,7 +195,7 @@ proc measure::nf_db {densities {resistance 50.0} {kelvin 290.0}} {
         if {$density <= 0.0} {
             error "noise density $density is not positive"
         }
-        set worst [expr {max($worst, 10.0 * log10($density * $density / $source))}]
+        set worst [expr {max($worst, 10.0 * log10(1.0 + $density * $density / $source))}]
     }
     return $worst
 }

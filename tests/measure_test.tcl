@@ -124,11 +124,15 @@ fails s11.empty {measure::s11_db {}} "no impedance"
 # Noise figure
 # ------------------------------------------------------------------------
 
+# The densities are the added noise only: as much as the source gives
+# F = 2, half of it in power F = 1.5, three times it F = 4.
+
 set source_density [expr {sqrt(4 * 1.380649e-23 * 290 * 50)}]
-near nf.source_only {measure::nf_db [list $source_density]} 0 1e-6
-near nf.doubled_power {measure::nf_db [list [expr {$source_density * sqrt(2)}]]} 3.0103 1e-3
-near nf.worst_last {measure::nf_db [list $source_density [expr {$source_density * 2}]]} 6.0206 1e-3
-near nf.worst_first {measure::nf_db [list [expr {$source_density * 2}] $source_density]} 6.0206 1e-3
+near nf.added_equal {measure::nf_db [list $source_density]} 3.0103 1e-3
+near nf.added_half {measure::nf_db [list [expr {$source_density * sqrt(0.5)}]]} 1.7609 1e-3
+near nf.tiny {measure::nf_db [list 1e-15]} 0 1e-6
+near nf.worst_last {measure::nf_db [list $source_density [expr {$source_density * sqrt(3)}]]} 6.0206 1e-3
+near nf.worst_first {measure::nf_db [list [expr {$source_density * sqrt(3)}] $source_density]} 6.0206 1e-3
 fails nf.zero_density {measure::nf_db {0}} "not positive"
 fails nf.empty {measure::nf_db {}} "no noise"
 
