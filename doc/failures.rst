@@ -85,6 +85,15 @@ The failures of the leaf blocks are listed in the table below.
        Miller capacitance), input coupling 25 pF, cascode gate 6 pF, and
        the resonance placed 0.6% above the band centre. S11 is -13.0 dB at
        the worst corner and bond wire.
+   * - lna
+     - The two-tone run at tt made 24,900 time points in its first
+       nanosecond, against 206 with the default model (bench lna_iip3,
+       reltol 1e-5, cut to 1 ns).
+     - The mute steering device, off while the LNA receives, was in the
+       RF model, and the non-quasi-static charge of its off channel held
+       the time step near 40 fs. No other RF device did so.
+     - The steering device keeps the default model. It moves no
+       small-signal figure by more than 0.05 dB.
    * - bias
      - Supply sensitivity of 35 to 40 %/V, too slow on the 100 us ramp at
        ff_cold.

@@ -4,13 +4,14 @@
 * out and fb are joined at the tank outside this cell, so a testbench
 * can open the feedback loop between them.
 *
-* Every device on an RF node uses the kit's RF model (rfmode=1) and is
-* built from unit devices repeated with m, as the kit's RF cells are. The
-* RF model puts 40 ohm of gate resistance in each device whatever its
-* finger count, so only the unit count divides it. The NMOS unit is two
-* fingers of 5 x 0.13 um with the drain in the middle and the source on
-* both sides. Wider fingers raise the distributed gate resistance, and
-* narrower ones add the RF model's fixed edge charge to every finger.
+* The input device, cascode, tank capacitor and tank shunt use the kit's
+* RF model (rfmode=1), built from unit devices repeated with m, as the
+* kit's RF cells are. The RF model puts 40 ohm of gate resistance in each
+* device whatever its finger count, so only the unit count divides it.
+* The NMOS unit is two fingers of 5 x 0.13 um with the drain in the middle
+* and the source on both sides. Wider fingers raise the distributed gate
+* resistance, and narrower ones add the RF model's fixed edge charge to
+* every finger.
 
 .subckt lna rf_in out fb mute ib vdd vss
 
@@ -58,8 +59,13 @@ XMct    vss    out    vss    vss  sg13_lv_nmos      w=6u    l=0.2u   ng=2  m=366
 * vdd, the main cascode gate is pulled to vss, and the PMOS shunts the
 * tank. The gain from rf_in to out falls by about 39 dB. The input device
 * keeps its current, so the stage settles within 40 ns of mute falling.
+*
+* The steering device is off while the LNA receives, and keeps the default
+* model. In the RF model it moves no small-signal figure by more than
+* 0.05 dB, but the non-quasi-static charge of its off channel cut the time
+* step of the two-tone run a hundredfold.
 
-XM3     vdd    mute   drain  vss  sg13_lv_nmos      w=10u   l=0.13u  ng=2  m=10  rfmode=1  $ carries 10 mA when muted
+XM3     vdd    mute   drain  vss  sg13_lv_nmos      w=10u   l=0.13u  ng=2  m=10            $ carries 10 mA when muted
 XMinvp  casc   mute   vdd    vdd  sg13_lv_pmos      w=8u    l=0.13u  ng=2             $ drives the 6 pF cascode gate
 XMinvn  casc   mute   vss    vss  sg13_lv_nmos      w=2u    l=0.13u  ng=1
 XCcasc  casc   vss    cap_cmim                      w=64u   l=64u                     $ 6 pF, cascode gate AC ground
