@@ -6,7 +6,7 @@ CONFIG  := signoff/fatrix.toml
 CORNERS := tt,ss_cold,ss_hot,ff_cold
 SEED    ?= 7
 
-.PHONY: all typ calib iip3 ramp test signoff clean
+.PHONY: all typ calib iip3 lna_iip3 ramp test signoff clean
 all: build/cosim/calib_fsm_cosim.so
 
 include rtl/rtl.mk
@@ -26,6 +26,11 @@ calib: all
 # corners; recorded outside CI
 iip3: all
 	signoff sim benches/records.toml mixer_iip3 --corner ss_cold,ff_cold --at tone=0.008,0.016,0.032,0.064
+
+# LNA two-tone runs, four levels 6 dB apart in one run, and the same
+# levels 3 dB higher; recorded outside CI
+lna_iip3: all
+	signoff sim benches/records.toml lna_iip3 --corner $(CORNERS) --at scale=1,1.4125 -j 2
 
 # The whole receiver from a supply ramp, reset released by the trim
 # procedure's rule; about 65 minutes on one core, recorded outside CI

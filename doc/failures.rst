@@ -203,3 +203,24 @@ in the table below.
      - The port resistor is noiseless, and the measure adds the source's
        4kTR at 290 K: F = 1 + added/source. The corrected figures equal
        the old ones less 27/290 in F at every corner and bond wire.
+   * - lna_iip3
+     - The products at -30 dBm a tone grew by only 7 dB for 6 dB more
+       input, and read IIP3 = -4.1 dBm at tt (bench lna_iip3 at tt, a
+       maximum step of 7.16 ps under the truncation-error control).
+     - The step followed the 2 MHz envelope, from 2.4 to 7.2 ps, and a
+       changing step modulates the tones, so false products appeared at
+       -52 dBc (gear) or -66 dBc (trapezoidal). A run at a fixed 2 ps step
+       read -72 dBc.
+     - trtol=200 holds the step at 7.16 ps. The products then agree with
+       the 2 ps run within 0.1 dB, at a sixth of its time. The post
+       script also reads the false products of clean tones on the run's
+       own time points and counts them in the floor.
+   * - lna_iip3
+     - Every bin of the tank voltage read about 1e-8 V with no tones at
+       all, and the products at -24 dBm, where the step varies again,
+       moved by 1 dB when the DC was taken off (bench lna_iip3 at tt, a
+       run with zero EMF).
+     - The window's ends fall between time points, and an uneven step
+       makes the DFT of the 1.19 V DC leak into the tone bins.
+     - The post script takes the window's mean off the tank voltage
+       before the DFT. The empty bins then read 7e-11 V without tones.

@@ -171,3 +171,350 @@ final codes:
 
 Every sample took 7 clock cycles, and the worst residual, 3.42 mV at
 ss_hot, is within half of the 8 mV limit.
+
+4 LNA two-tone intercept
+========================
+
+Run: ``make lna_iip3``, bench lna_iip3 at the four corners, twice: at
+-42, -36, -30 and -24 dBm of available power a tone (scale 1), and at the
+same levels 3 dB higher (scale 1.4125). The LNA has the QFN package, its
+tank and both mixers as load, with the LO held at DC and the bias from the
+bias generator. The two tones, at 2.184 and 2.186 GHz, come from one 50 ohm
+port. Each level is one 0.5 us window after 100 ns, in which a DFT of the
+tank voltage, less its mean, reads the tones and the products at 2.182 and
+2.188 GHz. The floor is the larger of the tank's reading at 2.170 and
+2.200 GHz and the false products that the DFT finds in clean tones on the
+run's own time points. The run uses reltol 1e-5 and holds the step at
+7.16 ps (T_LO/64) with trtol=200. The eight runs took 26 minutes (wall
+time, two at a time on two cores), about 95 s of CPU a level.
+
+IIP3 = P_in + (P_fund - P_IM3)/2 from the larger product, with P_in the
+available power of one tone. A level counts where its larger product grows
+by 3 dB per dB within 0.5 dB over the 6 dB step to a neighbouring level of
+its own sweep, and stands 20 dB above the floor at both ends. Gain is the
+smaller tone at the tank over half the EMF, IM3 the larger product over
+the smaller tone, and growth is that of the larger product to the next
+level of the same sweep. Every level of both sweeps is listed in the table
+below. Where no level of a sweep counts, the post script prints each figure
+as failed; the rows of those two sweeps (tt at scale 1 and ss_cold at
+scale 1.4125) were read from the same run folders by the same measure.tcl
+procedures, called by hand.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - P_in
+     - Gain
+     - IM3
+     - Floor
+     - Growth
+     - IIP3
+     - Counts
+   * - tt
+     - -42.0 dBm
+     - 13.38 dB
+     - -97.1 dBc
+     - -127.7 dBc
+     - 17.32 dB
+     - 6.51 dBm
+     - no
+   * - tt
+     - -39.0 dBm
+     - 13.37 dB
+     - -91.8 dBc
+     - -129.2 dBc
+     - 18.42 dB
+     - 6.83 dBm
+     - yes
+   * - tt
+     - -36.0 dBm
+     - 13.37 dB
+     - -85.8 dBc
+     - -132.8 dBc
+     - 19.65 dB
+     - 6.88 dBm
+     - no
+   * - tt
+     - -33.0 dBm
+     - 13.37 dB
+     - -79.3 dBc
+     - -147.7 dBc
+     - 20.52 dB
+     - 6.65 dBm
+     - yes
+   * - tt
+     - -30.0 dBm
+     - 13.37 dB
+     - -72.2 dBc
+     - -130.0 dBc
+     - 22.08 dB
+     - 6.08 dBm
+     - no
+   * - tt
+     - -27.0 dBm
+     - 13.36 dB
+     - -64.8 dBc
+     - -119.3 dBc
+     - 21.51 dB
+     - 5.41 dBm
+     - no
+   * - tt
+     - -24.0 dBm
+     - 13.35 dB
+     - -56.1 dBc
+     - -81.9 dBc
+     - top of its sweep
+     - 4.06 dBm
+     - no
+   * - tt
+     - -21.0 dBm
+     - 13.34 dB
+     - -49.3 dBc
+     - -75.8 dBc
+     - top of its sweep
+     - 3.68 dBm
+     - no
+   * - ss_cold
+     - -42.0 dBm
+     - 12.64 dB
+     - -89.6 dBc
+     - -126.6 dBc
+     - 18.24 dB
+     - 2.75 dBm
+     - yes
+   * - ss_cold
+     - -39.0 dBm
+     - 12.64 dB
+     - -83.6 dBc
+     - -128.0 dBc
+     - 18.86 dB
+     - 2.77 dBm
+     - no
+   * - ss_cold
+     - -36.0 dBm
+     - 12.64 dB
+     - -77.4 dBc
+     - -131.3 dBc
+     - 18.85 dB
+     - 2.66 dBm
+     - yes
+   * - ss_cold
+     - -33.0 dBm
+     - 12.64 dB
+     - -70.8 dBc
+     - -143.9 dBc
+     - 19.19 dB
+     - 2.38 dBm
+     - no
+   * - ss_cold
+     - -30.0 dBm
+     - 12.63 dB
+     - -64.5 dBc
+     - -129.2 dBc
+     - 21.62 dB
+     - 2.26 dBm
+     - no
+   * - ss_cold
+     - -27.0 dBm
+     - 12.63 dB
+     - -57.6 dBc
+     - -89.7 dBc
+     - 18.86 dB
+     - 1.81 dBm
+     - no
+   * - ss_cold
+     - -24.0 dBm
+     - 12.63 dB
+     - -48.9 dBc
+     - -76.8 dBc
+     - top of its sweep
+     - 0.48 dBm
+     - no
+   * - ss_cold
+     - -21.0 dBm
+     - 12.65 dB
+     - -44.8 dBc
+     - -76.1 dBc
+     - top of its sweep
+     - 1.42 dBm
+     - no
+   * - ss_hot
+     - -42.0 dBm
+     - 13.35 dB
+     - -96.0 dBc
+     - -129.7 dBc
+     - 17.41 dB
+     - 5.96 dBm
+     - no
+   * - ss_hot
+     - -39.0 dBm
+     - 13.35 dB
+     - -90.5 dBc
+     - -132.3 dBc
+     - 17.85 dB
+     - 6.18 dBm
+     - yes
+   * - ss_hot
+     - -36.0 dBm
+     - 13.35 dB
+     - -84.6 dBc
+     - -136.4 dBc
+     - 18.21 dB
+     - 6.28 dBm
+     - yes
+   * - ss_hot
+     - -33.0 dBm
+     - 13.35 dB
+     - -78.6 dBc
+     - -152.0 dBc
+     - 18.67 dB
+     - 6.29 dBm
+     - yes
+   * - ss_hot
+     - -30.0 dBm
+     - 13.35 dB
+     - -72.4 dBc
+     - -132.0 dBc
+     - 20.38 dB
+     - 6.21 dBm
+     - yes
+   * - ss_hot
+     - -27.0 dBm
+     - 13.34 dB
+     - -66.0 dBc
+     - -123.6 dBc
+     - 22.61 dB
+     - 5.98 dBm
+     - no
+   * - ss_hot
+     - -24.0 dBm
+     - 13.33 dB
+     - -58.0 dBc
+     - -88.8 dBc
+     - top of its sweep
+     - 5.04 dBm
+     - no
+   * - ss_hot
+     - -21.0 dBm
+     - 13.30 dB
+     - -49.3 dBc
+     - -76.8 dBc
+     - top of its sweep
+     - 3.69 dBm
+     - no
+   * - ff_cold
+     - -42.0 dBm
+     - 13.16 dB
+     - -92.3 dBc
+     - -123.9 dBc
+     - 17.78 dB
+     - 4.12 dBm
+     - yes
+   * - ff_cold
+     - -39.0 dBm
+     - 13.16 dB
+     - -86.8 dBc
+     - -125.5 dBc
+     - 19.12 dB
+     - 4.34 dBm
+     - no
+   * - ff_cold
+     - -36.0 dBm
+     - 13.16 dB
+     - -80.5 dBc
+     - -128.4 dBc
+     - 20.30 dB
+     - 4.24 dBm
+     - yes
+   * - ff_cold
+     - -33.0 dBm
+     - 13.16 dB
+     - -73.7 dBc
+     - -137.2 dBc
+     - 18.55 dB
+     - 3.81 dBm
+     - yes
+   * - ff_cold
+     - -30.0 dBm
+     - 13.15 dB
+     - -66.2 dBc
+     - -130.1 dBc
+     - 18.62 dB
+     - 3.12 dBm
+     - no
+   * - ff_cold
+     - -27.0 dBm
+     - 13.14 dB
+     - -61.1 dBc
+     - -96.5 dBc
+     - 18.49 dB
+     - 3.56 dBm
+     - yes
+   * - ff_cold
+     - -24.0 dBm
+     - 13.13 dB
+     - -53.6 dBc
+     - -78.4 dBc
+     - top of its sweep
+     - 2.84 dBm
+     - no
+   * - ff_cold
+     - -21.0 dBm
+     - 13.13 dB
+     - -48.6 dBc
+     - -75.8 dBc
+     - top of its sweep
+     - 3.34 dBm
+     - yes
+
+The figure of a corner is the lowest IIP3 that counts in either sweep. The
+figures are listed in the table below against the budget of 0 dBm at the
+LNA input.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - IIP3
+     - Set by
+     - Lowest IIP3 at any level
+   * - tt
+     - 6.65 dBm
+     - -33 dBm (step from -39 dBm, 18.42 dB)
+     - 3.68 dBm at -21 dBm
+   * - ss_cold
+     - 2.66 dBm
+     - -36 dBm (step from -42 dBm, 18.24 dB)
+     - 0.48 dBm at -24 dBm
+   * - ss_hot
+     - 6.18 dBm
+     - -39 dBm (step to -33 dBm, 17.85 dB)
+     - 3.69 dBm at -21 dBm
+   * - ff_cold
+     - 3.34 dBm
+     - -21 dBm (step from -27 dBm, 18.49 dB)
+     - 2.84 dBm at -24 dBm
+
+Reading of the runs:
+
+- The budget of 0 dBm holds at every corner, with 2.7 dB to spare at
+  ss_cold, where the constant-gm bias gives the input device its lowest
+  current (6.4 mA). Even the levels that do not count stay at 0.48 dBm or
+  more.
+- At tt no 6 dB step of the first sweep counts: the products grow by
+  17.3, 19.7 and 22.1 dB. The second sweep gives the figure.
+- At tt, ss_cold and ss_hot the products grow faster than 3 dB per dB
+  from about -36 dBm on, by 18.7 to 22.6 dB a step, so IIP3 read at a
+  single high level falls. At tt and -24 dBm a run without the PMOS tank
+  shunt gave products 4 dB lower, and one without the mixers gave products
+  within 0.3 dB; at -36 dBm the shunt made no difference (one-off runs,
+  not kept). The shunt is off while the LNA receives, but at -24 dBm the
+  tank swings up to 0.18 V above vdd, which biases its drain forward. At
+  half its width the mute still reads 34.7 dB (bench lna_mute, ss_hot);
+  that change was not made.
+- The step limits the lowest level. A run at a 2 ps step moved the products
+  at tt by 0.07 dB at -30 dBm, 0.1 dB at -36 dBm and 0.45 dB at -42 dBm,
+  and reltol 1e-6 moved them by less than 0.01 dB at -42 and -36 dBm. A
+  growth from -42 dBm therefore carries up to about 0.5 dB of step error,
+  which the floor does not show.

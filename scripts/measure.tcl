@@ -177,6 +177,101 @@ proc measure::iip3_dbm {pin_dbm fundamentals products} {
     return [expr {$pin_dbm + 10.0 * log10($fundamental / $product)}]
 }
 
+# A power sweep: each level is a dict of pin_dbm, fundamentals, products
+# (the IM3 products in the same order at every level) and floor, the
+# largest amplitude at bins where nothing is expected. A level's IIP3
+# counts only where its larger product grows by 3 dB per dB, within
+# tolerance, over a step of about 6 dB to a neighbouring level, and lies
+# margin dB above the floor at both ends of that step. The figure is the
+# lowest IIP3 that counts. The result also holds each level's IIP3 and
+# the growth of its larger product to the next level up.
+
+proc measure::intercept {levels {tolerance 0.5} {margin 20.0}} {
+    if {[llength $levels] < 2} {
+        error "the intercept needs two levels or more"
+    }
+    set width {}
+    foreach level $levels {
+        foreach key {pin_dbm fundamentals products floor} {
+            if {![dict exists $level $key]} {
+                error "a level has no $key"
+            }
+        }
+        if {$width eq {}} {
+            set width [llength [dict get $level products]]
+        } elseif {[llength [dict get $level products]] != $width} {
+            error "the levels hold different numbers of products"
+        }
+        foreach amplitude [concat [dict get $level fundamentals] [dict get $level products] [dict get $level floor]] {
+            if {$amplitude <= 0.0} {
+                error "amplitude $amplitude is not positive"
+            }
+        }
+    }
+    set levels [lsort -command {apply {{a b} {
+        expr {[dict get $a pin_dbm] < [dict get $b pin_dbm] ? -1 : 1}
+    }}} $levels]
+
+    set count [llength $levels]
+    set valid [lrepeat $count 0]
+    set growths [lrepeat $count {}]
+    for {set index 0} {$index < $count - 1} {incr index} {
+        set low [lindex $levels $index]
+        set high [lindex $levels [expr {$index + 1}]]
+        set step [expr {[dict get $high pin_dbm] - [dict get $low pin_dbm]}]
+        if {$step < 5.0 || $step > 7.0} {
+            error "levels [dict get $low pin_dbm] and [dict get $high pin_dbm] dBm are not 6 dB apart"
+        }
+        foreach end [list $index [expr {$index + 1}]] {
+            set products [dict get [lindex $levels $end] products]
+            set larger [lsearch -exact $products [tcl::mathfunc::max {*}$products]]
+            set before [lindex [dict get $low products] $larger]
+            set after [lindex [dict get $high products] $larger]
+            set growth [expr {20.0 * log10($after / $before)}]
+            if {$end == $index} {
+                lset growths $index $growth
+            }
+            if {abs($growth - 3.0 * $step) <= $tolerance
+                    && $before >= [dict get $low floor] * pow(10.0, $margin / 20.0)
+                    && $after >= [dict get $high floor] * pow(10.0, $margin / 20.0)} {
+                lset valid $end 1
+            }
+        }
+    }
+
+    set figure {}
+    set results {}
+    foreach level $levels ok $valid growth $growths {
+        set value [iip3_dbm [dict get $level pin_dbm] [dict get $level fundamentals] [dict get $level products]]
+        lappend results [dict create pin_dbm [dict get $level pin_dbm] iip3_dbm $value valid $ok growth_db $growth]
+        if {$ok && ($figure eq {} || $value < $figure)} {
+            set figure $value
+        }
+    }
+    if {$figure eq {}} {
+        circuit_failed "no level has a product that grows by 3 dB per dB and stands $margin dB above the floor"
+    }
+    return [dict create iip3_dbm $figure levels $results]
+}
+
+# The DFT's own false products: clean tones, a list of frequency and
+# amplitude pairs, on a run's time points, read at the product bins over
+# the window. A step that follows the envelope puts false products there.
+
+proc measure::false_products {times tones products from window} {
+    variable pi
+    set clean [lmap time $times {
+        set value 0.0
+        foreach {frequency amplitude} $tones {
+            set value [expr {$value + $amplitude * sin(2.0 * $pi * $frequency * $time)}]
+        }
+        set value
+    }]
+    return [lmap frequency $products {
+        tone_amplitude $times $clean $frequency $from [expr {round($frequency * $window)}]
+    }]
+}
+
 # ------------------------------------------------------------------------
 # Noise figure
 # ------------------------------------------------------------------------

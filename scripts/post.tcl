@@ -21,6 +21,7 @@ namespace eval post {
         lna_noise   {nf_db}
         lna_mute    {mute_db}
         mixer_iip3  {pin_dbm gain_db im3_dbc iip3_dbm}
+        lna_iip3    {pin_dbm gain_db im3_dbc floor_dbc growth_db iip3_level_dbm iip3_dbm}
         chain_noise {nf_db}
         lna_loop    {phase_margin_deg}
         startup     {settle_us}
@@ -114,6 +115,71 @@ proc post::mixer_iip3 {folder} {
     figure gain_db [expr {20.0 * log10([tcl::mathfunc::min {*}$wanted] / $pin)}]
     figure im3_dbc [expr {20.0 * log10([tcl::mathfunc::max {*}$products] / [tcl::mathfunc::min {*}$wanted])}]
     figure iip3_dbm [measure::iip3_dbm $pin_dbm $wanted $products]
+}
+
+# LNA two-tone run: one file a level, holding the source EMF and the tank
+# voltage from the first sample on. Tones at 2.184 and 2.186 GHz, products
+# at 2.182 and 2.188 GHz, all on the 2 MHz bins of the 0.5 us window. P_in
+# is the available power of one tone, (EMF/2)^2/(2 x 50 ohm).
+#
+# The floor is the larger of two readings. The tank is read at 2.170 and
+# 2.200 GHz, where only products of order 15 fall. Where the simulator's
+# step follows the 2 MHz envelope, the DFT of clean tones on the run's own
+# time points shows false products on the product bins, and those are
+# read too.
+proc post::lna_iip3 {folder} {
+    set window 0.5e-6
+    set files [lsort [glob -nocomplain -directory $folder level*.dat]]
+    if {[llength $files] < 2} {
+        error "lna_iip3 needs two level files or more, found [llength $files]"
+    }
+
+    set levels {}
+    set shown {}
+    foreach path $files {
+        set table [table $folder [file tail $path]]
+        set times [measure::column $table time]
+        set from [lindex $times 0]
+        set emf [measure::tone_amplitude $times [measure::column $table vemf] 2.184e9 $from 1092]
+
+        # The window's ends do not fall on the time points, so the tank's
+        # 1.19 V leaks about 1e-8 V into every bin. Its mean is taken off.
+        set tank [measure::column $table vtank]
+        set level [measure::mean $times $tank $from [expr {$from + $window}]]
+        set tank [lmap value $tank {expr {$value - $level}}]
+        set bins {}
+        foreach frequency {2.184e9 2.186e9 2.182e9 2.188e9 2.170e9 2.200e9} {
+            lappend bins [measure::tone_amplitude $times $tank $frequency $from [expr {round($frequency * $window)}]]
+        }
+        lassign $bins tone_low tone_high product_low product_high floor_low floor_high
+        set tones [list $tone_low $tone_high]
+        set products [list $product_low $product_high]
+
+        set false [measure::false_products $times [list 2.184e9 $tone_low 2.186e9 $tone_high] {2.182e9 2.188e9} $from $window]
+        set floor [tcl::mathfunc::max $floor_low $floor_high {*}$false]
+        set pin_dbm [measure::dbm [expr {$emf / 2.0}]]
+        set wanted [tcl::mathfunc::min {*}$tones]
+        lappend levels [dict create pin_dbm $pin_dbm fundamentals $tones products $products floor $floor]
+        lappend shown [list $pin_dbm [expr {20.0 * log10($wanted / ($emf / 2.0))}] \
+                           [expr {20.0 * log10([tcl::mathfunc::max {*}$products] / $wanted)}] \
+                           [expr {20.0 * log10($floor / $wanted)}]]
+    }
+    set result [measure::intercept $levels]
+
+    foreach level [lsort -real -index 0 $shown] {
+        lassign $level pin_dbm gain_db im3_dbc floor_dbc
+        figure pin_dbm $pin_dbm
+        figure gain_db $gain_db
+        figure im3_dbc $im3_dbc
+        figure floor_dbc $floor_dbc
+    }
+    foreach level [dict get $result levels] {
+        if {[dict get $level growth_db] ne {}} {
+            figure growth_db [dict get $level growth_db]
+        }
+        figure iip3_level_dbm [dict get $level iip3_dbm]
+    }
+    figure iip3_dbm [dict get $result iip3_dbm]
 }
 
 # ------------------------------------------------------------------------

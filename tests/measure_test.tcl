@@ -148,6 +148,73 @@ near iip3.worst_first {measure::iip3_dbm -30.0 {0.5 1.0} {0.01 0.005}} -13.0103 
 fails iip3.zero_product {measure::iip3_dbm -30.0 {1.0 0.5} {0.0 0.01}} "not positive"
 fails iip3.no_products {measure::iip3_dbm -30.0 {1.0 0.5} {}} "IM3"
 
+# A cubic sweep with IIP3 at +2 dBm: each 6.02 dB step doubles the wanted
+# tones (0.9 and 1.0 at -30 dBm) and multiplies the products by 8. The
+# larger product, 5.68e-4, stands first or last.
+
+proc sweep_level {pin fundamentals products {floor 1e-9}} {
+    return [dict create pin_dbm $pin fundamentals $fundamentals products $products floor $floor]
+}
+
+proc cubic_sweep {{top_growth 8.0} {first_floor 1e-9} {order {0 1}}} {
+    set larger [expr {0.9 / pow(10.0, 3.2)}]
+    set levels {}
+    for {set index 0} {$index < 3} {incr index} {
+        set scale [expr {pow(2.0, $index)}]
+        set cube [expr {$index < 2 ? pow(8.0, $index) : 64.0 * $top_growth / 8.0}]
+        set products [list [expr {$larger * $cube}] [expr {0.5 * $larger * $cube}]]
+        lappend levels [sweep_level [expr {-30.0 + 6.0206 * $index}] \
+                            [list [expr {0.9 * $scale}] $scale] \
+                            [lmap position $order {lindex $products $position}] \
+                            [expr {$index == 0 ? $first_floor : 1e-9}]]
+    }
+    return $levels
+}
+
+near intercept.cubic {dict get [measure::intercept [cubic_sweep]] iip3_dbm} 2.0 1e-3
+near intercept.descending {dict get [measure::intercept [lreverse [cubic_sweep]]] iip3_dbm} 2.0 1e-3
+near intercept.larger_last {dict get [measure::intercept [cubic_sweep 8.0 1e-9 {1 0}]] iip3_dbm} 2.0 1e-3
+near intercept.growth_listed {lindex [dict get [lindex [dict get [measure::intercept [cubic_sweep]] levels] 0] growth_db]} 18.062 1e-3
+
+# A top step that grows 0.4 dB too fast still counts, and its lower IIP3
+# is the figure; one that grows 24 dB does not count.
+near intercept.lowest_counts {dict get [measure::intercept [cubic_sweep [expr {8.0 * pow(10.0, 0.4 / 20.0)}]]] iip3_dbm} 1.8 1e-3
+near intercept.lowest_counts_descending {dict get [measure::intercept [lreverse [cubic_sweep [expr {8.0 * pow(10.0, 0.4 / 20.0)}]]]] iip3_dbm} 1.8 1e-3
+near intercept.fast_step_dropped {dict get [measure::intercept [cubic_sweep 16.0]] iip3_dbm} 2.0 1e-3
+near intercept.fast_step_flagged {dict get [lindex [dict get [measure::intercept [cubic_sweep 16.0]] levels] 2] valid} 0 0
+
+# Two levels whose lower product stands only 14 dB above its floor.
+circuit_fails intercept.near_floor {measure::intercept [lrange [cubic_sweep 8.0 [expr {0.9 / pow(10.0, 3.2) / 5.0}]] 0 1]} "no level"
+circuit_fails intercept.slope_two {measure::intercept [list [sweep_level -30.0 {0.9 1.0} {1e-3 5e-4}] [sweep_level -23.98 {1.8 2.0} {4e-3 2e-3}]]} "no level"
+fails intercept.one_level {measure::intercept [lrange [cubic_sweep] 0 0]} "two levels"
+fails intercept.zero_product {measure::intercept [list [sweep_level -30.0 {0.9 1.0} {0 5e-4}] [sweep_level -23.98 {1.8 2.0} {4e-3 2e-3}]]} "not positive"
+fails intercept.product_count {measure::intercept [list [sweep_level -30.0 {0.9 1.0} {1e-3}] [sweep_level -23.98 {1.8 2.0} {8e-3 4e-3}]]} "different numbers"
+fails intercept.three_db_step {measure::intercept [list [sweep_level -30.0 {0.9 1.0} {1e-3 5e-4}] [sweep_level -27.0 {1.27 1.41} {2.8e-3 1.4e-3}]]} "6 dB apart"
+fails intercept.no_floor {measure::intercept [list [dict create pin_dbm -30.0 fundamentals {1.0} products {1e-3}] [sweep_level -24.0 {2.0} {8e-3}]]} "no floor"
+
+# False products: on uniform 7.16 ps steps the DFT of clean tones leaves
+# almost nothing on the product bins. Steps set as a truncation-error
+# control sets them, in proportion to the third derivative to the power
+# -1/3, from 2.4 to 7.16 ps, leave about -90 dBc.
+
+proc two_tone_times {uneven} {
+    global pi
+    set times {}
+    set time 100e-9
+    while {$time < 601e-9} {
+        lappend times $time
+        set third [expr {abs(cos(2 * $pi * 2.184e9 * $time) + cos(2 * $pi * 2.186e9 * $time)) / 2.0}]
+        set step [expr {$uneven ? min(7.16e-12, 2.4e-12 / pow(max($third, 1e-3), 1.0 / 3.0)) : 7.16e-12}]
+        set time [expr {$time + $step}]
+    }
+    return $times
+}
+
+set tones {2.184e9 0.05 2.186e9 0.05}
+near false.uniform_steps {lindex [measure::false_products [two_tone_times 0] $tones {2.182e9} 100e-9 0.5e-6] 0} 0 1e-8
+near false.following_steps {lindex [measure::false_products [two_tone_times 1] $tones {2.188e9} 100e-9 0.5e-6] 0} 1.6e-6 0.5e-6
+fails false.short_run {measure::false_products [lrange [two_tone_times 0] 0 1000] $tones {2.182e9} 100e-9 0.5e-6} outside
+
 # ------------------------------------------------------------------------
 # Mute attenuation
 # ------------------------------------------------------------------------

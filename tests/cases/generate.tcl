@@ -189,3 +189,47 @@ for {set index 0} {$index <= 600} {incr index} {
 }
 write_lines [file join $folder loop.dat] $lines
 write_lines [file join $folder expect] {lna_loop failed encircles}
+
+# ------------------------------------------------------------------------
+# LNA two-tone runs
+# ------------------------------------------------------------------------
+# Uniform 100 ps samples from 100 to 601 ns, so every bin of the 0.5 us
+# window is exact. The tank carries the tones with a gain of 4.5 over
+# EMF/2 and a product at 2.182 GHz set for an IIP3 of +3 dBm. The product
+# at 2.188 GHz is 0.8 of it. A linear tank has no products, so they sit in
+# the rounding floor.
+
+proc two_tone_level {path emf products} {
+    global pi
+    set available [expr {10.0 * log10(pow($emf / 2.0, 2) / 100.0 / 1e-3)}]
+    set tone [expr {4.5 * $emf / 2.0}]
+    set product [expr {$products ? $tone * pow(10.0, -(3.0 - $available) / 10.0) : 0.0}]
+    set lines [list "time vemf vtank"]
+    for {set index 0} {$index <= 5010} {incr index} {
+        set time [expr {100e-9 + $index * 100e-12}]
+        set source [expr {$emf * (sin(2 * $pi * 2.184e9 * $time) + sin(2 * $pi * 2.186e9 * $time))}]
+        set tank [expr {1.19 - $tone * (sin(2 * $pi * 2.184e9 * $time) + sin(2 * $pi * 2.186e9 * $time))
+                        + $product * sin(2 * $pi * 2.182e9 * $time + 0.3)
+                        + 0.8 * $product * sin(2 * $pi * 2.188e9 * $time - 0.4)}]
+        lappend lines [row [list $time $source $tank]]
+    }
+    write_lines $path $lines
+}
+
+set folder [file join $here lna_iip3_cubic]
+foreach level {1 2 3} emf {0.02 0.04 0.08} {
+    two_tone_level [file join $folder level$level.dat] $emf 1
+}
+write_lines [file join $folder expect] {lna_iip3 pin_dbm -30.0 0.001 pin_dbm -23.979 0.001 pin_dbm -17.959 0.001
+    gain_db 13.064 0.001 im3_dbc -66.0 0.01 growth_db 18.062 0.01 growth_db 18.062 0.01 iip3_dbm 3.0 0.01}
+
+set folder [file join $here lna_iip3_linear]
+foreach level {1 2} emf {0.02 0.04} {
+    two_tone_level [file join $folder level$level.dat] $emf 0
+}
+write_lines [file join $folder expect] {lna_iip3 failed "no level"}
+
+set folder [file join $here lna_iip3_one_level]
+file delete -force $folder
+two_tone_level [file join $folder level1.dat] 0.02 1
+write_lines [file join $folder expect] {lna_iip3 fails "two level files"}
