@@ -44,13 +44,19 @@ XCgnd    gate_n vss     cap_cmim  w=36u  l=36u                      $ 2 pF AC gr
 * ------------------------------------------------------------------------
 * Transconductor
 * ------------------------------------------------------------------------
+* RF model, one unit a finger repeated with m, so the 40 ohm gate
+* resistance of each unit divides by m.
 
-XMgp     sw_p  gate_p tail vss  sg13_lv_nmos  w=1.85u l=0.35u m=10   $ 0.45 mA, 0.25 V overdrive at tt
-XMgn     sw_n  gate_n tail vss  sg13_lv_nmos  w=1.85u l=0.35u m=10   $ 0.45 mA, 0.25 V overdrive at tt
+XMgp     sw_p  gate_p tail vss  sg13_lv_nmos  w=1.85u l=0.35u m=10 rfmode=1  $ 0.45 mA, 0.25 V overdrive at tt
+XMgn     sw_n  gate_n tail vss  sg13_lv_nmos  w=1.85u l=0.35u m=10 rfmode=1  $ 0.45 mA, 0.25 V overdrive at tt
 
 * ------------------------------------------------------------------------
 * Switching quad
 * ------------------------------------------------------------------------
+* The quad stays on the quasi-static model. With rfmode=1 the
+* non-quasi-static charges need sub-picosecond steps at each LO edge: a
+* 10 ns run took 44900 steps against 1640 (27 times the CPU time), and
+* the conversion gain moved by only 0.13 dB at tt.
 
 XMs1     bb_n  lo_p  sw_p  vss  sg13_lv_nmos  w=1u    l=0.13u m=20   $ low Vgs: source 0.50 V at ss_hot, pair vds 0.31 V
 XMs2     bb_p  lo_n  sw_p  vss  sg13_lv_nmos  w=1u    l=0.13u m=20
