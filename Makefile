@@ -6,7 +6,7 @@ CONFIG  := signoff/fatrix.toml
 CORNERS := tt,ss_cold,ss_hot,ff_cold
 SEED    ?= 7
 
-.PHONY: all typ calib iip3 ramp test signoff clean
+.PHONY: all typ calib iip3 chain-iip3 diagnosis ramp test signoff clean
 all: build/cosim/calib_fsm_cosim.so
 
 include rtl/rtl.mk
@@ -22,10 +22,22 @@ typ: all
 calib: all
 	signoff sim $(CONFIG) calib --corner $(CORNERS) --seed $(SEED)
 
-# Mixer two-tone power sweep, 8 to 64 mV of EMF a tone, at the cold
-# corners; recorded outside CI
+# Mixer two-tone sweep at every corner, levels 6 dB apart, then the IIP3
+# of each corner from the first pair of levels that meets the definition
+IIP3_LEVELS ?= 0.008,0.016,0.032
 iip3: all
-	signoff sim benches/records.toml mixer_iip3 --corner ss_cold,ff_cold --at tone=0.008,0.016,0.032,0.064
+	signoff sim benches/records.toml mixer_iip3 --corner $(CORNERS) --at tone=$(IIP3_LEVELS) -j 3 --out build/records/iip3
+	tclsh scripts/post.tcl iip3_sweep build/records/iip3/spec/mixer_iip3
+
+# Two-tone run of the whole chain at the cold corners, two levels
+CHAIN_LEVELS ?= 0.004,0.008
+chain-iip3: all
+	signoff sim benches/records.toml chain_iip3 --corner ss_cold,ff_cold --at tone=$(CHAIN_LEVELS) -j 3 --out build/records/chain_iip3
+	tclsh scripts/post.tcl iip3_sweep build/records/chain_iip3/spec/chain_iip3
+
+# Where the mixer's IM3 arises, at ss_cold and two levels
+diagnosis: all
+	signoff sim benches/records.toml mixer_diagnosis --corner ss_cold --at tone=0.016,0.032 -j 2 --out build/records/diagnosis
 
 # The whole receiver from a supply ramp, reset released by the trim
 # procedure's rule; about 65 minutes on one core, recorded outside CI

@@ -5,34 +5,40 @@
 .subckt mixer rf lo_p lo_n bb_p bb_n ib vdd vss
 
 * ------------------------------------------------------------------------
-* Bias mirrors
+* Reference mirrors
 * ------------------------------------------------------------------------
-* The bleed sources feed the switch sources, so the gm pair runs at
-* 0.45 mA per side while the loads carry about 0.16 mA. The load current
-* is the difference of the pair and bleed currents, so it swings more over
-* the corners than either: 0.07 mA at ss_cold, where the tail is starved,
-* 0.2 mA at ss_hot. The output must stay 0.1 V below vdd at ss_cold, and
-* the switch current sets the gm pair's headroom at ss_hot.
+* NMOS units of 4 x 0.25 um carry 12.5 uA each at tt.
 
-XMnb     ib    ib    vss  vss  sg13_lv_nmos  w=8u    l=0.5u  m=4    $ 12.5 uA per unit
-XMtail   tail  ib    vss  vss  sg13_lv_nmos  w=8u    l=0.5u  m=80   $ 0.9 mA tail
-XMnp     vbp   ib    vss  vss  sg13_lv_nmos  w=8u    l=0.5u  m=4    $ 50 uA into the PMOS diode
-
-XMpb     vbp   vbp   vdd  vdd  sg13_lv_pmos  w=1u    l=0.3u  m=4    $ 12.5 uA per unit
-XMbleedp sw_p  vbp   vdd  vdd  sg13_lv_pmos  w=1u    l=0.3u  m=20   $ 0.29 mA bleed, load drop 0.28 V at tt, 0.14 V at ss_cold
-XMbleedn sw_n  vbp   vdd  vdd  sg13_lv_pmos  w=1u    l=0.3u  m=20   $ 0.29 mA bleed, load drop 0.28 V at tt, 0.14 V at ss_cold
-XMrepp   vbg   vbp   vdd  vdd  sg13_lv_pmos  w=1u    l=0.3u  m=4    $ 50 uA replica feed
+XMnb     ib    ib    vss   vss  sg13_lv_nmos  w=4u    l=0.25u m=4    $ 50 uA reference
+XMnq     vbq   ib    vss   vss  sg13_lv_nmos  w=4u    l=0.25u m=4    $ 50 uA into the PMOS diode
+XMpq     vbq   vbq   vdd   vdd  sg13_lv_pmos  w=1u    l=0.3u  m=4
 
 * ------------------------------------------------------------------------
-* Gate bias replica
+* Gate bias
 * ------------------------------------------------------------------------
-* The replica runs at the gm pair current density, so its source
-* resistor sets the tail headroom.
+* The replica runs at the gm pair's current density, so its source
+* resistor sets the pair's source voltage, 0.12 V at ss_cold and 0.18 V
+* at ss_hot.
 
-XMrep    vbg   vbg   shift vss  sg13_lv_nmos  w=1.85u l=0.35u m=1    $ 1/10 of one gm device
-XRshift  shift vss   vss        rppd          w=1u    l=13u   b=0    $ 3.4 kohm, 0.2 V tail headroom
+XMrepp   vbg   vbq   vdd   vdd  sg13_lv_pmos  w=1u    l=0.3u  m=4    $ 50 uA replica feed
+XMrep    vbg   vbg   shift vss  sg13_lv_nmos  w=1.4u  l=0.25u m=2    $ 2 of the pair's 30 units
+XRshift  shift vss   vss        rppd          w=1u    l=14u   b=0    $ 3.7 kohm
 XRbp     vbg   gate_p vss       rhigh         w=0.5u  l=7u    b=0    $ 20 kohm gate feed
 XRbn     vbg   gate_n vss       rhigh         w=0.5u  l=7u    b=0    $ 20 kohm gate feed
+
+* ------------------------------------------------------------------------
+* Split tail sources
+* ------------------------------------------------------------------------
+* The tails mirror a unit whose drain XMnc holds at the pair's source
+* voltage, so the tail current does not fall when the tails leave
+* saturation at ss_cold, where they have only 10 mV of margin.
+
+XMpt     ng    vbq   vdd   vdd  sg13_lv_pmos  w=1u    l=0.3u  m=4    $ 50 uA tail reference
+XMnc     ng    vbg   x     vss  sg13_lv_nmos  w=1.4u  l=0.25u m=2    $ pair replica, x at the pair's source voltage
+XMnr     x     ng    vss   vss  sg13_lv_nmos  w=4u    l=0.25u m=4
+XMtailp  src_p ng    vss   vss  sg13_lv_nmos  w=4u    l=0.25u m=60   $ 0.88 mA at tt, 0.51 mA at ss_cold
+XMtailn  src_n ng    vss   vss  sg13_lv_nmos  w=4u    l=0.25u m=60
+XRs      src_p src_n vss        rppd          w=2u    l=2.7u  b=0    $ 360 ohm, 1 + gm R_S/2 = 2.4 at tt
 
 * ------------------------------------------------------------------------
 * RF coupling and AC ground
@@ -45,10 +51,33 @@ XCgnd    gate_n vss     cap_cmim  w=36u  l=36u                      $ 2 pF AC gr
 * Transconductor
 * ------------------------------------------------------------------------
 * RF model, one unit a finger repeated with m, so the 40 ohm gate
-* resistance of each unit divides by m.
+* resistance of each unit divides by m. 30 units a side suit an
+* interdigitated pair with dummies at both ends.
 
-XMgp     sw_p  gate_p tail vss  sg13_lv_nmos  w=1.85u l=0.35u m=10 rfmode=1  $ 0.45 mA, 0.25 V overdrive at tt
-XMgn     sw_n  gate_n tail vss  sg13_lv_nmos  w=1.85u l=0.35u m=10 rfmode=1  $ 0.45 mA, 0.25 V overdrive at tt
+XMgp     sw_p  gate_p src_p vss  sg13_lv_nmos  w=1.4u  l=0.25u m=30 rfmode=1  $ 0.19 V overdrive at tt, 0.14 V at ss_cold
+XMgn     sw_n  gate_n src_n vss  sg13_lv_nmos  w=1.4u  l=0.25u m=30 rfmode=1
+
+* ------------------------------------------------------------------------
+* Output common-mode loop and bleed
+* ------------------------------------------------------------------------
+* The loop sets the bleed so that the outputs sit at 0.6 vdd plus the
+* loop's 20 to 50 mV error, 0.70 to 0.80 V over the corners. The switches
+* then carry what the loads allow, 0.20 mA a side at ss_cold and ss_hot,
+* and not the difference of two large mirrored currents, which fell to
+* 0.07 mA at ss_cold. The sense node's cap is the dominant pole.
+
+XRcmp    bb_p  cm    vss        rhigh         w=0.5u  l=210u  b=0    $ 570 kohm, 0.1% of the differential load
+XRcmn    bb_n  cm    vss        rhigh         w=0.5u  l=210u  b=0
+XCcm     cm    vss   cap_cmim   w=20u  l=20u                        $ 0.6 pF
+XRtop    vdd   ref   vss        rhigh         w=0.5u  l=40u   b=0    $ ref = 0.6 vdd
+XRbot    ref   vss   vss        rhigh         w=0.5u  l=60u   b=0
+XMota    otail ng    vss   vss  sg13_lv_nmos  w=4u    l=0.25u m=8    $ 100 uA
+XMcm     vbd   cm    otail vss  sg13_lv_nmos  w=4u    l=0.5u  m=2
+XMref    vbp   ref   otail vss  sg13_lv_nmos  w=4u    l=0.5u  m=2
+XMpd     vbd   vbd   vdd   vdd  sg13_lv_pmos  w=1u    l=0.3u  m=4    $ matches XMpb
+XMpb     vbp   vbp   vdd   vdd  sg13_lv_pmos  w=1u    l=0.3u  m=4
+XMbleedp sw_p  vbp   vdd   vdd  sg13_lv_pmos  w=1u    l=0.3u  m=48   $ 0.64 mA at tt
+XMbleedn sw_n  vbp   vdd   vdd  sg13_lv_pmos  w=1u    l=0.3u  m=48
 
 * ------------------------------------------------------------------------
 * Switching quad
@@ -56,19 +85,22 @@ XMgn     sw_n  gate_n tail vss  sg13_lv_nmos  w=1.85u l=0.35u m=10 rfmode=1  $ 0
 * The quad stays on the quasi-static model. With rfmode=1 the
 * non-quasi-static charges need sub-picosecond steps at each LO edge: a
 * 10 ns run took 44900 steps against 1640 (27 times the CPU time), and
-* the conversion gain moved by only 0.13 dB at tt.
+* the conversion gain moved by only 0.13 dB at tt. 40 units a switch, 160
+* in all, suit a common-centroid quad.
 
-XMs1     bb_n  lo_p  sw_p  vss  sg13_lv_nmos  w=1u    l=0.13u m=20   $ low Vgs: source 0.50 V at ss_hot, pair vds 0.31 V
-XMs2     bb_p  lo_n  sw_p  vss  sg13_lv_nmos  w=1u    l=0.13u m=20
-XMs3     bb_p  lo_p  sw_n  vss  sg13_lv_nmos  w=1u    l=0.13u m=20
-XMs4     bb_n  lo_n  sw_n  vss  sg13_lv_nmos  w=1u    l=0.13u m=20
+XMs1     bb_n  lo_p  sw_p  vss  sg13_lv_nmos  w=1u    l=0.13u m=40   $ wider gains IIP3 and loses gain, dB for dB
+XMs2     bb_p  lo_n  sw_p  vss  sg13_lv_nmos  w=1u    l=0.13u m=40
+XMs3     bb_p  lo_p  sw_n  vss  sg13_lv_nmos  w=1u    l=0.13u m=40
+XMs4     bb_n  lo_n  sw_n  vss  sg13_lv_nmos  w=1u    l=0.13u m=40
 
 * ------------------------------------------------------------------------
 * Load and IF filter
 * ------------------------------------------------------------------------
+* R_L || 10 kohm sets the trim step, so the load keeps the first cut's
+* value.
 
-XRlp     vdd   bb_p  vss        rppd          w=2u    l=13.2u b=0    $ 1.76 kohm, 6.8 dB gain, 17 dB chain at ss
-XRln     vdd   bb_n  vss        rppd          w=2u    l=13.2u b=0    $ 1.76 kohm, 6.8 dB gain, 17 dB chain at ss
+XRlp     vdd   bb_p  vss        rppd          w=2u    l=13.2u b=0    $ 1.76 kohm
+XRln     vdd   bb_n  vss        rppd          w=2u    l=13.2u b=0    $ 1.76 kohm
 XCifp    bb_p  vdd   cap_cmim  w=26u  l=26u                         $ 1 pF, tau 6.6 ns with the loads
 XCifn    bb_n  vdd   cap_cmim  w=26u  l=26u                         $ 1 pF, tau 6.6 ns with the loads
 

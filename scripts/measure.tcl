@@ -394,6 +394,16 @@ proc measure::tone_amplitude {times values frequency from {periods 2}} {
     return [expr {2.0 * hypot($in_phase, $quadrature) / $span}]
 }
 
+# Amplitude at frequency over the window from, from + span, which must hold
+# a whole number of its periods.
+proc measure::bin_amplitude {times values frequency from span} {
+    set periods [expr {$frequency * $span}]
+    if {$frequency <= 0.0 || round($periods) < 1 || abs($periods - round($periods)) > 1e-6 * max(1.0, $periods)} {
+        error "$frequency Hz is not a whole number of periods in $span s"
+    }
+    return [tone_amplitude $times $values $frequency $from [expr {round($periods)}]]
+}
+
 # Window that starts at from and holds a whole number of periods.
 proc measure::whole_periods {from last period} {
     set count [expr {int(floor(($last - $from) / $period + 1e-9))}]
@@ -478,4 +488,109 @@ proc measure::check_currents {running targets} {
             circuit_failed "bias current $name is $value against $target at the operating point, so the circuit is dead"
         }
     }
+}
+
+# ------------------------------------------------------------------------
+# Two-tone spectra
+# ------------------------------------------------------------------------
+# The LO and both tones are whole multiples of the tone spacing, so every
+# signal of the run repeats once per spacing period, and every mixing
+# product lies on a multiple of the spacing. In a window of an even number
+# of such periods the bins at odd multiples of half the spacing therefore
+# hold only what has not settled and the numerical noise: the run's floor.
+
+proc measure::whole_multiple {value unit} {
+    set ratio [expr {$value / $unit}]
+    return [expr {abs($ratio - round($ratio)) <= 1e-6}]
+}
+
+# Returns a dict: input (the first tone's amplitude on the input trace),
+# wanted (output at both IF tones), products (output at 2 IF1 - IF2 and
+# 2 IF2 - IF1) and floor (largest odd half-spacing bin from half a spacing
+# below the lower product to half a spacing above the higher one). With
+# f_lo at zero the output is read at RF.
+proc measure::two_tone {times input output f_lo f_one f_two from span} {
+    set spacing [expr {abs($f_two - $f_one)}]
+    if {$spacing <= 0.0} {
+        error "the two tones are equal"
+    }
+    foreach frequency [list $f_lo $f_one $f_two] {
+        if {$frequency < 0.0 || ![whole_multiple $frequency $spacing]} {
+            error "$frequency Hz is not a whole multiple of the tone spacing $spacing Hz"
+        }
+    }
+    set half_periods [expr {$span * $spacing / 2.0}]
+    if {round($half_periods) < 1 || abs($half_periods - round($half_periods)) > 1e-6} {
+        error "the window of $span s does not hold an even number of spacing periods"
+    }
+    set if_one [expr {abs($f_one - $f_lo)}]
+    set if_two [expr {abs($f_two - $f_lo)}]
+    set low [expr {abs(2.0 * $if_one - $if_two)}]
+    set high [expr {abs(2.0 * $if_two - $if_one)}]
+    foreach frequency [list $if_one $if_two $low $high] {
+        if {$frequency < 0.5 * $spacing} {
+            error "a tone or product falls at DC (IF $if_one and $if_two Hz)"
+        }
+    }
+
+    set wanted [list [bin_amplitude $times $output $if_one $from $span] [bin_amplitude $times $output $if_two $from $span]]
+    set products [list [bin_amplitude $times $output $low $from $span] [bin_amplitude $times $output $high $from $span]]
+    set floor 0.0
+    for {set bin [expr {min($low, $high) - 0.5 * $spacing}]} {$bin <= max($low, $high) + 0.5 * $spacing} {set bin [expr {$bin + $spacing}]} {
+        set floor [expr {max($floor, [bin_amplitude $times $output $bin $from $span])}]
+    }
+    return [dict create input [bin_amplitude $times $input $f_one $from $span] \
+                wanted $wanted products $products floor $floor]
+}
+
+# Runs of one channel at rising levels, each a dict with pin_dbm, iip3_dbm,
+# product (the larger IM3 product) and floor. A pair of neighbouring levels
+# counts where the step is 6 dB within 0.5 dB, the larger product grows by
+# three times the step within 0.5 dB, and it lies 20 dB above the floor in
+# both runs. Returns the lowest such pair: its IIP3 (at the lower level),
+# both levels and the growth.
+proc measure::intercept {runs {step 6.0} {tolerance 0.5} {margin_db 20.0}} {
+    if {[llength $runs] < 2} {
+        error "an intercept needs runs at two levels or more"
+    }
+    set sorted [lsort -real -index 1 [lmap run $runs {list $run [dict get $run pin_dbm]}]]
+    set runs [lmap entry $sorted {lindex $entry 0}]
+    set reasons {}
+    foreach lower [lrange $runs 0 end-1] upper [lrange $runs 1 end] {
+        foreach run [list $lower $upper] {
+            foreach key {pin_dbm iip3_dbm product floor} {
+                if {![dict exists $run $key]} {
+                    error "a run has no $key"
+                }
+            }
+            if {[dict get $run product] <= 0.0 || [dict get $run floor] < 0.0} {
+                error "a run has a product or floor that is not positive"
+            }
+        }
+        set levels [format "%.1f and %.1f dBm" [dict get $lower pin_dbm] [dict get $upper pin_dbm]]
+        set delta [expr {[dict get $upper pin_dbm] - [dict get $lower pin_dbm]}]
+        if {abs($delta - $step) > $tolerance} {
+            lappend reasons "$levels are [format %.2f $delta] dB apart"
+            continue
+        }
+        set growth [expr {20.0 * log10([dict get $upper product] / [dict get $lower product])}]
+        if {abs($growth - 3.0 * $delta) > $tolerance} {
+            lappend reasons "$levels: the product grows [format %.2f $growth] dB for [format %.2f $delta] dB"
+            continue
+        }
+        set clear 1
+        foreach run [list $lower $upper] {
+            set floor [dict get $run floor]
+            if {$floor > 0.0 && 20.0 * log10([dict get $run product] / $floor) < $margin_db} {
+                set clear 0
+            }
+        }
+        if {!$clear} {
+            lappend reasons "$levels: a product lies less than $margin_db dB above the floor"
+            continue
+        }
+        return [dict create iip3_dbm [dict get $lower iip3_dbm] lower_dbm [dict get $lower pin_dbm] \
+                    upper_dbm [dict get $upper pin_dbm] growth_db $growth]
+    }
+    circuit_failed "no pair of levels gives an IIP3: [join $reasons {; }]"
 }

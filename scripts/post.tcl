@@ -20,9 +20,15 @@ namespace eval post {
         input_match {s11_db}
         lna_noise   {nf_db}
         lna_mute    {mute_db}
-        mixer_iip3  {pin_dbm gain_db im3_dbc iip3_dbm}
+        mixer_iip3  {pin_dbm gain_db im3_dbc floor_margin_db iip3_dbm}
+        chain_iip3  {pin_dbm gain_db im3_dbc floor_margin_db iip3_dbm}
+        iip3_sweep  {iip3_dbm}
+        mixer_diagnosis {pin_dbm out_im3_dbc pair_im3_dbc out_iip3_dbm pair_iip3_dbm signal_peak_ua switch_mean_ua switch_min_ua sw_envelope_mv}
+        mixer_bias  {pair_margin_v switch_ua}
+        chain_gain  {cg_db pdc_mw}
         chain_noise {nf_db}
         lna_loop    {phase_margin_deg}
+        mixer_cm_loop {phase_margin_deg}
         startup     {settle_us}
         calib       {residual_mv settle_cycles}
         calib_tone  {residual_mv settle_cycles}
@@ -91,6 +97,11 @@ proc post::chain_noise {folder} {
     figure nf_db [measure::nf_db [measure::column $table inoise_spectrum]]
 }
 
+# The mixer's common-mode loop writes its return ratio as the LNA's does.
+proc post::mixer_cm_loop {folder} {
+    lna_loop $folder
+}
+
 proc post::lna_loop {folder} {
     set table [table $folder loop.dat]
     set result [measure::stability [measure::column $table frequency] [measure::column $table t]]
@@ -98,22 +109,202 @@ proc post::lna_loop {folder} {
     figure t_peak [dict get $result peak_mag]
 }
 
-# Mixer two-tone run: tones at 2.184 and 2.186 GHz, IF tones at 3 and
-# 5 MHz, IM3 products at 1 and 7 MHz, over the 1 us after the first sample.
-proc post::mixer_iip3 {folder} {
-    set table [table $folder iip3.dat]
+# ------------------------------------------------------------------------
+# Two-tone runs
+# ------------------------------------------------------------------------
+# A two-tone deck writes params.dat (f_lo, f_one, f_two, t_window) and a
+# data file whose last t_window holds whole spacing periods. The window is
+# taken back from the last sample.
+
+proc post::two_tone_window {folder file} {
+    set values [params $folder]
+    set table [table $folder $file]
     set times [measure::column $table time]
-    set from [lindex $times 0]
-    set rf [measure::column $table vrf]
-    set bb [measure::column $table vbb]
-    set pin [measure::tone_amplitude $times $rf 2.184e9 $from 2184]
-    set wanted [list [measure::tone_amplitude $times $bb 3e6 $from 3] [measure::tone_amplitude $times $bb 5e6 $from 5]]
-    set products [list [measure::tone_amplitude $times $bb 1e6 $from 1] [measure::tone_amplitude $times $bb 7e6 $from 7]]
-    set pin_dbm [measure::dbm $pin]
+    set span [param $values t_window]
+    set from [expr {[lindex $times end] - $span}]
+    if {$from < [lindex $times 0]} {
+        error "$file holds less than the $span s window"
+    }
+    return [dict create values $values table $table times $times from $from span $span]
+}
+
+proc post::spectrum {window input output {f_lo {}}} {
+    dict with window {}
+    if {$f_lo eq {}} {
+        set f_lo [param $values f_lo]
+    }
+    return [measure::two_tone $times $input $output $f_lo [param $values f_one] [param $values f_two] $from $span]
+}
+
+# Figures of one two-tone spectrum; pin_dbm is given in dBm.
+proc post::two_tone_figures {pin_dbm amplitude_in spectrum} {
+    set wanted [dict get $spectrum wanted]
+    set products [dict get $spectrum products]
+    set floor [dict get $spectrum floor]
+    set smallest [tcl::mathfunc::min {*}$wanted]
+    set product [tcl::mathfunc::max {*}$products]
+    if {$smallest <= 0.0 || $product <= 0.0} {
+        measure::circuit_failed "no output at the IF tones or products"
+    }
+    set margin [expr {$floor > 0.0 ? 20.0 * log10($product / $floor) : 300.0}]
+    return [dict create pin_dbm $pin_dbm gain_db [expr {20.0 * log10($smallest / $amplitude_in)}] \
+                im3_dbc [expr {20.0 * log10($product / $smallest)}] floor_margin_db $margin \
+                iip3_dbm [measure::iip3_dbm $pin_dbm $wanted $products] product $product floor $floor]
+}
+
+proc post::print_two_tone {result} {
+    foreach name {pin_dbm gain_db im3_dbc floor_margin_db iip3_dbm} {
+        figure $name [dict get $result $name]
+    }
+}
+
+# Mixer alone: the input level is the power of one tone on 50 ohm at the
+# rf pin, and the gain is taken from that voltage.
+proc post::mixer_two_tone {folder} {
+    set window [two_tone_window $folder iip3.dat]
+    set table [dict get $window table]
+    set spectrum [spectrum $window [measure::column $table vrf] [measure::column $table vbb]]
+    set amplitude [dict get $spectrum input]
+    return [list [two_tone_figures [measure::dbm $amplitude] $amplitude $spectrum]]
+}
+
+# Whole chain: the input level is the available power of one tone from the
+# 50 ohm source, and the gain is taken over half the EMF. I, then Q.
+proc post::chain_two_tone {folder} {
+    set window [two_tone_window $folder iip3.dat]
+    set table [dict get $window table]
+    set emf [measure::column $table emf]
+    set results {}
+    foreach channel {i q} {
+        set spectrum [spectrum $window $emf [measure::column $table vbb_$channel]]
+        set half [expr {[dict get $spectrum input] / 2.0}]
+        lappend results [two_tone_figures [measure::dbm $half] $half $spectrum]
+    }
+    return $results
+}
+
+proc post::mixer_iip3 {folder} {
+    foreach result [mixer_two_tone $folder] {
+        print_two_tone $result
+    }
+}
+
+proc post::chain_iip3 {folder} {
+    foreach result [chain_two_tone $folder] {
+        print_two_tone $result
+    }
+}
+
+# A level sweep: FOLDER holds one run folder a corner and level, named
+# CORNER_tone_LEVEL as signoff names them. Each channel of each corner gets
+# the IIP3 of measure::intercept, and the corner's figure is its worst
+# channel. A corner without a valid pair of levels fails the sweep, after
+# the corners that have one are printed.
+proc post::iip3_sweep {folder} {
+    variable err
+    variable out
+    set runs {}
+    foreach run [lsort [glob -nocomplain -type d [file join $folder *]]] {
+        if {![regexp {^(.+)_tone_[^/]+$} [file tail $run] -> corner]} {
+            continue
+        }
+        if {[file exists [file join $run iip3.dat]] && [file exists [file join $run params.dat]]} {
+            set header [gets [set handle [open [file join $run iip3.dat]]]][close $handle]
+            set results [expr {[string match *emf* $header] ? [chain_two_tone $run] : [mixer_two_tone $run]}]
+        } else {
+            error "run folder $run has no iip3.dat and params.dat"
+        }
+        dict lappend runs $corner $results
+    }
+    if {[dict size $runs] == 0} {
+        error "no two-tone runs in $folder"
+    }
+    set failed {}
+    dict for {corner levels} $runs {
+        set worst {}
+        set channels [llength [lindex $levels 0]]
+        for {set channel 0} {$channel < $channels} {incr channel} {
+            set series [lmap level $levels {lindex $level $channel}]
+            foreach result [lsort -real -index 1 [lmap result $series {list $result [dict get $result pin_dbm]}]] {
+                set result [lindex $result 0]
+                puts $err [format "%s channel %d: P_in %.2f dBm, gain %.2f dB, IM3 %.1f dBc, %.1f dB above the floor, IIP3 %.2f dBm" \
+                               $corner $channel [dict get $result pin_dbm] [dict get $result gain_db] \
+                               [dict get $result im3_dbc] [dict get $result floor_margin_db] [dict get $result iip3_dbm]]
+            }
+            if {[catch {measure::intercept $series} found options]} {
+                if {[dict get $options -errorcode] ne {MEASURE CIRCUIT}} {
+                    return -code error $found
+                }
+                lappend failed "$corner channel $channel: $found"
+                set worst failed
+                break
+            }
+            if {$worst eq {} || [dict get $found iip3_dbm] < $worst} {
+                set worst [dict get $found iip3_dbm]
+            }
+        }
+        if {$worst ne "failed"} {
+            figure $corner.iip3_dbm $worst
+        }
+    }
+    if {[llength $failed]} {
+        measure::circuit_failed [join $failed "\n"]
+    }
+}
+
+# ------------------------------------------------------------------------
+# Mixer diagnosis
+# ------------------------------------------------------------------------
+# IM3 of the gm pair's differential drain current at RF against IM3 at the
+# output, the peak signal current and the switch current of each side, and
+# the envelope at the tone spacing on the switch sources.
+
+proc post::mixer_diagnosis {folder} {
+    set window [two_tone_window $folder diagnosis.dat]
+    set table [dict get $window table]
+    set times [dict get $window times]
+    set from [dict get $window from]
+    set span [dict get $window span]
+    set values [dict get $window values]
+    set vrf [measure::column $table vrf]
+
+    set output [spectrum $window $vrf [measure::column $table vbb]]
+    set amplitude [dict get $output input]
+    set pin_dbm [measure::dbm $amplitude]
+    set out [two_tone_figures $pin_dbm $amplitude $output]
+    set pair_spectrum [spectrum $window $vrf [measure::column $table pair] 0.0]
+    set pair [two_tone_figures $pin_dbm $amplitude $pair_spectrum]
     figure pin_dbm $pin_dbm
-    figure gain_db [expr {20.0 * log10([tcl::mathfunc::min {*}$wanted] / $pin)}]
-    figure im3_dbc [expr {20.0 * log10([tcl::mathfunc::max {*}$products] / [tcl::mathfunc::min {*}$wanted])}]
-    figure iip3_dbm [measure::iip3_dbm $pin_dbm $wanted $products]
+    figure out_im3_dbc [dict get $out im3_dbc]
+    figure pair_im3_dbc [dict get $pair im3_dbc]
+    figure out_iip3_dbm [dict get $out iip3_dbm]
+    figure pair_iip3_dbm [dict get $pair iip3_dbm]
+
+    # Each side carries half the differential current, and the two tones
+    # add in phase once a spacing period, so the peak signal current of a
+    # side equals one tone's differential amplitude.
+    figure signal_peak_ua [expr {[tcl::mathfunc::max {*}[dict get $pair_spectrum wanted]] * 1e6}]
+
+    set means {}
+    set minima {}
+    foreach side {switch_p switch_n} {
+        set current [measure::column $table $side]
+        lappend means [measure::mean $times $current $from [expr {$from + $span}]]
+        lappend minima [tcl::mathfunc::min {*}[lindex [measure::window $times $current $from [expr {$from + $span}]] 1]]
+    }
+    figure switch_mean_ua [expr {[tcl::mathfunc::min {*}$means] * 1e6}]
+    figure switch_min_ua [expr {[tcl::mathfunc::min {*}$minima] * 1e6}]
+
+    set spacing [expr {abs([param $values f_two] - [param $values f_one])}]
+    set envelopes {}
+    foreach node {v_sw_p v_sw_n} {
+        lappend envelopes [measure::bin_amplitude $times [measure::column $table $node] $spacing $from $span]
+    }
+    figure sw_envelope_mv [expr {[tcl::mathfunc::max {*}$envelopes] * 1e3}]
+    foreach node {v_gate_p v_gate_n v_vbg v_vbp vcm} {
+        figure envelope_${node}_mv [expr {[measure::bin_amplitude $times [measure::column $table $node] $spacing $from $span] * 1e3}]
+    }
+    figure floor_v [dict get $out floor]
 }
 
 # ------------------------------------------------------------------------
@@ -294,6 +485,65 @@ proc post::receive {folder} {
         set amplitude [measure::tone_amplitude $times $difference $frequency $tone_from 2]
         figure cg_db [expr {20.0 * log10($amplitude / $reference)}]
     }
+}
+
+# ------------------------------------------------------------------------
+# Chain gain and mixer operating point
+# ------------------------------------------------------------------------
+
+# Receiver at a fixed code with a tone: run.dat holds the four outputs,
+# the supply current and the bias currents, params.dat the tone window.
+# The dead-circuit guards of the receiver benches apply to the tone window.
+proc post::chain_gain {folder} {
+    variable bias_names
+    set run [table $folder run.dat]
+    set values [params $folder]
+    set times [measure::column $run time]
+    set vdd [supply]
+    set frequency [param $values f_bb]
+    set from [param $values t_tone_from]
+    set to [expr {$from + 2.0 / $frequency}]
+
+    set outputs {bb_ip bb_in bb_qp bb_qn}
+    set levels [lmap name $outputs {measure::mean $times [measure::column $run $name] $from $to}]
+    measure::check_outputs $outputs $levels $vdd
+    set running {}
+    foreach name $bias_names {
+        dict set running $name [measure::mean $times [measure::column $run $name] $from $to]
+    }
+    measure::check_currents $running [operating_currents $folder]
+
+    set reference [expr {[param $values emf] / 2.0}]
+    foreach channel {i q} {
+        set difference [differential $run bb_${channel}p bb_${channel}n]
+        set amplitude [measure::tone_amplitude $times $difference $frequency $from 2]
+        figure cg_db [expr {20.0 * log10($amplitude / $reference)}]
+    }
+    set supply_current [measure::mean $times [measure::column $run i_supply] $from $to]
+    figure pdc_mw [expr {$supply_current * $vdd * 1e3}]
+}
+
+# Both mixers at the .op with the LO held: the smallest vds - vdsat of the
+# four gm devices and the smallest DC current of the four switch pairs.
+proc post::mixer_bias {folder} {
+    set table [table $folder bias.dat]
+    set margins {}
+    set currents {}
+    foreach mixer {i q} {
+        foreach device {gp gn} {
+            if {[lindex [measure::column $table ${mixer}_${device}_ids] 0] < 1e-6} {
+                measure::circuit_failed "gm device $device of mixer $mixer carries no current"
+            }
+            lappend margins [expr {[lindex [measure::column $table ${mixer}_${device}_vds] 0]
+                                   - [lindex [measure::column $table ${mixer}_${device}_vdss] 0]}]
+        }
+        foreach {first second} {s1 s2 s3 s4} {
+            lappend currents [expr {[lindex [measure::column $table ${mixer}_${first}_ids] 0]
+                                    + [lindex [measure::column $table ${mixer}_${second}_ids] 0]}]
+        }
+    }
+    figure pair_margin_v [tcl::mathfunc::min {*}$margins]
+    figure switch_ua [expr {[tcl::mathfunc::min {*}$currents] * 1e6}]
 }
 
 # ------------------------------------------------------------------------

@@ -145,6 +145,58 @@ fails iip3.zero_product {measure::iip3_dbm -30.0 {1.0 0.5} {0.0 0.01}} "not posi
 fails iip3.no_products {measure::iip3_dbm -30.0 {1.0 0.5} {}} "IM3"
 
 # ------------------------------------------------------------------------
+# Two-tone spectra and intercepts
+# ------------------------------------------------------------------------
+# LO 40 MHz, tones 46 and 48 MHz at 0.1 V: IF tones of 0.2 and 0.15 V at 6
+# and 8 MHz, products of 1 and 2 mV at 4 and 10 MHz, a 10 uV spur at 7 MHz.
+
+proc two_tone_trace {spectrum} {
+    global pi
+    set times {}
+    set input {}
+    set output {}
+    for {set step 0} {$step <= 2200} {incr step} {
+        set time [expr {$step * 0.5e-9}]
+        lappend times $time
+        lappend input [expr {0.1 * (sin(2 * $pi * 46e6 * $time) + sin(2 * $pi * 48e6 * $time))}]
+        set value 0.6
+        foreach {frequency amplitude} $spectrum {
+            set value [expr {$value + $amplitude * cos(2 * $pi * $frequency * $time + 0.2)}]
+        }
+        lappend output $value
+    }
+    return [list $times $input $output]
+}
+
+lassign [two_tone_trace {6e6 0.2 8e6 0.15 4e6 1e-3 10e6 2e-3 7e6 1e-5}] times input output
+set spectrum [measure::two_tone $times $input $output 40e6 46e6 48e6 0.1e-6 1e-6]
+near two_tone.input {dict get $spectrum input} 0.1 1e-4
+near two_tone.wanted_low {lindex [dict get $spectrum wanted] 0} 0.2 2e-4
+near two_tone.wanted_high {lindex [dict get $spectrum wanted] 1} 0.15 2e-4
+near two_tone.product_low {lindex [dict get $spectrum products] 0} 1e-3 2e-6
+near two_tone.product_high {lindex [dict get $spectrum products] 1} 2e-3 2e-6
+near two_tone.floor {dict get $spectrum floor} 1e-5 1e-6
+fails two_tone.odd_window {measure::two_tone $times $input $output 40e6 46e6 48e6 0.1e-6 0.5e-6} "even number"
+fails two_tone.off_grid {measure::two_tone $times $input $output 41e6 46e6 48e6 0.1e-6 1e-6} "whole multiple"
+fails two_tone.equal_tones {measure::two_tone $times $input $output 40e6 46e6 46e6 0.1e-6 1e-6} equal
+fails bin.fraction_of_period {measure::bin_amplitude $times $output 6.5e6 0.1e-6 0.3e-6} "whole number"
+
+# Two levels 6 dB apart with the product growing 18 dB; the IIP3 is the
+# lower level's, whatever the order of the runs.
+set lower {pin_dbm -30.0 iip3_dbm 5.0 product 1e-5 floor 1e-7}
+set upper {pin_dbm -24.0 iip3_dbm 5.1 product 7.94e-5 floor 1e-7}
+near intercept.rising {dict get [measure::intercept [list $lower $upper]] iip3_dbm} 5.0 0
+near intercept.falling {dict get [measure::intercept [list $upper $lower]] iip3_dbm} 5.0 0
+near intercept.growth {dict get [measure::intercept [list $lower $upper]] growth_db} 17.997 0.01
+set third {pin_dbm -18.0 iip3_dbm 9.0 product 2e-4 floor 1e-7}
+near intercept.first_valid_pair {dict get [measure::intercept [list $third $lower $upper]] iip3_dbm} 5.0 0
+circuit_fails intercept.compressed_pair {measure::intercept [list $upper $third]} grows
+circuit_fails intercept.near_floor {measure::intercept [list [dict replace $lower floor 2e-6] $upper]} floor
+circuit_fails intercept.step_too_small {measure::intercept [list $lower [dict replace $upper pin_dbm -25.0]]} apart
+fails intercept.one_run {measure::intercept [list $lower]} "two levels"
+fails intercept.missing_key {measure::intercept [list [dict remove $lower floor] $upper]} "no floor"
+
+# ------------------------------------------------------------------------
 # Mute attenuation
 # ------------------------------------------------------------------------
 # Gain 4.5 unmuted; muted 0.045 (40 dB) at one point and 0.09 (34 dB) at

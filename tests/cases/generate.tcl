@@ -189,3 +189,252 @@ for {set index 0} {$index <= 600} {incr index} {
 }
 write_lines [file join $folder loop.dat] $lines
 write_lines [file join $folder expect] {lna_loop failed encircles}
+
+# ------------------------------------------------------------------------
+# Two-tone runs
+# ------------------------------------------------------------------------
+# The frequency plan is scaled down to keep the files small: LO at 40 MHz,
+# tones at 46 and 48 MHz, so the IF tones fall at 6 and 8 MHz and the IM3
+# products at 4 and 10 MHz. The runs last 1.1 us and the window is the
+# last 1 us. A level of one tone on 50 ohm is 10 log10(a^2 / 0.1 mW).
+
+proc dbm_of {amplitude} {
+    return [expr {10.0 * log10($amplitude * $amplitude / 100.0 / 1e-3)}]
+}
+
+proc two_tone_params {folder {f_lo 40e6} {window 1e-6}} {
+    params $folder [list f_lo $f_lo f_one 46e6 f_two 48e6 t_window $window]
+}
+
+# spectrum: frequency and amplitude pairs at baseband, plus an LO ripple.
+proc baseband {time spectrum} {
+    global pi
+    set value [expr {0.3 + 1e-3 * sin(2 * $pi * 80e6 * $time)}]
+    foreach {frequency amplitude} $spectrum {
+        set value [expr {$value + $amplitude * sin(2 * $pi * $frequency * $time + 0.1 * $frequency / 1e6)}]
+    }
+    return $value
+}
+
+proc rf_pair {time amplitude} {
+    global pi
+    return [expr {$amplitude * (sin(2 * $pi * 46e6 * $time) + sin(2 * $pi * 48e6 * $time + 0.3))}]
+}
+
+proc mixer_two_tone_run {folder amplitude spectrum} {
+    set lines [list "time vrf vbb"]
+    for {set step 0} {$step <= 2200} {incr step} {
+        set time [expr {$step * 0.5e-9}]
+        lappend lines [row [list $time [rf_pair $time $amplitude] [baseband $time $spectrum]]]
+    }
+    write_lines [file join $folder iip3.dat] $lines
+}
+
+proc iip3_expected {pin tones products} {
+    set fundamental [tcl::mathfunc::min {*}$tones]
+    set product [tcl::mathfunc::max {*}$products]
+    return [expr {$pin + 10.0 * log10($fundamental / $product)}]
+}
+
+# 0.1 V a tone at the rf pin (-10 dBm), tones 0.2 and 0.15 V, products 1 and
+# 2 mV, a 10 uV spur at 5 MHz: gain 3.52 dB, IM3 -37.50 dBc, IIP3 8.75 dBm,
+# the larger product 46.02 dB above the floor. The swapped case puts the
+# smaller tone and the larger product on the other side.
+foreach {name spectrum} {
+    mixer_iip3_two_tone {6e6 0.2 8e6 0.15 4e6 1e-3 10e6 2e-3 5e6 1e-5}
+    mixer_iip3_swapped  {6e6 0.15 8e6 0.2 4e6 2e-3 10e6 1e-3 5e6 1e-5}
+} {
+    set folder [file join $here $name]
+    mixer_two_tone_run $folder 0.1 $spectrum
+    two_tone_params $folder
+    set pin [dbm_of 0.1]
+    write_lines [file join $folder expect] [list "mixer_iip3 pin_dbm $pin 0.01 gain_db [expr {20 * log10(1.5)}] 0.01\
+        im3_dbc [expr {20 * log10(2e-3 / 0.15)}] 0.02 floor_margin_db [expr {20 * log10(2e-3 / 1e-5)}] 0.05\
+        iip3_dbm [iip3_expected $pin {0.2 0.15} {1e-3 2e-3}] 0.02"]
+}
+
+# The window asks for more than the run holds.
+set folder [file join $here mixer_iip3_short]
+mixer_two_tone_run $folder 0.1 {6e6 0.2 8e6 0.15 4e6 1e-3 10e6 2e-3}
+two_tone_params $folder 40e6 2e-6
+write_lines [file join $folder expect] {mixer_iip3 fails "less than"}
+
+# An LO off the tone spacing would put products in the floor bins.
+set folder [file join $here mixer_iip3_off_grid]
+mixer_two_tone_run $folder 0.1 {6e6 0.2 8e6 0.15 4e6 1e-3 10e6 2e-3}
+two_tone_params $folder 41e6
+write_lines [file join $folder expect] {mixer_iip3 fails "whole multiple"}
+
+# Sweeps: each folder holds one run a corner and level. The second level
+# is 6.02 dB up, the tones double, and the products grow by 8 (18.06 dB)
+# unless a case says otherwise. ss_cold has products four times larger,
+# so its IIP3 is 12.04 dB lower.
+proc sweep_run {folder amplitude tones products floor} {
+    lassign $tones first second
+    lassign $products low high
+    mixer_two_tone_run $folder $amplitude [list 6e6 $first 8e6 $second 4e6 $low 10e6 $high 5e6 $floor]
+    two_tone_params $folder
+}
+
+set folder [file join $here iip3_sweep_valid]
+file delete -force $folder
+sweep_run [file join $folder tt_tone_0.1] 0.1 {0.2 0.15} {1e-3 2e-3} 1e-5
+sweep_run [file join $folder tt_tone_0.2] 0.2 {0.4 0.3} {8e-3 16e-3} 1e-5
+sweep_run [file join $folder ss_cold_tone_0.1] 0.1 {0.2 0.15} {4e-3 8e-3} 1e-5
+sweep_run [file join $folder ss_cold_tone_0.2] 0.2 {0.4 0.3} {32e-3 64e-3} 1e-5
+set pin [dbm_of 0.1]
+write_lines [file join $folder expect] [list "iip3_sweep tt.iip3_dbm [iip3_expected $pin {0.2 0.15} {1e-3 2e-3}] 0.02\
+    ss_cold.iip3_dbm [iip3_expected $pin {0.2 0.15} {4e-3 8e-3}] 0.02"]
+
+# The products grow by only 12 dB for 6 dB, as a starved switch gives.
+set folder [file join $here iip3_sweep_slope]
+file delete -force $folder
+sweep_run [file join $folder tt_tone_0.1] 0.1 {0.2 0.15} {1e-3 2e-3} 1e-5
+sweep_run [file join $folder tt_tone_0.2] 0.2 {0.4 0.3} {4e-3 8e-3} 1e-5
+write_lines [file join $folder expect] {iip3_sweep failed grows}
+
+# The lower level's product lies only 12 dB above its floor.
+set folder [file join $here iip3_sweep_floor]
+file delete -force $folder
+sweep_run [file join $folder tt_tone_0.1] 0.1 {0.2 0.15} {1e-3 2e-3} 5e-4
+sweep_run [file join $folder tt_tone_0.2] 0.2 {0.4 0.3} {8e-3 16e-3} 5e-4
+write_lines [file join $folder expect] {iip3_sweep failed floor}
+
+# Whole chain: 20 mV of EMF a tone is 10 mV at a matched input, -30 dBm
+# available. I has tones 0.1 and 0.08 V and products 0.1 and 0.2 mV; Q has
+# tones 0.09 and 0.1 V and products 0.3 and 0.1 mV.
+set folder [file join $here chain_iip3_two_tone]
+set lines [list "time emf vbb_i vbb_q"]
+for {set step 0} {$step <= 2200} {incr step} {
+    set time [expr {$step * 0.5e-9}]
+    lappend lines [row [list $time [rf_pair $time 0.02] [baseband $time {6e6 0.1 8e6 0.08 4e6 1e-4 10e6 2e-4}] \
+                            [baseband $time {6e6 0.09 8e6 0.1 4e6 3e-4 10e6 1e-4}]]]
+}
+write_lines [file join $folder iip3.dat] $lines
+two_tone_params $folder
+set pin [dbm_of 0.01]
+write_lines [file join $folder expect] [list "chain_iip3 pin_dbm $pin 0.01 pin_dbm $pin 0.01\
+    gain_db [expr {20 * log10(8.0)}] 0.01 gain_db [expr {20 * log10(9.0)}] 0.01\
+    iip3_dbm [iip3_expected $pin {0.1 0.08} {1e-4 2e-4}] 0.02 iip3_dbm [iip3_expected $pin {0.09 0.1} {3e-4 1e-4}] 0.02"]
+
+# ------------------------------------------------------------------------
+# Mixer diagnosis
+# ------------------------------------------------------------------------
+# At the rf pin 16 mV a tone. The pair's differential current has 40 uA
+# tones and products of 40 and 80 nA at RF (44 and 50 MHz in the scaled
+# plan); the output has tones of 30 and 28 mV and products of 0.3 and 0.1
+# mV. The switch currents ripple at the LO's second harmonic: 100 +/- 50
+# uA on one side and 90 +/- 85 uA on the other. The switch sources carry
+# 1 and 2 mV at the tone spacing. The minimum is read from samples 0.5 ns
+# apart, within 0.6 uA.
+
+set folder [file join $here mixer_diagnosis_run]
+set lines [list "time vrf vbb vcm pair switch_p switch_n v_gate_p v_gate_n v_vbg v_vbp v_sw_p v_sw_n"]
+for {set step 0} {$step <= 2200} {incr step} {
+    set time [expr {$step * 0.5e-9}]
+    set spacing [expr {2 * $pi * 2e6 * $time}]
+    set ripple [expr {sin(2 * $pi * 80e6 * $time)}]
+    set pair [expr {4e-5 * (sin(2 * $pi * 46e6 * $time) + sin(2 * $pi * 48e6 * $time))
+                    + 4e-8 * sin(2 * $pi * 44e6 * $time) + 8e-8 * sin(2 * $pi * 50e6 * $time + 1.0)}]
+    lappend lines [row [list $time [rf_pair $time 0.016] [baseband $time {6e6 0.03 8e6 0.028 4e6 3e-4 10e6 1e-4}] \
+                            [expr {0.9 + 1e-4 * sin($spacing)}] $pair \
+                            [expr {100e-6 + 50e-6 * $ripple}] [expr {90e-6 + 85e-6 * $ripple}] \
+                            [expr {0.7 + 2e-4 * sin($spacing)}] [expr {0.7 + 3e-4 * sin($spacing)}] \
+                            [expr {0.7 + 1e-4 * sin($spacing)}] 0.45 \
+                            [expr {0.5 + 1e-3 * sin($spacing)}] [expr {0.5 + 2e-3 * cos($spacing)}]]]
+}
+write_lines [file join $folder diagnosis.dat] $lines
+two_tone_params $folder
+set pin [dbm_of 0.016]
+write_lines [file join $folder expect] [list "mixer_diagnosis pin_dbm $pin 0.01\
+    out_im3_dbc [expr {20 * log10(3e-4 / 0.028)}] 0.02 pair_im3_dbc [expr {20 * log10(8e-8 / 4e-5)}] 0.02\
+    out_iip3_dbm [iip3_expected $pin {0.03 0.028} {3e-4 1e-4}] 0.02 pair_iip3_dbm [iip3_expected $pin {4e-5 4e-5} {4e-8 8e-8}] 0.02\
+    signal_peak_ua 40 0.05\
+    switch_mean_ua 90 0.01 switch_min_ua 5 0.6 sw_envelope_mv 2 0.002"]
+
+# ------------------------------------------------------------------------
+# Chain gain
+# ------------------------------------------------------------------------
+# Tones of 28.18 mV (I) and 20 mV (Q) over half of a 6.325 mV EMF: 19.0
+# and 16.02 dB. 12.5 mA from 1.2 V is 15 mW.
+
+proc chain_gain_run {folder level current} {
+    global pi bias_names
+    set lines [list "time bb_ip bb_in bb_qp bb_qn i_supply [join $bias_names " "]"]
+    for {set step 0} {$step <= 1080} {incr step} {
+        set time [expr {$step * 0.5e-9}]
+        set tone_i [expr {0.028184 * sin(2 * $pi * 4e6 * $time)}]
+        set tone_q [expr {0.020 * cos(2 * $pi * 4e6 * $time)}]
+        lappend lines [row [list $time [expr {$level + $tone_i / 2}] [expr {$level - $tone_i / 2}] \
+                                [expr {$level + $tone_q / 2}] [expr {$level - $tone_q / 2}] 12.5e-3 \
+                                {*}[lrepeat [llength $bias_names] $current]]]
+    }
+    write_lines [file join $folder run.dat] $lines
+    operating_point $folder 50e-6
+    params $folder {t_tone_from 0.04e-6 f_bb 4e6 emf 6.325e-3}
+}
+
+set folder [file join $here chain_gain_tone]
+chain_gain_run $folder 0.9 50e-6
+write_lines [file join $folder expect] [list "chain_gain cg_db 19.0 0.01 cg_db [expr {20 * log10(0.02 / 3.1625e-3)}] 0.01 pdc_mw 15 0.001"]
+
+# Outputs 50 mV below the supply: a dead mixer.
+set folder [file join $here chain_gain_dead]
+chain_gain_run $folder 1.15 50e-6
+write_lines [file join $folder expect] {chain_gain failed dead}
+
+# Bias currents at 20 uA against 50 uA at the .op.
+set folder [file join $here chain_gain_starved]
+chain_gain_run $folder 0.9 20e-6
+write_lines [file join $folder expect] {chain_gain failed "bias current"}
+
+# ------------------------------------------------------------------------
+# Mixer operating point
+# ------------------------------------------------------------------------
+# The worst pair margin and the smallest switch pair sit in the Q mixer in
+# one case and in the I mixer in the other.
+
+proc mixer_bias_run {folder values} {
+    set names {}
+    foreach mixer {i q} {
+        foreach name {gp_vds gp_vdss gp_ids gn_vds gn_vdss gn_ids s1_ids s2_ids s3_ids s4_ids} {
+            lappend names ${mixer}_$name
+        }
+    }
+    write_lines [file join $folder bias.dat] [list "index [join $names " "]" [row [list 0 {*}$values]]]
+}
+
+set folder [file join $here mixer_bias_worst_q]
+mixer_bias_run $folder {0.35 0.2 4e-4 0.36 0.2 4e-4 80e-6 0 0 85e-6  0.34 0.22 4e-4 0.35 0.2 4e-4 0 70e-6 90e-6 1e-9}
+write_lines [file join $folder expect] {mixer_bias pair_margin_v 0.12 1e-6 switch_ua 70 1e-3}
+
+set folder [file join $here mixer_bias_worst_i]
+mixer_bias_run $folder {0.34 0.22 4e-4 0.35 0.2 4e-4 0 70e-6 90e-6 1e-9  0.35 0.2 4e-4 0.36 0.2 4e-4 80e-6 0 0 85e-6}
+write_lines [file join $folder expect] {mixer_bias pair_margin_v 0.12 1e-6 switch_ua 70 1e-3}
+
+# A pair without current has a large margin, so it must fail on its own.
+set folder [file join $here mixer_bias_dead_pair]
+mixer_bias_run $folder {0.9 0.05 1e-9 0.9 0.05 1e-9 0 0 0 0  0.35 0.2 4e-4 0.36 0.2 4e-4 80e-6 0 0 85e-6}
+write_lines [file join $folder expect] {mixer_bias failed "no current"}
+
+set folder [file join $here mixer_bias_missing]
+file delete -force $folder
+file mkdir $folder
+write_lines [file join $folder expect] {mixer_bias fails missing}
+
+# ------------------------------------------------------------------------
+# Mixer common-mode loop
+# ------------------------------------------------------------------------
+# A single pole, T = 4 / (1 + jx): |1 + T| falls to 1 at high frequency,
+# so the margin is 2 asin(1/2), 60 degrees.
+
+set folder [file join $here mixer_cm_loop_single_pole]
+set lines [list "frequency t t"]
+for {set index 0} {$index <= 600} {incr index} {
+    set frequency [expr {1e4 * pow(1e6, $index / 600.0)}]
+    set x [expr {$frequency / 1e6}]
+    set scale [expr {1.0 + $x * $x}]
+    lappend lines [row [list $frequency [expr {4.0 / $scale}] [expr {-4.0 * $x / $scale}]]]
+}
+write_lines [file join $folder loop.dat] $lines
+write_lines [file join $folder expect] {mixer_cm_loop phase_margin_deg 60 0.01}
