@@ -9,7 +9,7 @@ JOBS           ?= 8
 DRIFT_SAMPLES  ?= 5
 SPREAD_SAMPLES ?= 30
 
-.PHONY: all typ calib iip3 chain-iip3 diagnosis lna_iip3 ramp drift spread test signoff clean
+.PHONY: all typ calib iip3 chain-iip3 diagnosis lna_iip3 ramp drift spread crossings test signoff clean
 all: build/cosim/calib_fsm_cosim.so
 
 include rtl/rtl.mk
@@ -46,6 +46,13 @@ diagnosis: all
 # levels 3 dB higher; recorded outside CI
 lna_iip3: all
 	signoff sim benches/records.toml lna_iip3 --corner $(CORNERS) --at scale=1,1.4125 -j 2
+
+# Each block's short bench at the crossings of process, passives, supply
+# and temperature that the corners leave out; recorded outside CI
+CROSSINGS       := ff_hot_low,ss_bcs_cold_low,ss_bcs_cold_high,ss_bcs_hot_low,ss_bcs_hot_high,ff_wcs_cold_low,ff_wcs_cold_high,ff_wcs_hot_low,ff_wcs_hot_high
+CROSSING_BENCHES := startup input_match lna_noise lna_loop lna_mute dac_transfer chain_gain mixer_bias mixer_cm_loop
+crossings: all
+	signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 -j $(JOBS) --out build/records/crossings
 
 # The whole receiver from a supply ramp, reset released by the trim
 # procedure's rule; about 65 minutes on one core, recorded outside CI
