@@ -48,12 +48,14 @@ let i_cmp_i = @n.xdut.xbias.xmo6.nsg13_lv_pmos[ids]
 let i_cmp_q = @n.xdut.xbias.xmo7.nsg13_lv_pmos[ids]
 wrdata op.dat i_lna i_mix_i i_mix_q i_dac_i i_dac_q i_cmp_i i_cmp_q
 
-* 40 ns for the outputs to leave the .op, then two periods of 4 MHz
+* 200 ns for the outputs to leave the .op, then two periods of 4 MHz.
+* The I mixer starts with its LO at full swing, and its common-mode
+* loop takes up to about 200 ns to settle from there (ss_bcs_cold_low).
 save v(bb_ip) v(bb_in) v(bb_qp) v(bb_qn) vdd#branch
 + @n.xdut.xbias.xmo1.nsg13_lv_pmos[ids] @n.xdut.xbias.xmo2.nsg13_lv_pmos[ids] @n.xdut.xbias.xmo3.nsg13_lv_pmos[ids]
 + @n.xdut.xbias.xmo4.nsg13_lv_pmos[ids] @n.xdut.xbias.xmo5.nsg13_lv_pmos[ids] @n.xdut.xbias.xmo6.nsg13_lv_pmos[ids]
 + @n.xdut.xbias.xmo7.nsg13_lv_pmos[ids]
-tran 11.46p 0.54u 0.039u
+tran 11.46p 0.70u 0.199u
 let i_supply = -vdd#branch
 let i_lna   = @n.xdut.xbias.xmo1.nsg13_lv_pmos[ids]
 let i_mix_i = @n.xdut.xbias.xmo2.nsg13_lv_pmos[ids]
@@ -66,7 +68,7 @@ wrdata run.dat bb_ip bb_in bb_qp bb_qn i_supply
 + i_lna i_mix_i i_mix_q i_dac_i i_dac_q i_cmp_i i_cmp_q
 setplot new
 let index       = 0
-let t_tone_from = 0.04u
+let t_tone_from = 0.2u
 let f_bb        = 4e6
 let emf         = 6.325m
 wrdata params.dat t_tone_from f_bb emf

@@ -203,6 +203,28 @@ The failures of the whole-receiver benches are listed in the table below.
        at 90 ns, so the window runs from 60 ns to reset release. The
        measure refuses a window whose halves differ by more than 0.2 mV.
        Each whole-receiver run is 50 ns longer.
+   * - calib
+     - With the linearized mixer, the measure refused the window before
+       trim in two of five samples at tt: its halves differed by 0.62
+       and 0.46 mV (signoff run of the receiver's configuration, bench
+       calib, samples 3 and 4). Sample 3 still rose from 5.1 to 6.9 mV
+       on I between 50 and 100 ns.
+     - In the .op the LO stands still, with the I mixer's LO at full
+       swing, so one switch of each pair is off. The output common-mode
+       loop then settles from there with a time constant of about 22 ns
+       at tt, and through mismatch part of it appears as a differential
+       offset.
+     - Reset is released at 190 ns, before the second rising clock edge,
+       and the window runs from 130 ns. Each trim run is 100 ns longer.
+   * - chain_gain
+     - At ff_hot_low the gain read 15.50 dB on I and 15.98 dB on Q, and
+       at ss_hot 17.21 and 17.48 dB (make crossings on the schematic;
+       bench chain_gain), while the two channels are the same circuit.
+     - The tone was read from 40 ns, while the I mixer's output common
+       mode still rose from 0.55 to 0.68 V (ff_hot_low), for the reason
+       of the row above. The Q mixer starts with its LO at mid-swing and
+       was settled.
+     - The tone is read from 200 ns. {{CG_FIX}}
 
 3 Measurements and sign-off
 ===========================
