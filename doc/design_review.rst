@@ -15,7 +15,9 @@ start-up at the worst corner, the logic's sequences, the CPU time of the
 longest run) and reported only faults that a failing case shows. No
 simulation was run for the review itself. The plan was then changed, and
 no limit was eased. A second reading of the plan added the cases of
-section 3.
+section 3. The findings of section 4 come from a reading of the first
+cut and of its runs, one of which was repeated with the kit's RF model on
+the tank capacitor.
 
 2 Findings of the first reading
 ===============================
@@ -41,7 +43,7 @@ test or run that covers it.
      - serious
      - Gain 13 dB with R_F about 275 ohm, gm about 90 mS and R_T about
        65 ohm (0.5 nH at Q 10 with 10 pF), LNA current up to 10 mA. The
-       hand calculation is in section 4.
+       hand calculation is in section 5.
      - lna_noise_figure at every corner and bond wire (bench lna_noise)
    * - 2
      - Chain IIP3 drops below -12 dBm at -40 C. With 7 dB of mixer gain and
@@ -184,7 +186,128 @@ follows.
        and a bit is cleared when cmp is high (pin table in the README).
      - bench calib (residual_offset at every corner and seed)
 
-4 LNA hand calculation
+4 Findings on the first cut
+===========================
+
+The first cut was read again block by block, and its runs were repeated
+with the kit's RF model on the RF devices. The faults found are listed in
+the table below, with the change made and the test or run that covers
+each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 9
+     - The mixer missed its linearity budget. Its sweep gave -5.4 to
+       -2.9 dBm at the rf pin at ss_cold, about -17 dBm at the chain
+       input through the LNA's 13 dB, against the chain row's -12 dBm.
+     - serious
+     - The switching current is held by an output common-mode loop, the
+       pair's tails are split with an rppd source resistor between them,
+       and the switches are 40 um wide (finding 14). Budgets: mixer at
+       least +5 dBm at its rf pin, LNA at least 0 dBm at its input.
+     - {{F9}}
+   * - 10
+     - The offset before trim was read from 15 to 40 ns after the
+       operating point, while the outputs still settle from about
+       -40 mV, so it read -1.03 mV where the settled output was about
+       +2.3 mV.
+     - moderate
+     - The offset is read at code 10000 with search low, from 60 ns to
+       the reset release at 90 ns, and both halves of the window must
+       agree within 0.2 mV.
+     - Tests settled.rising_early and settled.falling_early; the cases
+       calib_settling and calib_settling_early_window, whose run still
+       settles in the old window
+   * - 11
+     - The trim's span, upper bits and major carry were never decided:
+       every sample ended at code 15 or 16.
+     - serious
+     - Two calibration cases with about +50 and -50 mV of offset, put on
+       one output through a bench-side rppd resistor of 8 kohm from
+       vdd; a DAC transfer bench over all 32 codes with search low and
+       high.
+     - Rows span_high_residual, span_high_cycles, span_low_residual and
+       span_low_cycles at tt and ss_hot (benches calib_span_high and
+       calib_span_low); rows trim_step (3.6 to 4.4 mV at tt),
+       trim_monotonic and trim_largest_step (bench dac_transfer, every
+       corner)
+   * - 12
+     - The LNA noise figure had almost no margin: 3.28 dB at ss_hot and
+       1.8 nH, 3.44 dB with the input device and cascode on the RF
+       model, against 3.5 dB before any extraction.
+     - serious
+     - The input device is 40 RF units of 10 x 0.13 um, 2 fingers each,
+       and the port's noise is read with the source resistor at 290 K.
+       {{F12}}
+     - lna_noise_figure (bench lna_noise) on the RC-extracted LNA
+   * - 13
+     - The chain noise estimate refers the baseband noise to nodes that
+       the IF capacitors short at 2.2 GHz, so its 12 to 16 dB is no
+       figure of the chain.
+     - moderate
+     - The estimate from the LNA's RF output noise folded through the
+       measured conversion gain, plus the mixer's own baseband noise with
+       the LO frozen, is not built yet.
+     - chain_noise_figure (stretch), listed in signoff/pending
+   * - 14
+     - Degeneration alone would have targeted the wrong nonlinearity: the
+       two IM3 products grew by 18 and 13 dB over one 6 dB step, and the
+       switches carried only about 0.07 mA a side at ss_cold.
+     - serious
+     - The IM3 of the pair's drain current was compared with the IM3 at
+       the output. The switching quad made the IM3, so its DC current was
+       raised to about 0.20 mA a side at ss_cold by an output
+       common-mode loop. The uneven product came from IF tones whose
+       products shared bins with second-order products, so the LO moved
+       to 2.178 GHz.
+     - make diagnosis (bench mixer_diagnosis); make iip3; make
+       chain-iip3 (Fatrix recorded runs)
+   * - 15
+     - More bleed would starve the switches, and the pair could leave
+       saturation at ss_hot.
+     - serious
+     - The bleed PMOS is controlled by an output common-mode loop
+       (rhigh sense resistors, 0.6 pF, reference 0.6 vdd), so the bleed
+       no longer takes the switching current. The gain lost to
+       degeneration was taken back with pair current.
+     - Rows mixer_pair_margin (pair saturation), mixer_switch_current
+       (bench mixer_bias) and mixer_cm_stability (bench mixer_cm_loop)
+       at every corner; conversion_gain at every corner; the crossings
+   * - 16
+     - A larger load would have doubled the trim step and slowed the
+       strobe settling past 8 ns at ss_hot.
+     - serious
+     - R_L stays 1.76 kohm, so R_L || 10k is 1.5 kohm.
+     - trim_step (bench dac_transfer, 3.6 to 4.4 mV at tt);
+       residual_offset at every corner and the span cases
+   * - 17
+     - The tank's MOS capacitor of 60 fingers of 4.9 x 2 um had a Q of
+       about 4 on the kit's RF model, which the quasi-static model hid
+       (Q 440), and S11 fell to -6.7 dB at ss_hot and 1.8 nH.
+     - serious
+     - The tank capacitor is two MIM units and 366 RF units of
+       6 x 0.2 um, 2 fingers each (Q about 64). Every RF device but the
+       switching quad is simulated on the RF model. {{F17}}
+     - input_match and lna_noise_figure at every corner and bond wire;
+       the extracted netlist keeps rfmode=1 on every RF finger (lna
+       configuration, build/signoff/lna/netlists)
+   * - 18
+     - The CI time rested on unmeasured parts, and RC extraction slows
+       the whole-receiver runs.
+     - moderate
+     - receive was timed with the extracted cells before they replaced
+       the schematic. The two-tone sweeps hold the step near T_LO/64.
+       Every bench's CPU time at tt is recorded in the README.
+     - CPU time of each bench (README); CI time {{F18}}
+
+5 LNA hand calculation
 ======================
 
 With R_s = 50 ohm and the matched gain A = R_F/R_s - 1, 13 dB (A = 4.5)

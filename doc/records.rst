@@ -137,10 +137,12 @@ The codes and residuals equal those of the receive bench at tt, which
 starts powered (1.99 mV on both channels, codes 16 and 16), so a search
 released by the rule decides on settled blocks.
 
-The run was made with reset released at 8 us and the first clock edge
-at 50 ns. The clock's first edge has since moved to 100 ns, so the deck
-now releases reset at 7.99 us, 10 ns ahead of a rising edge (7.04 us
-after vdd reaches 1.14 V). The run has not been repeated since.
+The run was made on the first cut, before the RF model, the linearized
+mixer and the drawn core, with reset released at 8 us and the first
+clock edge at 50 ns. The clock's first edge has since moved to 100 ns,
+so the deck now releases reset at 7.99 us, 10 ns ahead of a rising edge
+(7.04 us after vdd reaches 1.14 V). The run has not been repeated on the
+current design, because it takes about an hour of one core.
 
 3 Calibration, mismatch draw 7
 ==============================
@@ -180,8 +182,9 @@ ss_hot, is within half of the 8 mV limit.
 The offsets before trim in this table were read from 15 to 40 ns after
 the operating point, while the outputs were still settling, so they are
 not the offset at code 10000 (Fatrix design failures, section 2). The
-window now runs from 60 ns to reset release at 90 ns. The run has not
-been repeated since.
+window now runs from 130 ns to reset release at 190 ns. The run was made
+on the first cut and has not been repeated on the current design. The
+30-sample run of section 5 takes its place for the mismatch spread.
 
 4 Trim drift from ss_cold to ss_hot
 ===================================
