@@ -19,9 +19,9 @@
 * Input coupling and gate bias
 * ------------------------------------------------------------------------
 
-XCin    rf_in  gate   cap_cmim                      w=130u  l=130u                    $ 25 pF, -j2.9 ohm in series with the match
+XCin    rf_in  gate   cap_cmim                      w=26u   l=26u   m=25              $ 25 pF, -j2.9 ohm in series with the match
 XMrep   ib     ib     vss    vss  sg13_lv_nmos      w=2.3u  l=0.13u  ng=1            $ 1/174 of the input device, 9.9 mA at tt
-XCbias  ib     vss    cap_cmim                      w=40u   l=40u                     $ 2.4 pF, replica noise bypass
+XCbias  ib     vss    cap_cmim                      w=20u   l=20u   m=4               $ 2.4 pF, replica noise bypass
 XRbias  ib     gate   vss         rhigh             w=1u    l=7.4u   b=0              $ 10 kohm, 0.5% of the 50 ohm source
 
 * ------------------------------------------------------------------------
@@ -35,7 +35,7 @@ XM2     out    casc   drain  vss  sg13_lv_nmos      w=10u   l=0.13u  ng=2  m=40 
 * Shunt feedback
 * ------------------------------------------------------------------------
 
-XCf     fb     fbmid  cap_cmim                      w=50u   l=50u                     $ 3.8 pF DC block
+XCf     fb     fbmid  cap_cmim                      w=25u   l=25u   m=4               $ 3.8 pF DC block
 XRf     fbmid  gate   vss         rppd              w=4u    l=4.6u   b=0              $ 316 ohm, gain 13 dB
 
 * ------------------------------------------------------------------------
@@ -48,8 +48,7 @@ XRf     fbmid  gate   vss         rppd              w=4u    l=4.6u   b=0        
 * 0.6% above the band centre at tt, which balances the input match of the
 * cold and hot corners.
 
-XCt1    out    vdd    cap_cmim                      w=32u   l=32u                     $ 1.55 pF, two plates halve the series resistance
-XCt2    out    vdd    cap_cmim                      w=32u   l=32u                     $ 1.55 pF
+XCt     out    vdd    cap_cmim                      w=22.63u l=22.63u m=4            $ 3.1 pF, four plates quarter the series resistance
 XMct    vss    out    vss    vss  sg13_lv_nmos      w=6u    l=0.2u   ng=2  m=366 rfmode=1  $ 7.2 pF in inversion, Q 64
 
 * ------------------------------------------------------------------------
@@ -68,16 +67,7 @@ XMct    vss    out    vss    vss  sg13_lv_nmos      w=6u    l=0.2u   ng=2  m=366
 XM3     vdd    mute   drain  vss  sg13_lv_nmos      w=10u   l=0.13u  ng=2  m=10            $ carries 10 mA when muted
 XMinvp  casc   mute   vdd    vdd  sg13_lv_pmos      w=8u    l=0.13u  ng=2             $ drives the 6 pF cascode gate
 XMinvn  casc   mute   vss    vss  sg13_lv_nmos      w=2u    l=0.13u  ng=1
-XCcasc  casc   vss    cap_cmim                      w=64u   l=64u                     $ 6 pF, cascode gate AC ground
+XCcasc  casc   vss    cap_cmim                      w=21.33u l=21.33u m=9            $ 6 pF, cascode gate AC ground
 XM5     out    casc   vdd    vdd  sg13_lv_pmos      w=10u   l=0.13u  ng=2  m=20  rfmode=1  $ tank shunt, muted only
-
-* ------------------------------------------------------------------------
-* Estimated wire loads
-* ------------------------------------------------------------------------
-
-XCwg    gate   vss    cap_cmim                      w=5.1u  l=5.1u                    $ estimated wire load, 40 fF
-XCwd    drain  vss    cap_cmim                      w=3.6u  l=3.6u                    $ estimated wire load, 20 fF
-XCwo    out    vss    cap_cmim                      w=5.7u  l=5.7u                    $ estimated wire load, 50 fF
-XCwb    ib     vss    cap_cmim                      w=2.5u  l=2.5u                    $ estimated wire load, 10 fF
 
 .ends lna
