@@ -9,10 +9,11 @@ JOBS           ?= 8
 DRIFT_SAMPLES  ?= 5
 SPREAD_SAMPLES ?= 30
 
-.PHONY: all typ calib iip3 ramp drift spread test signoff clean
-all: build/cosim/calib_fsm_cosim.so
+.PHONY: all typ calib iip3 ramp drift spread core plot test signoff clean
+all: build/cosim/calib_fsm_cosim.so gds
 
 include rtl/rtl.mk
+include layout/layout.mk
 
 # ------------------------------------------------------------------------
 # Simulation
@@ -49,6 +50,14 @@ spread: all
 	status=$$?; \
 	tclsh scripts/samples.tcl build/signoff/spread/spec/calib residual_mv offset_before_i_mv offset_before_q_mv \
 	    settle_cycles && exit $$status
+
+# ------------------------------------------------------------------------
+# Drawn core
+# ------------------------------------------------------------------------
+# Each drawn cell has its own configuration signoff/CELL.toml.
+
+core: gds
+	for cell in $(CORE_CELLS); do signoff run signoff/$$cell.toml || exit 1; done
 
 # ------------------------------------------------------------------------
 # Tests

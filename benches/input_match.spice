@@ -6,6 +6,7 @@ Fatrix LNA input match through the QFN package
 .include common.spice
 .include ../ip/bias.spice
 .include ../ip/mixer.spice
+.include ../ip/tank_inductor.spice
 
 VDD     vdd  0  {vdd}
 Vmute   mute 0  dc 0

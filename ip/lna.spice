@@ -49,7 +49,7 @@ XRf     fbmid  gate   vss         rppd              w=4u    l=4.6u   b=0        
 * cold and hot corners.
 
 XCt     out    vdd    cap_cmim                      w=22.63u l=22.63u m=4            $ 3.1 pF, four plates quarter the series resistance
-XMct    vss    out    vss    vss  sg13_lv_nmos      w=6u    l=0.2u   ng=2  m=366 rfmode=1  $ 7.2 pF in inversion, Q 64
+XMct    vss    out    vss    vss  sg13_lv_nmos      w=6u    l=0.2u   ng=2  m=400 rfmode=1  $ 7.2 pF in inversion, Q 64
 
 * ------------------------------------------------------------------------
 * Mute
