@@ -9,7 +9,7 @@ JOBS           ?= 8
 DRIFT_SAMPLES  ?= 5
 SPREAD_SAMPLES ?= 30
 
-.PHONY: all typ calib iip3 ramp drift spread core plot test signoff clean
+.PHONY: all typ calib iip3 chain-iip3 diagnosis lna_iip3 ramp drift spread crossings core plot test signoff clean
 all: build/cosim/calib_fsm_cosim.so gds
 
 include rtl/rtl.mk
@@ -26,10 +26,34 @@ typ: all
 calib: all
 	signoff sim $(CONFIG) calib --corner $(CORNERS) --seed $(SEED)
 
-# Mixer two-tone power sweep, 8 to 64 mV of EMF a tone, at the cold
-# corners; recorded outside CI
+# Mixer two-tone sweep at every corner, levels 6 dB apart, then the IIP3
+# of each corner from the first pair of levels that meets the definition
+IIP3_LEVELS ?= 0.008,0.016,0.032
 iip3: all
-	signoff sim benches/records.toml mixer_iip3 --corner ss_cold,ff_cold --at tone=0.008,0.016,0.032,0.064
+	signoff sim benches/records.toml mixer_iip3 --corner $(CORNERS) --at tone=$(IIP3_LEVELS) -j 3 --out build/records/iip3
+	tclsh scripts/post.tcl iip3_sweep build/records/iip3/spec/mixer_iip3
+
+# Two-tone run of the whole chain at the cold corners, two levels
+CHAIN_LEVELS ?= 0.004,0.008
+chain-iip3: all
+	signoff sim benches/records.toml chain_iip3 --corner ss_cold,ff_cold --at tone=$(CHAIN_LEVELS) -j 3 --out build/records/chain_iip3
+	tclsh scripts/post.tcl iip3_sweep build/records/chain_iip3/spec/chain_iip3
+
+# Where the mixer's IM3 arises, at ss_cold and two levels
+diagnosis: all
+	signoff sim benches/records.toml mixer_diagnosis --corner ss_cold --at tone=0.016,0.032 -j 2 --out build/records/diagnosis
+
+# LNA two-tone runs, four levels 6 dB apart in one run, and the same
+# levels 3 dB higher; recorded outside CI
+lna_iip3: all
+	signoff sim benches/records.toml lna_iip3 --corner $(CORNERS) --at scale=1,1.4125 -j 2
+
+# Each block's short bench at the crossings of process, passives, supply
+# and temperature that the corners leave out; recorded outside CI
+CROSSINGS       := ff_hot_low,ss_bcs_cold_low,ss_bcs_cold_high,ss_bcs_hot_low,ss_bcs_hot_high,ff_wcs_cold_low,ff_wcs_cold_high,ff_wcs_hot_low,ff_wcs_hot_high
+CROSSING_BENCHES := startup input_match lna_noise lna_loop lna_mute dac_transfer chain_gain mixer_bias mixer_cm_loop
+crossings: all
+	signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 -j $(JOBS) --out build/records/crossings
 
 # The whole receiver from a supply ramp, reset released by the trim
 # procedure's rule; about 65 minutes on one core, recorded outside CI
