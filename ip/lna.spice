@@ -36,7 +36,7 @@ XM2     out    casc   drain  vss  sg13_lv_nmos      w=10u   l=0.13u  ng=2  m=40 
 * ------------------------------------------------------------------------
 
 XCf     fb     fbmid  cap_cmim                      w=25u   l=25u   m=4               $ 3.8 pF DC block
-XRf     fbmid  gate   vss         rppd              w=4u    l=4.6u   b=0              $ 316 ohm, gain 13 dB
+XRf     fbmid  gate   vss         rppd              w=4u    l=3.9u   b=0              $ 271 ohm, sets the extracted match against the gain
 
 * ------------------------------------------------------------------------
 * Tank tuning

@@ -55,7 +55,7 @@ set tank_right [expr {$tank_left + 2 * ($span + 0.95)}]
 set tank_top   [dict get [lindex $tank end] top]
 
 # Resistors, heads at the top (r1) and bottom (r2)
-core::device rf    sg13g2::rppd  -27.5 -9.0 w 4 l 4.6 m 1 bar 0 guard 0
+core::device rf    sg13g2::rppd  -27.5 -9.35 w 4 l 3.9 m 1 bar 0 guard 0
 core::device rbias sg13g2::rhigh -31.0 -9.0 w 1 l 7.4 m 1 bar 0 guard 0
 
 # ------------------------------------------------------------------------
@@ -271,7 +271,8 @@ cut via6 -20.55 $out_low $tank_fingers_right $out_high
 
 rect m3 -23.85 -9.2 -21.85 3.6
 rect m3 -32.5  -6.8 -21.85 -4.8
-cut via2 -29.3  -6.645 -25.7  -6.275
+rect m3 -29.4  -7.45 -25.6  -6.8
+cut via2 -29.3  -7.345 -25.7  -6.975
 cut via2 -31.4  -5.245 -30.6  -4.875
 
 # Replica: source on the left stripe, drain and gate on the bias node.
