@@ -10,7 +10,7 @@ DRIFT_SAMPLES  ?= 5
 SPREAD_SAMPLES ?= 30
 
 .PHONY: all typ calib iip3 chain-iip3 diagnosis lna_iip3 ramp drift spread crossings core plot test signoff clean
-all: build/cosim/calib_fsm_cosim.so gds
+all: build/cosim/calib_fsm_cosim.so gds merged
 
 include rtl/rtl.mk
 include layout/layout.mk
@@ -82,6 +82,8 @@ spread: all
 
 core: gds
 	for cell in $(CORE_CELLS); do signoff run signoff/$$cell.toml || exit 1; done
+
+plot: $(CORE_CELLS:%=doc/%_layout.png)
 
 # ------------------------------------------------------------------------
 # Tests

@@ -2,14 +2,17 @@
 # layout.mk   Build rules of the drawn core
 # ------------------------------------------------------------------------
 
-LAYOUT_DIR ?= layout
-GDS_DIR    ?= build/gds
-MAGIC      ?= magic
-PYTHON_EXE ?= python3
-MAGIC_RC   := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+LAYOUT_DIR    ?= layout
+GDS_DIR       ?= build/gds
+EXTRACTED_DIR ?= build/extracted
+MAGIC         ?= magic
+PYTHON_EXE    ?= python3
+MAGIC_RC      := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-CORE_CELLS := lna
-CORE_GDS   := $(CORE_CELLS:%=$(GDS_DIR)/%.gds)
+CORE_CELLS   := lna
+CORE_GDS     := $(CORE_CELLS:%=$(GDS_DIR)/%.gds)
+MERGED_CELLS := lna
+MERGED       := $(MERGED_CELLS:%=$(EXTRACTED_DIR)/%_merged.spice)
 
 # ------------------------------------------------------------------------
 # GDS from the Magic scripts
@@ -28,3 +31,26 @@ $(GDS_DIR)/%.gds: $(LAYOUT_DIR)/%.tcl $(LAYOUT_DIR)/common.tcl $(LAYOUT_DIR)/fix
 	test -s $(GDS_DIR)/$*.work/$*.gds || { tail -n 20 $(GDS_DIR)/$*.work/magic.log; exit 1; }
 	$(PYTHON_EXE) $(LAYOUT_DIR)/fix_gds.py $(GDS_DIR)/$*.work/$*.gds
 	mv $(GDS_DIR)/$*.work/$*.gds $@
+
+# ------------------------------------------------------------------------
+# Extraction with merged fingers
+# ------------------------------------------------------------------------
+# The whole-receiver benches simulate this netlist: the extraction with
+# resistance that signoff writes for the cell's own configuration, with
+# neighbouring fingers merged. merge_fingers.py reads the node positions
+# from Magic's resistance file in signoff's log folder.
+
+.PHONY: merged
+merged: $(MERGED)
+
+$(EXTRACTED_DIR)/%_merged.spice: $(GDS_DIR)/%.gds $(LAYOUT_DIR)/merge_fingers.py signoff/%.toml ip/%.spice
+	signoff extract signoff/$*.toml $* --out build/signoff/$*_extract --to $(EXTRACTED_DIR)
+	$(PYTHON_EXE) $(LAYOUT_DIR)/merge_fingers.py $(EXTRACTED_DIR)/$*.spice \
+	    build/signoff/$*_extract/cells/$*/rc/flat.res.ext $@
+
+# ------------------------------------------------------------------------
+# Layout plots
+# ------------------------------------------------------------------------
+
+doc/%_layout.png: $(GDS_DIR)/%.gds $(LAYOUT_DIR)/plot.py
+	$(PYTHON_EXE) $(LAYOUT_DIR)/plot.py $< $@

@@ -600,6 +600,56 @@ circuit_fails guard.half_current {measure::check_currents {a 20e-6 b 50e-6} {a 5
 near guard.live_currents {measure::check_currents {a 45e-6} {a 50e-6}; expr 1} 1 0
 
 # ------------------------------------------------------------------------
+# Finger merge of an extracted cell
+# ------------------------------------------------------------------------
+# Two fingers 1 um apart and one 50 um away, on one gate node. The two
+# near ones become one device with m=2, and their two 1 ohm drain wires
+# one wire of 0.5 ohm.
+
+set python [expr {[info exists env(PYTHON_EXE)] ? $env(PYTHON_EXE) : "python3"}]
+set merge [file join $here .. layout merge_fingers.py]
+
+proc finger {name x} {
+    return "$name a__label1xt$x g__label2xt0 s__label3xt$x s__label3xt$x sg13_lv_nmos ad=0 pd=0 as=0 ps=0 w=5u l=0.13u pre_layout=0 rfmode=1\n"
+}
+set netlist "* cell, extracted by Magic\n.subckt cell a g s\n"
+append netlist [finger X0 0] [finger X1 1] [finger X2 2]
+foreach x {0 1 2} {
+    append netlist "Rw$x a a__label1xt$x 1\nRw[expr {$x + 3}] s s__label3xt$x 1\n"
+}
+append netlist "Rw6 g g__label2xt0 1\n.ends cell\n"
+set positions ""
+foreach {x place} {0 0 1 200 2 10000} {
+    append positions "rnode \"label1x.t$x\" 0 1 $place 0 0\n"
+}
+write_file $scratch/merge/cell.spice $netlist
+write_file $scratch/merge/cell.res.ext $positions
+
+proc merged {python merge folder} {
+    exec $python $merge $folder/cell.spice $folder/cell.res.ext $folder/merged.spice
+    set handle [open $folder/merged.spice]
+    set lines [split [read $handle] "\n"]
+    close $handle
+    return $lines
+}
+
+set lines [merged $python $merge $scratch/merge]
+set devices [lsearch -all -inline -regexp $lines {^XF}]
+near merge.device_count {llength $devices} 2 0
+near merge.near_fingers {llength [lsearch -all -inline -regexp $devices { m=2$}]} 1 0
+near merge.far_finger {llength [lsearch -all -inline -regexp $devices { m=1$}]} 1 0
+near merge.parallel_wire {
+    lindex [lsearch -inline -regexp $lines {^Rw\d+ a a__label1xt0 }] 3
+} 0.5 1e-9
+near merge.far_wire {
+    lindex [lsearch -inline -regexp $lines {^Rw\d+ a a__label1xt2 }] 3
+} 1 1e-9
+
+write_file $scratch/merge_ng/cell.spice [string map {w=5u "ng=2 w=5u"} $netlist]
+write_file $scratch/merge_ng/cell.res.ext $positions
+fails merge.multi_finger {merged $python $merge $scratch/merge_ng} "not a single finger"
+
+# ------------------------------------------------------------------------
 # Bench cases
 # ------------------------------------------------------------------------
 # Each folder in tests/cases holds the data files of one run and the
