@@ -7,8 +7,8 @@ Fatrix design failures
 =======================
 
 Each failure met while the receiver and its testbenches were built is
-listed below with its cause and fix. All were seen in schematic
-simulations.
+listed below with its cause and fix. All but those of section 4 were
+seen in schematic simulations.
 
 1 Blocks
 ========
@@ -283,3 +283,74 @@ in the table below.
        makes the DFT of the 1.19 V DC leak into the tone bins.
      - The post script takes the window's mean off the tank voltage
        before the DFT. The empty bins then read 7e-11 V without tones.
+
+4 Drawn LNA
+===========
+
+The failures met while the LNA core was drawn and extracted are listed in
+the table below. Figures come from the extracted cell with resistance
+unless the row says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 36 26 26
+
+   * - Check
+     - Failure
+     - Cause
+     - Fix
+   * - lvs
+     - 13 MIM capacitors in the layout against 5 in the schematic, and 16
+       nets of single plates left unmatched (``signoff run
+       signoff/lna.toml``).
+     - The cap_cmim generator joins the units of one column only, through
+       the tab at the centre of each unit.
+     - A TopMetal1 bar along one edge and a Metal5 bar along the other
+       join the columns of every array. The schematic lists each
+       capacitor as its drawn units with m.
+   * - drc
+     - Metal2 areas under 0.144 um\ :sup:`2` at four via landing pads,
+       Metal1 spaces under 0.22 um at the guard-ring ties, and TopMetal1
+       spaces under 1.64 um at the MIM bars (the kit deck, same run).
+     - Landing pads were drawn at the size of their via, the ties were
+       wider than 0.15 um beside the gate ring, and the bars were drawn
+       against the plates.
+     - Pads of 0.51 x 0.4 um, ties at most 0.3 um wide, and bars kept
+       1.64 um (TopMetal1) or 0.6 um (Metal5) from the plates, with short
+       necks out to the tabs.
+   * - spec
+     - S11 of -8.3 dB at ss_cold and 1.8 nH on the first extraction
+       (row input_match of ``signoff run signoff/lna.toml``).
+     - The wiring added about 2.8 ohm to the gate, 2.4 ohm between the
+       supply port and the tank MIM, and 0.36 ohm in the tank, which
+       lowered the tank resistance and so raised the input resistance.
+     - Metal3 to Metal5 gate plates under the input device, fed straight
+       from the coupling capacitor, TopMetal2 over the whole tank node,
+       and the supply port placed on the tank MIM's bar. The same row
+       then read -10.4 dB. The extraction now has 0.96 ohm from the
+       coupling capacitor to the input gates, and 0.22 ohm (tank) and
+       0.10 ohm (vss) from the ports to the MOS tank capacitor.
+   * - pex
+     - 320 units of the tank MOS capacitor read 5.05 pF as extracted
+       against 6.29 pF in the schematic (a one-off .ac of the units at
+       tt, in a deck that was not kept).
+     - Every extracted finger carries pre_layout=0, which takes out the
+       overlap and fringe charge that the kit's model estimates for a
+       schematic, and Magic returns only part of it as wiring.
+     - The schematic keeps the 400 units that are drawn, so the
+       schematic's tank sits low and the extraction's is centred. A
+       sweep of +/-0.3 pF at the extracted tank found the drawn count
+       best at ss_cold.
+   * - spec
+     - With the linearized mixer as load, S11 of -10.3 dB at ss_cold and
+       1.8 nH, against the -12 dB wanted (``signoff sim
+       signoff/fatrix.toml input_match``, merged extraction). The LNA
+       input read 54 - j46 ohm at ss_cold.
+     - The input is too capacitive for the shortest bond wire. The gate
+       has 259 fF to vss as extracted, against 40 fF estimated. About
+       200 fF of it is the Metal5 bottom plate of the input coupling MIM
+       over the substrate, which the kit's model of cap_cmim leaves out.
+     - R_F lowered from 316 to 271 ohm, which takes reactance out of the
+       input. S11 is -12.2 dB at worst, and the worst noise figure rises
+       by 0.19 dB to 3.05 dB (ss_hot, 1.8 nH).
+
