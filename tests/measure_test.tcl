@@ -602,9 +602,9 @@ near guard.live_currents {measure::check_currents {a 45e-6} {a 50e-6}; expr 1} 1
 # ------------------------------------------------------------------------
 # Finger merge of an extracted cell
 # ------------------------------------------------------------------------
-# Two fingers 1 um apart and one 50 um away, on one gate node. The two
-# near ones become one device with m=2, and their two 1 ohm drain wires
-# one wire of 0.5 ohm.
+# Two fingers in one row and one in the next row up, on one gate node.
+# The two in a row become one device with m=2, and their two 1 ohm drain
+# wires one wire of 0.5 ohm.
 
 set python [expr {[info exists env(PYTHON_EXE)] ? $env(PYTHON_EXE) : "python3"}]
 set merge [file join $here .. layout merge_fingers.py]
@@ -619,8 +619,8 @@ foreach x {0 1 2} {
 }
 append netlist "Rw6 g g__label2xt0 1\n.ends cell\n"
 set positions ""
-foreach {x place} {0 0 1 200 2 10000} {
-    append positions "rnode \"label1x.t$x\" 0 1 $place 0 0\n"
+foreach {x place} {0 {0 0} 1 {10000 0} 2 {0 1600}} {
+    append positions "rnode \"label1x.t$x\" 0 1 $place 0\n"
 }
 write_file $scratch/merge/cell.spice $netlist
 write_file $scratch/merge/cell.res.ext $positions
@@ -636,12 +636,12 @@ proc merged {python merge folder} {
 set lines [merged $python $merge $scratch/merge]
 set devices [lsearch -all -inline -regexp $lines {^XF}]
 near merge.device_count {llength $devices} 2 0
-near merge.near_fingers {llength [lsearch -all -inline -regexp $devices { m=2$}]} 1 0
-near merge.far_finger {llength [lsearch -all -inline -regexp $devices { m=1$}]} 1 0
+near merge.row_fingers {llength [lsearch -all -inline -regexp $devices { m=2$}]} 1 0
+near merge.next_row {llength [lsearch -all -inline -regexp $devices { m=1$}]} 1 0
 near merge.parallel_wire {
     lindex [lsearch -inline -regexp $lines {^Rw\d+ a a__label1xt0 }] 3
 } 0.5 1e-9
-near merge.far_wire {
+near merge.next_row_wire {
     lindex [lsearch -inline -regexp $lines {^Rw\d+ a a__label1xt2 }] 3
 } 1 1e-9
 
