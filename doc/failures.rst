@@ -353,4 +353,18 @@ unless the row says otherwise.
      - R_F lowered from 316 to 271 ohm, which takes reactance out of the
        input. S11 is -12.2 dB at worst, and the worst noise figure rises
        by 0.19 dB to 3.05 dB (ss_hot, 1.8 nH).
+   * - pex
+     - receive at tt on signoff's own extraction had not finished after
+       40 minutes (37 CPU minutes, ``signoff sim signoff/fatrix.toml
+       receive --corner tt``), against 10.7 CPU minutes on the schematic
+       on the same loaded machine. One run of input_match took about
+       80 s against 1 s.
+     - Magic extracts every finger as a device of its own, so the LNA
+       became 1024 PSP devices, 1000 of them in the RF model, against 8
+       in the schematic.
+     - The receiver benches simulate the extraction with the fingers of
+       each row merged into one device (make merged), 19 devices in all.
+       receive at tt then takes 18.7 CPU minutes. The merge moved S11 by at
+       most 0.04 dB and the noise figure by 0.003 dB against signoff's
+       own extraction at tt.
 
