@@ -37,8 +37,8 @@ $(GDS_DIR)/%.gds: $(LAYOUT_DIR)/%.tcl $(LAYOUT_DIR)/common.tcl $(LAYOUT_DIR)/fix
 # ------------------------------------------------------------------------
 # The whole-receiver benches simulate this netlist: the extraction with
 # resistance that signoff writes for the cell's own configuration, with
-# neighbouring fingers merged. merge_fingers.py reads the node positions
-# from Magic's resistance file in signoff's log folder.
+# the fingers of each row merged. merge_fingers.py reads the node
+# positions from Magic's resistance file in signoff's log folder.
 
 .PHONY: merged
 merged: $(MERGED)
