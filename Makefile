@@ -9,10 +9,11 @@ JOBS           ?= 8
 DRIFT_SAMPLES  ?= 5
 SPREAD_SAMPLES ?= 30
 
-.PHONY: all typ calib iip3 chain-iip3 diagnosis lna_iip3 ramp drift spread crossings test signoff clean
-all: build/cosim/calib_fsm_cosim.so
+.PHONY: all typ calib iip3 chain-iip3 diagnosis lna_iip3 ramp drift spread crossings core plot test signoff clean
+all: build/cosim/calib_fsm_cosim.so gds merged
 
 include rtl/rtl.mk
+include layout/layout.mk
 
 # ------------------------------------------------------------------------
 # Simulation
@@ -73,6 +74,16 @@ spread: all
 	status=$$?; \
 	tclsh scripts/samples.tcl build/signoff/spread/spec/calib residual_mv offset_before_i_mv offset_before_q_mv \
 	    settle_cycles && exit $$status
+
+# ------------------------------------------------------------------------
+# Drawn core
+# ------------------------------------------------------------------------
+# Each drawn cell has its own configuration signoff/CELL.toml.
+
+core: gds
+	for cell in $(CORE_CELLS); do signoff run signoff/$$cell.toml || exit 1; done
+
+plot: $(CORE_CELLS:%=doc/%_layout.png)
 
 # ------------------------------------------------------------------------
 # Tests
