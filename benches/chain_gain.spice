@@ -5,6 +5,11 @@ Fatrix chain gain testbench
 
 .include common.spice
 .include ../ip/fatrix.spice
+.include ../ip/bias.spice
+.include ../ip/lna.spice
+.include ../ip/tank_inductor.spice
+.include ../ip/trim_dac.spice
+.include ../ip/comparator.spice
 
 VDD      vdd  0  {vdd}
 

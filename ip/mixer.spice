@@ -45,7 +45,7 @@ XRs      src_p src_n vss        rppd          w=2u    l=2.7u  b=0    $ 360 ohm, 
 * ------------------------------------------------------------------------
 
 XCin     rf     gate_p  cap_cmim  w=26u  l=26u                      $ 1 pF coupling
-XCgnd    gate_n vss     cap_cmim  w=36u  l=36u                      $ 2 pF AC ground
+XCgnd    gate_n vss     cap_cmim  w=25.38u l=25.38u m=2            $ 2 pF AC ground, two plates of the 36 um plate's capacitance
 
 * ------------------------------------------------------------------------
 * Transconductor
@@ -99,8 +99,8 @@ XMs4     bb_n  lo_n  sw_n  vss  sg13_lv_nmos  w=1u    l=0.13u m=40
 * R_L || 10 kohm sets the trim step, so the load keeps the first cut's
 * value.
 
-XRlp     vdd   bb_p  vss        rppd          w=2u    l=13.2u b=0    $ 1.76 kohm
-XRln     vdd   bb_n  vss        rppd          w=2u    l=13.2u b=0    $ 1.76 kohm
+XRlp     vdd   bb_p  vss        rppd          w=1u    l=13.2u b=0 m=2 $ 1.76 kohm, two bars interleaved with the other load
+XRln     vdd   bb_n  vss        rppd          w=1u    l=13.2u b=0 m=2 $ 1.76 kohm
 XCifp    bb_p  vdd   cap_cmim  w=26u  l=26u                         $ 1 pF, tau 6.6 ns with the loads
 XCifn    bb_n  vdd   cap_cmim  w=26u  l=26u                         $ 1 pF, tau 6.6 ns with the loads
 

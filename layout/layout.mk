@@ -8,7 +8,7 @@ MAGIC      ?= magic
 PYTHON_EXE ?= python3
 MAGIC_RC   := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-CORE_CELLS := lna
+CORE_CELLS := lna mixer
 CORE_GDS   := $(CORE_CELLS:%=$(GDS_DIR)/%.gds)
 
 # ------------------------------------------------------------------------
