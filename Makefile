@@ -76,6 +76,8 @@ spread: all
 core: gds
 	for cell in $(CORE_CELLS); do signoff run signoff/$$cell.toml || exit 1; done
 
+plot: $(CORE_CELLS:%=doc/%_layout.png)
+
 # ------------------------------------------------------------------------
 # Tests
 # ------------------------------------------------------------------------

@@ -7,8 +7,9 @@ Fatrix design failures
 =======================
 
 Each failure met while the receiver and its testbenches were built is
-listed below with its cause and fix. All were seen in schematic
-simulations.
+listed below with its cause and fix. Those of sections 1 to 3 were seen
+in schematic simulations, and those of section 4 in the checks of the
+drawn cells.
 
 1 Blocks
 ========
@@ -283,3 +284,79 @@ in the table below.
        makes the DFT of the 1.19 V DC leak into the tone bins.
      - The post script takes the window's mean off the tank voltage
        before the DFT. The empty bins then read 7e-11 V without tones.
+
+4 Layout
+========
+
+The failures met while the mixer cell was drawn are listed in the table
+below. Each was seen in `signoff run signoff/mixer.toml` with its checks
+limited to drc, lvs and pex, on the GDS that layout/mixer.tcl wrote.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 36 26 26
+
+   * - Part
+     - Failure
+     - Cause
+     - Fix
+   * - mixer
+     - 424 Metal2 areas under 0.144 um2 (M2.d), 304 Metal1 spaces under
+       0.18 um (M1.b) and 32 Via2 endcaps (V2.c1) along the gate bars of
+       every plain NMOS and PMOS cell (first drc run).
+     - The generator gives each finger of a plain MOS its own gate
+       contact pad unless conn_gates is set, and the Via2 drawn along the
+       expected gate bar sat on the gaps between the pads.
+     - Every plain MOS cell is generated with conn_gates 1, which draws
+       one Metal1 and Metal2 gate bar as the RF cells have.
+   * - mixer
+     - Four poly slivers 0.05 um long at the bends of the bent rhigh
+       resistors (Rhi.a, Rhi.f, Sal.e), and LVS found 2 rhigh devices
+       against 6 (first drc and lvs runs).
+     - The generator's bent rhigh (snake 1) leaves a sliver of poly and
+       salicide block at each bend.
+     - Each long rhigh is drawn as straight bars of equal length in
+       series, joined head to head on Metal2. LVS merges the series bars
+       into the schematic's one device.
+   * - mixer
+     - TopMetal1 spaces of 1.34 um (TM1.b), TopMetal1 0.5 um from the MIM
+       (MIM.e) and Metal5 0.3 um from a bottom plate (M5.f) at every MIM
+       unit (first drc run).
+     - The LNA's bars are placed for arrays, whose units the generator
+       joins with tabs and whose plates sit 1.1 um inside the bounding
+       box. A single unit has no tabs and its top plate sits 0.8 um
+       inside it.
+     - Each single unit gets tabs drawn as the generator draws them,
+       with the TopMetal1 bar 1.66 um from the top plate and the Metal5
+       bar 0.8 um from the bottom plate.
+   * - mixer
+     - Metal3 areas of 0.06 um2 (M3.d) beside the two-finger cells of the
+       common-mode pair, and 196 Via2 endcaps on Metal3 (M3.c1) at the
+       ends of the source and drain bands (first drc run).
+     - A band ended on its last via, and a two-finger cell has one drain
+       stripe in the middle, so the drain strap's Via3 landed beside the
+       band and its drain was left open.
+     - Source and drain bands run over the whole cell and 0.06 um past
+       its outer stripes.
+   * - mixer
+     - Twelve Metal3 spaces of 0.23 um (M3.e) between the source and
+       drain bands of the gm pair (first drc run).
+     - Bands over 0.39 um tall need 0.24 um between them.
+     - The bands of each cell keep at least 0.3 um apart, and only the
+       1 um rows, whose bands are 0.2 um tall, go down to 0.23 um.
+   * - mixer
+     - Metal1 spaces of 0.185 um (M1.e) between the gate bars and the
+       guard rings, 51 and then 200 of them (second and third drc runs).
+     - A wide Metal1 needs 0.22 um to a long gate bar. The ring tie first
+       widened the ring itself, and then its body came 0.18 um below the
+       ring.
+     - The tie body lies 0.25 um below the ring and joins it through
+       0.2 um necks, so no wide Metal1 runs along a gate bar.
+   * - mixer
+     - Metal2 spaces of 0.15 um (M2.b) in the two cells of 0.5 um
+       channels (second drc run).
+     - With joined gates, the generator's source and drain stripes of a
+       0.5 um channel end 0.15 um from the gate bar.
+     - Cells of 0.5 um channels are generated with vias over 90% of the
+       diffusion (viasrc and viadrn 90), which shortens the stripes.
+

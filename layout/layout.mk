@@ -28,3 +28,10 @@ $(GDS_DIR)/%.gds: $(LAYOUT_DIR)/%.tcl $(LAYOUT_DIR)/common.tcl $(LAYOUT_DIR)/fix
 	test -s $(GDS_DIR)/$*.work/$*.gds || { tail -n 20 $(GDS_DIR)/$*.work/magic.log; exit 1; }
 	$(PYTHON_EXE) $(LAYOUT_DIR)/fix_gds.py $(GDS_DIR)/$*.work/$*.gds
 	mv $(GDS_DIR)/$*.work/$*.gds $@
+
+# ------------------------------------------------------------------------
+# Layout plots
+# ------------------------------------------------------------------------
+
+doc/%_layout.png: $(GDS_DIR)/%.gds $(LAYOUT_DIR)/plot.py
+	$(PYTHON_EXE) $(LAYOUT_DIR)/plot.py $< $@
