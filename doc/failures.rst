@@ -359,4 +359,17 @@ limited to drc, lvs and pex, on the GDS that layout/mixer.tcl wrote.
        0.5 um channel end 0.15 um from the gate bar.
      - Cells of 0.5 um channels are generated with vias over 90% of the
        diffusion (viasrc and viadrn 90), which shortens the stripes.
+   * - mixer
+     - The bench chain_gain with the extracted mixer did not finish in
+       its 20 minutes at tt (run of `signoff sim signoff/mixer.toml
+       chain_gain --corner tt`, 18 CPU minutes spent). The schematic
+       takes 4.3 CPU minutes. Its operating point alone took about
+       2.5 minutes.
+     - Magic extracts each finger as a device of its own, 488 MOS
+       devices a mixer against 32 in the schematic, and its resistance
+       extraction adds 8,056 resistors on about 1,900 nodes, most of them
+       in the poly of the gates and in the supply wiring.
+     - The bench's time-out in the mixer's configuration is 120 minutes.
+       The run time of the whole-receiver benches stays open (see the
+       design review).
 

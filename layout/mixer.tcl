@@ -49,9 +49,9 @@ set pmos sg13g2::sg13_lv_pmos
 # ------------------------------------------------------------------------
 # Drawn shapes by net
 # ------------------------------------------------------------------------
-# Every wire of Metal3 and Metal4 is kept with its net, and the script
-# stops when two nets come closer than the spacing rule, before any
-# check has to find it.
+# Every wire from Metal3 up is kept with its net, and the script stops
+# when two nets come closer than the spacing rule, before any check has
+# to find it.
 
 set wires {}
 
@@ -82,8 +82,8 @@ proc check_wires {} {
 # Cell patterns
 # ------------------------------------------------------------------------
 
-# Two devices interdigitated cell by cell and mirrored about the centre,
-# so that both have the same centroid; CELLS is the count of each
+# Two devices of CELLS cells each, interdigitated and mirrored about the
+# centre so that both have the same centroid
 proc pair_pattern {a b cells} {
     if {$cells % 2} {
         error "pair_pattern: $cells cells of each device do not mirror"
@@ -146,9 +146,8 @@ proc slots {x span} {
     return [concat $list $::strap_width]
 }
 
-# Places the cells of a row centred on Y and ties their Metal3. Returns
-# the straps as {net side x width y} (side -1 down, 1 up) and the ring
-# tie extent.
+# Places the cells of a row centred on Y and ties their stripes on
+# Metal3. Returns the straps as {net side x width y}, side -1 for down.
 proc place_row {y w cells tie} {
     set x [expr {-[row_width $cells] / 2.0}]
     set bar [expr {$y + $w / 2.0 + 0.22}]
@@ -197,7 +196,6 @@ proc place_row {y w cells tie} {
         cut via1 [expr {$xc - $ring + 0.06}] [expr {$y - $w / 2.0 - 1.39}] [expr {$xc + $ring - 0.06}] [expr {$tie_top - 0.06}]
         cut via2 [expr {$xc - $ring + 0.06}] [expr {$y - $w / 2.0 - 1.39}] [expr {$xc + $ring - 0.06}] [expr {$tie_top - 0.06}]
 
-        lassign [slots $xc $span] first
         set positions [lrange [slots $xc $span] 0 end-1]
         set width [lindex [slots $xc $span] end]
 
@@ -269,7 +267,7 @@ proc reach {net y1 y2} {
 # spine of the net
 proc bus {net y1 y2 xs} {
     global spines
-    set low  [expr {min([tcl::mathfunc::min {*}$xs] - 0.5, 1e9)}]
+    set low  [expr {[tcl::mathfunc::min {*}$xs] - 0.5}]
     set high [expr {[tcl::mathfunc::max {*}$xs] + 0.5}]
     foreach spine [dict get $spines $net] {
         lassign $spine x width
