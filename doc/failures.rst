@@ -370,6 +370,6 @@ limited to drc, lvs and pex, on the GDS that layout/mixer.tcl wrote.
        extraction adds 8,056 resistors on about 1,900 nodes, most of them
        in the poly of the gates and in the supply wiring.
      - The bench's time-out in the mixer's configuration is 120 minutes.
-       The run time of the whole-receiver benches stays open (see the
-       design review).
+       The run time of the whole-receiver benches with the extracted
+       mixer is still open.
 
