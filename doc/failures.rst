@@ -7,9 +7,9 @@ Fatrix design failures
 =======================
 
 Each failure met while the receiver and its testbenches were built is
-listed below with its cause and fix. Those of sections 1 to 3 were seen
-in schematic simulations, and those of sections 4 and 5 in the checks and
-simulations of the drawn cells.
+listed below with its cause and fix. Those of sections 1 to 3 and 6 were
+seen in schematic simulations, and those of sections 4 and 5 in the checks
+and simulations of the drawn cells.
 
 1 Blocks
 ========
@@ -479,3 +479,87 @@ limited to drc, lvs and pex, on the GDS that layout/mixer.tcl wrote.
        The run time of the whole-receiver benches with the extracted
        mixer is still open.
 
+6 Mixer linearity
+=================
+
+The failures met while the mixer was linearized are listed in the table
+below. The figures are from schematic runs at ss_cold with 16 mV of EMF a
+tone at the rf pin (-26 dBm), unless a row says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 36 26 26
+
+   * - Part
+     - Failure
+     - Cause
+     - Fix
+   * - mixer
+     - With the switching quad on the kit's RF model, a 10 ns transient of
+       one mixer took 44900 time points against 1640 on the quasi-static
+       model, 27 times the CPU time; a 0.31 us gain run had not ended
+       after 21 minutes (one-off runs at tt).
+     - The non-quasi-static charges of the RF model follow each 40 ps LO
+       edge with sub-picosecond steps. chgtol of 1e-11 and trtol of 40
+       still left 4500 points.
+     - The gm pair is on the RF model, the quad stays quasi-static. The
+       quad on the RF model moved the conversion gain by 0.13 dB at tt.
+   * - mixer
+     - IIP3 of -5.9 dBm at the rf pin (bench mixer_diagnosis and
+       mixer_iip3 on the first cut), while the pair's own drain current
+       gave +10.5 dBm in the same run on a later design.
+     - The switching quad, not the pair, makes the IM3. Its distortion
+       falls steeply with the switch DC current, which the first cut left
+       at 0.07 to 0.10 mA a side, and the current through a switch source
+       of 160 fF at 2.2 GHz is split nonlinearly with the switch's gm.
+     - Switch current held by an output common-mode loop, 0.20 mA a side
+       at ss_cold (make diagnosis, Fatrix recorded runs, section 7).
+   * - mixer
+     - The two IM3 products grew by 18 and 12 dB for 6 dB of input in a
+       diagnosis run with the LO at 2.180 GHz.
+     - With IF tones at 4 and 6 MHz, the products at 2 and 8 MHz share
+       their bins with the baseband second-order products (6 - 4 and
+       2 x 4 MHz).
+     - LO at 2.178 GHz: IF tones at 6 and 8 MHz, products at 4 and 10
+       MHz, every second-order product elsewhere.
+   * - mixer
+     - Tails of 64 units of 8 x 0.5 um put 0.5 pF on each source: the
+       degeneration was mostly capacitive at 2.2 GHz and the rf pin showed
+       -9.5 kohm in parallel with 110 fF (an .ac of one mixer at tt).
+     - A source loaded by a capacitor presents a negative input
+       resistance at the gate.
+     - Tail units of 4 x 0.25 um: 0.24 pF a source, +23 kohm at the rf
+       pin.
+   * - mixer
+     - The operating point failed at ss_cold in every transient at
+       reltol 1e-5: gmin and source stepping both failed.
+     - The tail reference's cascode took its gate from the gate bias,
+       which the bleed reference fed, so the three formed one loop.
+     - The gate bias and the tail reference are fed from their own PMOS
+       diode (vbq), and the two-tone decks take a first .op at the
+       default tolerance as the starting guess.
+   * - mixer_iip3
+     - The numerical floor of the sweep, read in the odd 1 MHz bins, was
+       4 to 9 uV after 100 ns of settling, 20 to 30 dB under the products.
+     - The reference gate (20 kohm with 2 pF, tau 40 ns) was still
+       settling from the .op, where the LO sits at mid-rail.
+     - 300 ns of settling: 0.2 to 3 uV.
+   * - mixer
+     - With 1.5 pF on the loop's sense node the floor rose to 0.34 mV at
+       ss_cold.
+     - The loop crossed unity near 1 MHz, so it had not settled from the
+       .op after 300 ns.
+     - 0.6 pF: crossing near 6 MHz, margin 50 to 55 degrees.
+   * - mixer
+     - Switches of 20 um, with 95 fF at each switch source instead of
+       160 fF, raised the gain by 0.7 to 0.8 dB but lowered IIP3 by 2.3
+       to 2.4 dB at ss_cold and tt.
+     - A smaller switch at the same current leaves weak inversion, and
+       its commutation then depends on the signal current.
+     - 40 um switches; 80 and 120 um traded gain for IIP3 about dB for dB.
+   * - chain_gain
+     - 16.97 dB at ss_hot with R_S of 400 ohm, against 17 dB (the row's
+       16 dB with 1 dB of margin).
+     - The degeneration, 1 + gm R_S/2 of 2.3 at ss_hot, takes 7 dB of
+       the pair's gain.
+     - R_S of 360 ohm: 17.2 dB at ss_hot.

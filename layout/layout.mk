@@ -40,12 +40,17 @@ $(GDS_DIR)/%.gds: $(LAYOUT_DIR)/%.tcl $(LAYOUT_DIR)/common.tcl $(LAYOUT_DIR)/fix
 # the fingers of each row merged. merge_fingers.py reads the node
 # positions from Magic's resistance file in signoff's log folder.
 
+# The mixer's fingers each have a gate node of their own in the poly, so
+# its fingers are merged across their gates too. The wiring from the
+# ports to each row is kept.
+MERGE_FLAGS_mixer := --gates
+
 .PHONY: merged
 merged: $(MERGED)
 
 $(EXTRACTED_DIR)/%_merged.spice: $(GDS_DIR)/%.gds $(LAYOUT_DIR)/merge_fingers.py signoff/%.toml ip/%.spice
 	signoff extract signoff/$*.toml $* --out build/signoff/$*_extract --to $(EXTRACTED_DIR)
-	$(PYTHON_EXE) $(LAYOUT_DIR)/merge_fingers.py $(EXTRACTED_DIR)/$*.spice \
+	$(PYTHON_EXE) $(LAYOUT_DIR)/merge_fingers.py $(MERGE_FLAGS_$*) $(EXTRACTED_DIR)/$*.spice \
 	    build/signoff/$*_extract/cells/$*/rc/flat.res.ext $@
 
 # ------------------------------------------------------------------------

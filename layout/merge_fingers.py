@@ -101,7 +101,8 @@ def main(netlist_path, res_path, out_path):
     for nodes, model, values in devices:
         size = tuple(sorted((key, text) for key, text in values.items() if key not in AREAS))
         nets = tuple(node.split("__")[0] for node in nodes)
-        groups.setdefault((model, size, nodes[1], nets), []).append((nodes, values))
+        gate = nodes[1].split("__")[0] if JOIN_GATES else nodes[1]
+        groups.setdefault((model, size, gate, nets), []).append((nodes, values))
 
     joined = Joined()
     merged = []
@@ -128,7 +129,7 @@ def main(netlist_path, res_path, out_path):
         for _, chunk in chunks:
             first = chunk[0][0]
             for nodes, _ in chunk[1:]:
-                for terminal in (0, 2, 3):
+                for terminal in (0, 1, 2, 3) if JOIN_GATES else (0, 2, 3):
                     joined.join(first[terminal], nodes[terminal])
             totals = collections.Counter()
             for _, values in chunk:
@@ -175,6 +176,10 @@ def main(netlist_path, res_path, out_path):
 
 
 if __name__ == "__main__":
-    if len(sys.argv) != 4:
-        raise SystemExit("usage: merge_fingers.py EXTRACTED.spice RES.ext OUT.spice")
-    main(*sys.argv[1:])
+    arguments = sys.argv[1:]
+    JOIN_GATES = arguments[:1] == ["--gates"]
+    if JOIN_GATES:
+        arguments = arguments[1:]
+    if len(arguments) != 3:
+        raise SystemExit("usage: merge_fingers.py [--gates] EXTRACTED.spice RES.ext OUT.spice")
+    main(*arguments)

@@ -625,8 +625,8 @@ foreach {x place} {0 {0 0} 1 {10000 0} 2 {0 1600}} {
 write_file $scratch/merge/cell.spice $netlist
 write_file $scratch/merge/cell.res.ext $positions
 
-proc merged {python merge folder} {
-    exec $python $merge $folder/cell.spice $folder/cell.res.ext $folder/merged.spice
+proc merged {python merge folder args} {
+    exec $python $merge {*}$args $folder/cell.spice $folder/cell.res.ext $folder/merged.spice
     set handle [open $folder/merged.spice]
     set lines [split [read $handle] "\n"]
     close $handle
@@ -644,6 +644,20 @@ near merge.parallel_wire {
 near merge.next_row_wire {
     lindex [lsearch -inline -regexp $lines {^Rw\d+ a a__label1xt2 }] 3
 } 1 1e-9
+
+# The same two fingers of the first row with a gate node each, as the
+# poly of a gate bar gives: merged only across their gates.
+set split [string map {"X1 a__label1xt1 g__label2xt0" "X1 a__label1xt1 g__label2xt1"
+                       "Rw6 g g__label2xt0 1\n" "Rw6 g g__label2xt0 1\nRw7 g g__label2xt1 1\n"} $netlist]
+write_file $scratch/merge_gates/cell.spice $split
+write_file $scratch/merge_gates/cell.res.ext $positions
+set lines [merged $python $merge $scratch/merge_gates]
+near merge.own_gates {llength [lsearch -all -inline -regexp $lines {^XF}]} 3 0
+set lines [merged $python $merge $scratch/merge_gates --gates]
+near merge.joined_gates {llength [lsearch -all -inline -regexp $lines {^XF}]} 2 0
+near merge.joined_gate_wire {
+    lindex [lsearch -inline -regexp $lines {^Rw\d+ g g__label2xt0 }] 3
+} 0.5 1e-9
 
 write_file $scratch/merge_ng/cell.spice [string map {w=5u "ng=2 w=5u"} $netlist]
 write_file $scratch/merge_ng/cell.res.ext $positions
