@@ -35,9 +35,9 @@ $(GDS_DIR)/%.gds: $(LAYOUT_DIR)/%.tcl $(LAYOUT_DIR)/common.tcl $(LAYOUT_DIR)/fix
 # ------------------------------------------------------------------------
 # Extraction with merged fingers
 # ------------------------------------------------------------------------
-# The whole-receiver benches simulate this netlist: the extraction with
-# resistance that signoff writes for the cell's own configuration, with
-# the fingers of each row merged. merge_fingers.py reads the node
+# The benches simulate this netlist: the extraction with resistance that
+# signoff writes (layout/extract.toml), with the fingers of each row
+# merged. merge_fingers.py reads the node
 # positions from Magic's resistance file in signoff's log folder.
 
 # The mixer's fingers each have a gate node of their own in the poly, so
@@ -48,8 +48,8 @@ MERGE_FLAGS_mixer := --gates
 .PHONY: merged
 merged: $(MERGED)
 
-$(EXTRACTED_DIR)/%_merged.spice: $(GDS_DIR)/%.gds $(LAYOUT_DIR)/merge_fingers.py signoff/%.toml ip/%.spice
-	signoff extract signoff/$*.toml $* --out build/signoff/$*_extract --to $(EXTRACTED_DIR)
+$(EXTRACTED_DIR)/%_merged.spice: $(GDS_DIR)/%.gds $(LAYOUT_DIR)/merge_fingers.py $(LAYOUT_DIR)/extract.toml ip/%.spice
+	signoff extract $(LAYOUT_DIR)/extract.toml $* --out build/signoff/$*_extract --to $(EXTRACTED_DIR)
 	$(PYTHON_EXE) $(LAYOUT_DIR)/merge_fingers.py $(MERGE_FLAGS_$*) $(EXTRACTED_DIR)/$*.spice \
 	    build/signoff/$*_extract/cells/$*/rc/flat.res.ext $@
 
