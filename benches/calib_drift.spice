@@ -12,9 +12,7 @@ Fatrix trim drift testbench: trim cold, hold the codes, warm the die
 .include common.spice
 .include ../ip/fatrix.spice
 
-* Reset is released 10 ns ahead of the second rising clock edge, after
-* the mixers have settled from the operating point.
-.param t_release = 190n
+.param t_release = 90n
 
 * ------------------------------------------------------------------------
 * Supplies and stimulus
@@ -105,7 +103,7 @@ save v(bb_ip) v(bb_in) v(bb_qp) v(bb_qn) vdd#branch v(clk) v(rst_n) v(done)
 + @n.xdut.xbias.xmo1.nsg13_lv_pmos[ids] @n.xdut.xbias.xmo2.nsg13_lv_pmos[ids] @n.xdut.xbias.xmo3.nsg13_lv_pmos[ids]
 + @n.xdut.xbias.xmo4.nsg13_lv_pmos[ids] @n.xdut.xbias.xmo5.nsg13_lv_pmos[ids] @n.xdut.xbias.xmo6.nsg13_lv_pmos[ids]
 + @n.xdut.xbias.xmo7.nsg13_lv_pmos[ids]
-tran 11.46p 0.91u
+tran 11.46p 0.81u
 let i_supply = -vdd#branch
 let i_lna   = @n.xdut.xbias.xmo1.nsg13_lv_pmos[ids]
 let i_mix_i = @n.xdut.xbias.xmo2.nsg13_lv_pmos[ids]
@@ -152,7 +150,7 @@ save v(bb_ip) v(bb_in) v(bb_qp) v(bb_qn)
 + @n.xdut.xbias.xmo1.nsg13_lv_pmos[ids] @n.xdut.xbias.xmo2.nsg13_lv_pmos[ids] @n.xdut.xbias.xmo3.nsg13_lv_pmos[ids]
 + @n.xdut.xbias.xmo4.nsg13_lv_pmos[ids] @n.xdut.xbias.xmo5.nsg13_lv_pmos[ids] @n.xdut.xbias.xmo6.nsg13_lv_pmos[ids]
 + @n.xdut.xbias.xmo7.nsg13_lv_pmos[ids]
-tran 11.46p 0.27u
+tran 11.46p 0.2u
 let i_lna   = @n.xdut.xbias.xmo1.nsg13_lv_pmos[ids]
 let i_mix_i = @n.xdut.xbias.xmo2.nsg13_lv_pmos[ids]
 let i_mix_q = @n.xdut.xbias.xmo3.nsg13_lv_pmos[ids]
@@ -165,11 +163,11 @@ wrdata hot.dat bb_ip bb_in bb_qp bb_qn i_lna i_mix_i i_mix_q i_dac_i i_dac_q i_c
 setplot new
 let index         = 0
 let f_lo          = 2.181e9
-let t_before_from = 130n
+let t_before_from = 60n
 let t_quiet       = 50n
-let t_trim_end    = 0.91u
-let t_hot_from    = 130n
-let t_hot_to      = 0.27u
+let t_trim_end    = 0.81u
+let t_hot_from    = 60n
+let t_hot_to      = 0.2u
 let temp_hot      = const.hot_c
 wrdata params.dat f_lo t_before_from t_quiet t_trim_end t_hot_from t_hot_to temp_hot
 .endc

@@ -13,11 +13,10 @@ Fatrix offset calibration testbench with a large negative offset
 .include ../ip/fatrix.spice
 .include receiver.spice
 
-* Reset is released 10 ns ahead of the second rising clock edge, 60 ns
-* after the offset window before trim opens. Some mismatch samples still
-* settle from the operating point, where the LO stands still, by 2 mV
-* with a time constant of about 22 ns at 60 ns.
-.param t_release = 190n
+* Reset is released 10 ns ahead of the first rising clock edge, 30 ns
+* after the offset window before trim opens, so no clock edge falls in
+* the window.
+.param t_release = 90n
 .param v_start   = {vdd}
 .param t_ramp    = 1n
 

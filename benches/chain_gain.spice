@@ -54,8 +54,8 @@ let i_cmp_q = @n.xdut.xbias.xmo7.nsg13_lv_pmos[ids]
 wrdata op.dat i_lna i_mix_i i_mix_q i_dac_i i_dac_q i_cmp_i i_cmp_q
 
 * 200 ns for the outputs to leave the .op, then two periods of 4 MHz.
-* The I mixer starts with its LO at full swing, and its common-mode
-* loop takes up to about 200 ns to settle from there (ss_bcs_cold_low).
+* The mixers' common-mode loops settle from the .op, where the LO stands
+* still, in up to about 200 ns (ss_bcs_cold_low).
 save v(bb_ip) v(bb_in) v(bb_qp) v(bb_qn) vdd#branch
 + @n.xdut.xbias.xmo1.nsg13_lv_pmos[ids] @n.xdut.xbias.xmo2.nsg13_lv_pmos[ids] @n.xdut.xbias.xmo3.nsg13_lv_pmos[ids]
 + @n.xdut.xbias.xmo4.nsg13_lv_pmos[ids] @n.xdut.xbias.xmo5.nsg13_lv_pmos[ids] @n.xdut.xbias.xmo6.nsg13_lv_pmos[ids]

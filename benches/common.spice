@@ -48,12 +48,15 @@ Xesd_l  vdd  pad  vss  diodevss_2kv
 * from 10% to 90%. Pulse sources set a breakpoint at every corner, 16 per
 * LO period, and held the whole receiver near 70 steps a period. These
 * smooth edges let it run at 40. Q lags I by a quarter period.
+* The LO starts an eighth of a period in, so at the .op every switch
+* stands hard on or off as in operation. An I mixer whose switches stood
+* half on at the .op took over 200 ns at ss_hot to settle from it.
 
 .subckt lo_quadrature lo_ip lo_in lo_qp lo_qn vss
-Bip  s_ip  vss  v = {vdd}*0.5*(1 + tanh(4*sin(2*pi*{f_lo}*time)))
-Bin  s_in  vss  v = {vdd}*0.5*(1 + tanh(4*sin(2*pi*{f_lo}*time - pi)))
-Bqp  s_qp  vss  v = {vdd}*0.5*(1 + tanh(4*sin(2*pi*{f_lo}*time - pi/2)))
-Bqn  s_qn  vss  v = {vdd}*0.5*(1 + tanh(4*sin(2*pi*{f_lo}*time - 3*pi/2)))
+Bip  s_ip  vss  v = {vdd}*0.5*(1 + tanh(4*sin(2*pi*{f_lo}*time + pi/4)))
+Bin  s_in  vss  v = {vdd}*0.5*(1 + tanh(4*sin(2*pi*{f_lo}*time + pi/4 - pi)))
+Bqp  s_qp  vss  v = {vdd}*0.5*(1 + tanh(4*sin(2*pi*{f_lo}*time + pi/4 - pi/2)))
+Bqn  s_qn  vss  v = {vdd}*0.5*(1 + tanh(4*sin(2*pi*{f_lo}*time + pi/4 - 3*pi/2)))
 Rip  s_ip  lo_ip  50
 Rin  s_in  lo_in  50
 Rqp  s_qp  lo_qp  50

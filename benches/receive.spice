@@ -7,14 +7,13 @@ Fatrix receive testbench
 .include ../ip/fatrix.spice
 .include receiver.spice
 
-* Reset is released 10 ns ahead of the second rising clock edge, 60 ns
-* after the offset window before trim opens. Some mismatch samples still
-* settle from the operating point, where the LO stands still, by 2 mV
-* with a time constant of about 22 ns at 60 ns.
-.param t_release = 190n
+* Reset is released 10 ns ahead of the first rising clock edge, 30 ns
+* after the offset window before trim opens, so no clock edge falls in
+* the window.
+.param t_release = 90n
 .param v_start   = {vdd}
 .param t_ramp    = 1n
-.param t_tone    = 0.87u
+.param t_tone    = 0.77u
 
 * -40 dBm available from 50 ohm is 6.325 mV of EMF peak.
 Xsrc     board 0  rf_source amp=6.325m freq={f_rf} delay={t_tone}
@@ -46,7 +45,7 @@ save v(bb_ip) v(bb_in) v(bb_qp) v(bb_qn) vdd#branch v(clk) v(rst_n) v(done)
 + @n.xdut.xbias.xmo1.nsg13_lv_pmos[ids] @n.xdut.xbias.xmo2.nsg13_lv_pmos[ids] @n.xdut.xbias.xmo3.nsg13_lv_pmos[ids]
 + @n.xdut.xbias.xmo4.nsg13_lv_pmos[ids] @n.xdut.xbias.xmo5.nsg13_lv_pmos[ids] @n.xdut.xbias.xmo6.nsg13_lv_pmos[ids]
 + @n.xdut.xbias.xmo7.nsg13_lv_pmos[ids]
-tran 11.46p 1.41u
+tran 11.46p 1.31u
 let i_supply = -vdd#branch
 let i_lna   = @n.xdut.xbias.xmo1.nsg13_lv_pmos[ids]
 let i_mix_i = @n.xdut.xbias.xmo2.nsg13_lv_pmos[ids]
@@ -67,10 +66,10 @@ echo "code_q = $&code_q"
 setplot new
 let index         = 0
 let f_lo          = 2.181e9
-let t_before_from = 130n
+let t_before_from = 60n
 let t_quiet       = 50n
-let t_trim_end    = 0.87u
-let t_tone_from   = 0.90u
+let t_trim_end    = 0.77u
+let t_tone_from   = 0.80u
 let f_bb          = 4e6
 let emf           = 6.325m
 wrdata params.dat f_lo t_before_from t_quiet t_trim_end t_tone_from f_bb emf

@@ -34,7 +34,7 @@ save v(bb_ip) v(bb_in) v(bb_qp) v(bb_qn) vdd#branch v(clk) v(rst_n) v(done)
 + @n.xdut.xbias.xmo1.nsg13_lv_pmos[ids] @n.xdut.xbias.xmo2.nsg13_lv_pmos[ids] @n.xdut.xbias.xmo3.nsg13_lv_pmos[ids]
 + @n.xdut.xbias.xmo4.nsg13_lv_pmos[ids] @n.xdut.xbias.xmo5.nsg13_lv_pmos[ids] @n.xdut.xbias.xmo6.nsg13_lv_pmos[ids]
 + @n.xdut.xbias.xmo7.nsg13_lv_pmos[ids]
-tran 11.46p 0.91u
+tran 11.46p 0.81u
 let i_supply = -vdd#branch
 let i_lna   = @n.xdut.xbias.xmo1.nsg13_lv_pmos[ids]
 let i_mix_i = @n.xdut.xbias.xmo2.nsg13_lv_pmos[ids]
@@ -55,8 +55,8 @@ echo "code_q = $&code_q"
 setplot new
 let index         = 0
 let f_lo          = 2.181e9
-let t_before_from = 130n
+let t_before_from = 60n
 let t_quiet       = 50n
-let t_trim_end    = 0.91u
+let t_trim_end    = 0.81u
 wrdata params.dat f_lo t_before_from t_quiet t_trim_end
 .endc

@@ -212,7 +212,12 @@ each.
        pair's tails are split with an rppd source resistor between them,
        and the switches are 40 um wide (finding 14). Budgets: mixer at
        least +5 dBm at its rf pin, LNA at least 0 dBm at its input.
-     - {{F9}}
+     - make iip3 (Fatrix recorded runs, section 1.2): +1.1 to +4.3 dBm
+       at -32 and -26 dBm a tone, with no pair of levels that meets the
+       IIP3 definition, so the mixer budget is not met (signoff/pending,
+       mixer_iip3_budget); make lna_iip3 (section 6): +2.66 dBm at
+       ss_cold and more elsewhere; make chain-iip3 (section 8), whose runs
+       did not end; chain_iip3 from the model, which waits
    * - 10
      - The offset before trim was read from 15 to 40 ns after the
        operating point, while the outputs still settle from about
@@ -245,7 +250,9 @@ each.
      - serious
      - The input device is 40 RF units of 10 x 0.13 um, 2 fingers each,
        and the port's noise is read with the source resistor at 290 K.
-       {{F12}}
+       The drawn LNA gives 2.91 dB on the schematic and 3.05 dB extracted
+       at ss_hot and 1.8 nH, after R_F was lowered to 271 ohm to centre
+       the extracted match.
      - lna_noise_figure (bench lna_noise) on the RC-extracted LNA
    * - 13
      - The chain noise estimate refers the baseband noise to nodes that
@@ -292,9 +299,11 @@ each.
        about 4 on the kit's RF model, which the quasi-static model hid
        (Q 440), and S11 fell to -6.7 dB at ss_hot and 1.8 nH.
      - serious
-     - The tank capacitor is two MIM units and 366 RF units of
-       6 x 0.2 um, 2 fingers each (Q about 64). Every RF device but the
-       switching quad is simulated on the RF model. {{F17}}
+     - The tank capacitor is four MIM plates (3.1 pF) and 400 RF units
+       of 6 x 0.2 um, 2 fingers each (Q about 64). Every RF device but the
+       switching quad is simulated on the RF model. The quad stays
+       quasi-static because its RF model made a mixer transient 27 times
+       slower for 0.13 dB of gain at tt.
      - input_match and lna_noise_figure at every corner and bond wire;
        the extracted netlist keeps rfmode=1 on every RF finger (lna
        configuration, build/signoff/lna/netlists)
@@ -305,7 +314,9 @@ each.
      - receive was timed with the extracted cells before they replaced
        the schematic. The two-tone sweeps hold the step near T_LO/64.
        Every bench's CPU time at tt is recorded in the README.
-     - CPU time of each bench (README); CI time {{F18}}
+     - Time of each bench at tt in the CI run (README). The CI run took
+       more than 90 minutes on 8 cores, over the 45-minute budget
+       (signoff/pending, ci_time)
 
 5 LNA hand calculation
 ======================

@@ -210,22 +210,44 @@ The failures of the whole-receiver benches are listed in the table below.
        and 0.46 mV (signoff run of the receiver's configuration, bench
        calib, samples 3 and 4). Sample 3 still rose from 5.1 to 6.9 mV
        on I between 50 and 100 ns.
-     - In the .op the LO stands still, with the I mixer's LO at full
-       swing, so one switch of each pair is off. The output common-mode
-       loop then settles from there with a time constant of about 22 ns
-       at tt, and through mismatch part of it appears as a differential
-       offset.
-     - Reset is released at 190 ns, before the second rising clock edge,
-       and the window runs from 130 ns. Each trim run is 100 ns longer.
+     - In the .op the LO stands still. The output common-mode loop of the
+       I mixer then settles from there with a time constant of about
+       22 ns at tt, and through mismatch part of it appears as a
+       differential offset (the row below gives the cause).
+     - Reset was released at 190 ns, before the second rising clock
+       edge, with the window from 130 ns. That was not enough (next row).
+   * - calib, calib_span_high, calib_span_low
+     - With the window from 130 ns, two of five samples at ss_hot and all
+       four span runs were still refused: the halves differed by 0.21 to
+       0.61 mV (CI run on a clean clone, receiver's configuration with the
+       extracted LNA). In ss_hot sample 1 the I mixer's output common
+       mode fell from 0.61 to 0.45 V after the .op and was still rising
+       at 190 ns.
+     - The LO phases started at sin(0), so the I mixer's LO stood at
+       mid-rail at the .op, with every switch half on, a state that never
+       occurs while the LO runs. The Q mixer, whose LO stood at full
+       swing, settled within 40 ns in the same runs.
+     - The LO starts an eighth of a period in, so both mixers start with
+       their switches hard on or off. ss_hot samples 1 and 2 then settle
+       within 60 ns and end at 0.24 to 2.79 mV (``signoff sim
+       signoff/fatrix.toml calib --corner ss_hot --samples 2``). The span
+       runs still differed by 0.21 to 0.23 mV, because the window from
+       130 ns holds the clock's falling edge at 150 ns and the tail of its
+       rising edge at 100 ns, where the comparators kick the outputs by up
+       to 0.4 mV. The window therefore went back
+       to 60 to 90 ns, where no clock edge falls, and reset to 90 ns.
+       {{SPAN}}
    * - chain_gain
      - At ff_hot_low the gain read 15.50 dB on I and 15.98 dB on Q, and
        at ss_hot 17.21 and 17.48 dB (make crossings on the schematic;
        bench chain_gain), while the two channels are the same circuit.
      - The tone was read from 40 ns, while the I mixer's output common
        mode still rose from 0.55 to 0.68 V (ff_hot_low), for the reason
-       of the row above. The Q mixer starts with its LO at mid-swing and
-       was settled.
-     - The tone is read from 200 ns. {{CG_FIX}}
+       of the row above. The Q mixer, whose LO stood at full swing at the
+       .op, was settled.
+     - The tone is read from 200 ns, and the LO now starts with every
+       switch hard on or off (row above). The crossings have not been run
+       again.
 
 3 Measurements and sign-off
 ===========================

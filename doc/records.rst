@@ -7,16 +7,19 @@ Fatrix recorded runs
 ===========================
 
 The runs below take too long for CI. Each is a make target that runs one
-bench through ``signoff sim`` on the schematic
-(every block as kit transistors with estimated wire loads), and its
+bench through ``signoff sim`` on the schematic (every block as kit
+transistors, with estimated wire loads until a block was drawn), and its
 figures are copied here by hand from the run's output. None comes from an
 extracted layout or from the model.
 
 1 Mixer two-tone power sweep
 ============================
 
-Run: ``make iip3``, bench mixer_iip3 at ss_cold and ff_cold, 8, 16, 32 and
-64 mV of EMF a tone. One I mixer with its bias generator, its trim DAC at
+1.1 First cut
+-------------
+
+Run: ``make iip3`` on the first cut, bench mixer_iip3 at ss_cold and
+ff_cold, 8, 16, 32 and 64 mV of EMF a tone. One I mixer with its bias generator, its trim DAC at
 mid-scale, its comparator and the channel filter load; tones at 2.184 and
 2.186 GHz from two 50 ohm sources in series, LO at 2.181 GHz. The input
 level is the power of one tone on 50 ohm at the mixer's rf pin. IM3 is the
@@ -101,6 +104,113 @@ Reading of the sweep:
   chain row waits for the model (signoff/pending); this sweep says that
   the mixer, not the model, is likely to miss it at ss_cold.
 
+1.2 Linearized mixer
+--------------------
+
+Run: ``make iip3``, bench mixer_iip3 at the four corners, 8, 16 and 32 mV
+of EMF a tone (``IIP3_LEVELS``), on the schematic of the linearized mixer
+(split degenerated tails, output common-mode loop, 40 um switches, the gm
+pair on the RF model and the quad on the quasi-static model). The bench
+is that of section 1.1 with the LO moved to 2.178 GHz, so the IF tones
+fall at 6 and 8 MHz and the products at 4 and 10 MHz, clear of every
+second-order product. The runs take 300 ns of settling and then a 1 us
+window with a maximum step of T_LO/64. Each run took 14 to 21 CPU
+minutes. The tt and ss_cold runs were made by the same target in another
+checkout of the same commit of the mixer, and all twelve folders were read
+by one ``scripts/post.tcl iip3_sweep``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - P_in
+     - Gain
+     - IM3
+     - Above floor
+     - IIP3 at the level
+   * - tt
+     - -32.1 dBm
+     - 5.43 dB
+     - -70.8 dBc
+     - 24.5 dB
+     - 3.31 dBm
+   * - tt
+     - -26.1 dBm
+     - 5.41 dB
+     - -57.6 dBc
+     - 38.2 dB
+     - 2.75 dBm
+   * - tt
+     - -20.0 dBm
+     - 5.25 dB
+     - -38.8 dBc
+     - 55.1 dB
+     - -0.65 dBm
+   * - ss_cold
+     - -32.1 dBm
+     - 5.58 dB
+     - -66.8 dBc
+     - 15.1 dB
+     - 1.35 dBm
+   * - ss_cold
+     - -26.0 dBm
+     - 5.57 dB
+     - -60.6 dBc
+     - 20.9 dB
+     - 4.28 dBm
+   * - ss_cold
+     - -20.0 dBm
+     - 5.45 dB
+     - -40.2 dBc
+     - 41.3 dB
+     - 0.08 dBm
+   * - ss_hot
+     - -32.1 dBm
+     - 4.19 dB
+     - -71.0 dBc
+     - 10.8 dB
+     - 3.39 dBm
+   * - ss_hot
+     - -26.1 dBm
+     - 4.17 dB
+     - -55.5 dBc
+     - 25.5 dB
+     - 1.66 dBm
+   * - ss_hot
+     - -20.1 dBm
+     - 4.00 dB
+     - -39.0 dBc
+     - 41.1 dB
+     - -0.57 dBm
+   * - ff_cold
+     - -32.1 dBm
+     - 6.07 dB
+     - -66.3 dBc
+     - 44.7 dB
+     - 1.07 dBm
+   * - ff_cold
+     - -26.1 dBm
+     - 6.05 dB
+     - -56.4 dBc
+     - 56.1 dB
+     - 2.13 dBm
+   * - ff_cold
+     - -20.0 dBm
+     - 5.86 dB
+     - -38.2 dBc
+     - 70.0 dB
+     - -0.93 dBm
+
+No corner gives an IIP3 by the definition of the plan, so the post script
+prints the sweep's figure as failed. Between -26 and -20 dBm the larger
+product grows by 22.4 to 26.3 dB for 6 dB at every corner, and between
+-32 and -26 dBm by 12.2 (ss_cold) to 21.5 dB (ss_hot). Read at single
+levels, the mixer gives +1.1 to +4.3 dBm at -32 and -26 dBm and -0.9 to
++0.1 dBm at -20 dBm, against the budget of +5 dBm at its rf pin, which is
+therefore not met. The linearization gained 4 to 7 dB over the first cut
+at -26 dBm (-5.4 dBm at ss_cold before). Section 7 places the remaining
+products in the switching quad.
+
 2 Power-up from a supply ramp
 =============================
 
@@ -182,7 +292,7 @@ ss_hot, is within half of the 8 mV limit.
 The offsets before trim in this table were read from 15 to 40 ns after
 the operating point, while the outputs were still settling, so they are
 not the offset at code 10000 (Fatrix design failures, section 2). The
-window now runs from 130 ns to reset release at 190 ns. The run was made
+window now runs from 60 ns to reset release at 90 ns. The run was made
 on the first cut and has not been repeated on the current design. The
 30-sample run of section 5 takes its place for the mismatch spread.
 
@@ -210,8 +320,10 @@ deck uses none after the change.
 
 The target was proved on two samples (``make drift JOBS=2
 DRIFT_SAMPLES=2``, 11 minutes on two cores, about 11 CPU-minutes a
-sample). The full run of five samples has not been made. The figures of
-the two samples are listed below, I then Q. The drift is the residual at
+sample). The full run of five samples has not been made. The two samples
+ran on the first cut's mixer, and the deck has not been run since on the
+current design. The figures of the two samples are listed below, I then
+Q. The drift is the residual at
 ss_hot less the residual at ss_cold, with its sign.
 
 .. list-table::
@@ -253,8 +365,10 @@ reset release at 90 ns.
 
 The target was proved on two samples (``make spread JOBS=2
 SPREAD_SAMPLES=2``, 8.4 minutes on two cores, about 8.3 CPU-minutes a
-sample). The full run of 30 samples has not been made. The two samples
-gave the figures below, I then Q.
+sample). The full run of 30 samples has not been made: a start on the
+linearized mixer was stopped after 27 CPU minutes, before its first three
+samples ended, to leave the cores to the CI run. The two samples below
+ran on the first cut's mixer, I then Q.
 
 .. list-table::
    :header-rows: 1
@@ -624,3 +738,161 @@ Reading of the runs:
   and reltol 1e-6 moved them by less than 0.01 dB at -42 and -36 dBm. A
   growth from -42 dBm therefore carries up to about 0.5 dB of step error,
   which the floor does not show.
+
+7 Mixer IM3 diagnosis
+=====================
+
+Run: ``make diagnosis``, bench mixer_diagnosis at ss_cold, 16 and 32 mV of
+EMF a tone, on the schematic of the linearized mixer. The circuit and
+tones are those of section 1.2. Besides the output, the run saves the
+differential drain current of the gm pair, the current of each side of
+the switching quad and the voltages of the switch sources, the pair's
+gates and the bias nodes. The same two-tone measure reads the IM3 of the
+pair's current and of the output. The two runs took about 21 CPU minutes
+each.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - -26.0 dBm
+     - -20.0 dBm
+   * - Output IM3
+     - -60.6 dBc
+     - -40.2 dBc
+   * - Output IIP3 at the level
+     - 4.28 dBm
+     - 0.09 dBm
+   * - Pair current IM3
+     - -70.4 dBc
+     - -58.1 dBc
+   * - Pair current IIP3 at the level
+     - 9.15 dBm
+     - 9.04 dBm
+   * - Peak signal current of a side
+     - 42.2 uA
+     - 84.2 uA
+   * - Mean switch current of a side
+     - 196.9 uA
+     - 196.4 uA
+   * - Envelope at 2 MHz on the switch sources
+     - 0.40 mV
+     - 1.59 mV
+   * - Envelope at 2 MHz of the output common mode
+     - 0.25 mV
+     - 0.59 mV
+
+Reading of the runs:
+
+- The pair's current stays near +9 dBm at both levels, with its IM3
+  growing 12.3 dB for 6 dB. The output's IM3 lies 10 dB above the pair's
+  at -26 dBm and 18 dB above it at -20 dBm, and grows 20.4 dB for 6 dB.
+  The products beyond the pair's therefore arise in the switching quad or
+  at its sources, as in the first cut.
+- The mean switch current, 0.20 mA a side, is 4.7 times the peak signal
+  current at -26 dBm and 2.3 times at -20 dBm. The first cut ran 0.07 mA
+  a side at ss_cold. The row mixer_switch_current holds at least twice
+  the 84 uA peak at every corner.
+- The smallest instantaneous current of a side read zero in both runs. A
+  side's current therefore stops for an instant in some LO periods; this
+  was not taken further.
+- The envelope on the switch sources grows 12 dB for 6 dB, as a
+  second-order product does, and would mix with the LO into third-order
+  products at the output.
+
+8 Chain two-tone run
+====================
+
+Run: ``make chain-iip3``, bench chain_iip3 at ss_cold and ff_cold, 4 and
+8 mV of EMF a tone (-44 and -38 dBm available a tone,
+``CHAIN_LEVELS``). The whole chain on transistors: the QFN package, the
+LNA with its tank, both mixers, the trim DACs at mid-scale and the
+comparators, with no logic. The tones and LO are those of section 1.2,
+with 300 ns of settling and a 1 us window at a maximum step of T_LO/64
+and reltol 1e-5.
+
+The four runs were made on the schematic, side by side with up to 14
+other runs on 8 cores. None ended: each stopped at the bench's time-out
+of 180 minutes after 85 to 86 CPU minutes, so the run has no figure. It
+needs a machine with a core free for each run.
+
+Until it is repeated, the block figures give an estimate. With the LNA's
+IIP3 P_L, its gain G from the source to the mixer's rf pin, and the
+mixer's IIP3 P_M at the level that the chain's -38 dBm puts at its pin,
+1/P = 1/P_L + G/P_M. At ss_cold, P_L = +2.66 dBm (section 6),
+G = 12.6 dB and P_M = +4.3 dBm (section 1.2, -26 dBm) give about
+-8.7 dBm. At ff_cold, +3.34 dBm, 13.2 dB and +2.1 dBm give about
+-11.2 dBm, under the -10 dBm that the chain must reach. These are
+estimates from single levels, not figures by the IIP3 definition.
+
+9 Crossings
+===========
+
+Run: ``make crossings``, each block's short bench at the crossings of
+benches/crossings.toml (ff transistors at 105 C and 1.14 V; ss
+transistors with bcs passives and ff transistors with wcs passives, each
+at -40 and 105 C and at 1.14 and 1.26 V), on the schematic with the
+LNA's estimated wire loads, before the LNA and mixer were drawn, one run
+at a time. The run was stopped after startup, input_match, lna_noise,
+lna_loop, lna_mute, dac_transfer and five of the nine chain_gain
+crossings. chain_gain, mixer_bias and mixer_cm_loop were then started
+again at the five missing crossings and stopped before they ended, to
+leave the cores to other runs. The worst figure of each bench over the
+crossings that ran is listed in the table below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Worst figure
+     - Crossing
+     - Limit
+   * - startup
+     - 4.1 us (100 us ramp)
+     - ss_bcs_hot_high
+     - at most 5 us
+   * - input_match
+     - -9.52 dB (1.8 nH)
+     - ff_wcs_cold_low
+     - at most -10 dB, missed
+   * - input_match
+     - -9.72 dB (1.8 nH)
+     - ff_wcs_cold_high
+     - at most -10 dB, missed
+   * - lna_noise
+     - 2.73 dB (1.8 nH)
+     - ss_bcs_hot_low
+     - at most 3.5 dB
+   * - lna_loop
+     - 54.4 deg (2.8 nH)
+     - ss_bcs_hot_high
+     - at least 45 deg
+   * - lna_mute
+     - 37.4 dB
+     - ss_bcs_hot_low
+     - at least 30 dB
+   * - dac_transfer
+     - 0.993 of the mean step (smallest), 1.004 (largest)
+     - ss_bcs_hot_high
+     - 0.8 to 1.2
+   * - chain_gain
+     - 15.50 dB (I), 15.98 dB (Q)
+     - ff_hot_low
+     - 16 to 22 dB, missed
+   * - chain_gain, supply power
+     - 26.6 mW
+     - ss_bcs_hot_high
+     - none (the row holds at tt only)
+
+Reading of the run:
+
+- The chain_gain misses were read from 40 ns, while the I mixer's output
+  common mode still rose by 0.14 V (Fatrix design failures, section 2).
+  The bench now reads from 200 ns, and these crossings have not been run
+  again.
+- S11 at ff_wcs_cold and 1.8 nH misses by up to 0.5 dB on the schematic.
+  The drawn LNA has since been retuned (R_F 271 ohm) for its extracted
+  input capacitance, and the crossings have not been run on it.
+- The supply power reaches 26.6 mW at ss_bcs_hot_high, because the
+  constant-gm bias raises every current as the bcs resistors fall. The
+  supply row holds at tt only.
