@@ -5,7 +5,7 @@ Fatrix offset calibration testbench with a large negative offset
 * Mismatch alone gives only a few mV, so the search ends next to
 * mid-scale. A kit resistor from vdd to the negative output of each
 * channel, a source impedance outside the IP, offsets the output by
-* about -50 mV at tt and -57 mV at ss_hot. The offset scales with the
+* about -48 mV at tt and -44 mV at ss_hot. The offset scales with the
 * load drop, as the step does. The search must then decide the upper
 * bits and the major carry.
 
@@ -20,8 +20,8 @@ Fatrix offset calibration testbench with a large negative offset
 .param v_start   = {vdd}
 .param t_ramp    = 1n
 
-XRoff_i  vdd  bb_in  0  rppd  w=1u  l=30u  b=0    $ about 8 kohm
-XRoff_q  vdd  bb_qn  0  rppd  w=1u  l=30u  b=0    $ about 8 kohm
+XRoff_i  vdd  bb_in  0  rppd  w=1u  l=38u  b=0    $ about 10 kohm
+XRoff_q  vdd  bb_qn  0  rppd  w=1u  l=38u  b=0    $ about 10 kohm
 
 .include trim_run.spice
 

@@ -236,7 +236,20 @@ The failures of the whole-receiver benches are listed in the table below.
        rising edge at 100 ns, where the comparators kick the outputs by up
        to 0.4 mV. The window therefore went back
        to 60 to 90 ns, where no clock edge falls, and reset to 90 ns.
-       {{SPAN}}
+   * - calib_span_high, calib_span_low
+     - At tt the search ended at code 0 (+64.0 mV before trim) and code
+       31 (-60.5 mV), with 8.56 mV left, against 8 mV (``signoff sim
+       signoff/fatrix.toml calib_span_high calib_span_low --corner
+       tt,ss_hot``).
+     - The output common-mode loop holds the outputs near 0.6 vdd, lower
+       than the first cut's, so the 8 kohm bench resistor from vdd drove
+       more current into the output, and the offset passed the trim's
+       span of +/-57.6 mV at tt.
+     - The bench resistor is about 10 kohm (rppd, 38 um), for about
+       +/-50 mV at tt as the case asks. At tt the cases then start at
+       +51.9 and -48.4 mV and end at 0.84 mV in 7 cycles (codes 1 and
+       30). With 8 kohm ss_hot had ended at 1.69 mV; ss_hot has not been
+       run with 10 kohm.
    * - chain_gain
      - At ff_hot_low the gain read 15.50 dB on I and 15.98 dB on Q, and
        at ss_hot 17.21 and 17.48 dB (make crossings on the schematic;

@@ -39,7 +39,7 @@ In that run, two calibration samples at ss_hot and the four span runs could not 
 | Residual offset with a -40 dBm tone during the search (review case) | at most 8 mV | 1.85, 1.86 mV | (tt only) | calib_tone, CI run |
 | Trim step (review case) | 3.6 to 4.4 mV | 3.71 mV | (tt only; 4.15 mV at ss_hot) | dac_transfer, CI run |
 | Smallest and largest step over the mean, with mismatch | 0.8 to 1.2 | 0.90 and 1.18 | | dac_transfer, five samples, CI run |
-| Span cases, +50 and -50 mV (review case) | within 8 mV in 7 cycles | {{SPAN_TT}} | {{SPAN_HOT}} | calib_span_high, calib_span_low, rerun with the LO start fixed |
+| Span cases, +50 and -50 mV (review case) | within 8 mV in 7 cycles | 0.84 mV in 7 cycles, from +51.9 and -48.4 mV | 1.69 mV at ss_hot with the earlier 8 kohm bench resistor; not run with 10 kohm | calib_span_high, calib_span_low, rerun with the LO start fixed and a 10 kohm bench resistor (Fatrix design failures, section 2) |
 | Mixer pair margin above saturation | at least 0.05 V | 0.20 V | 0.11 V (ss_hot) | mixer_bias, CI run |
 | Mixer switch current a side | at least 170 uA | 233 uA | 198 uA (ss_cold) | mixer_bias, CI run |
 | Mixer common-mode loop margin | at least 45 deg | 52.8 deg | 50.4 deg (ff_cold) | mixer_cm_loop, CI run |
