@@ -44,7 +44,7 @@ In that run, two calibration samples at ss_hot and the four span runs could not 
 | Mixer switch current a side | at least 170 uA | 233 uA | 198 uA (ss_cold) | mixer_bias, CI run |
 | Mixer common-mode loop margin | at least 45 deg | 52.8 deg | 50.4 deg (ff_cold) | mixer_cm_loop, CI run |
 
-Every transistor row is met, and the model rows (chain IIP3, model agreement), the logic rows (logic bench, reset, routing, setup and hold slack) and the stretch row stand in signoff/pending. The conversion gain keeps 0.70 dB above its lower limit at ss_hot, short of the 1 dB margin that the linearized mixer was to keep. The mixer's own IIP3 budget of +5 dBm at its rf pin is not met (+1.1 to +4.3 dBm at -32 and -26 dBm a tone), and the chain's two-tone run did not end (Fatrix recorded runs, sections 1.2 and 8). These, and the records that wait for a quiet machine, are listed in signoff/pending with their reasons.
+Every transistor row that ran is met. The extracted mixer's conversion gain has no figure yet, because its runs had not ended when the CI run was stopped. The model rows (chain IIP3, model agreement), the logic rows (logic bench, reset, routing, setup and hold slack) and the stretch row stand in signoff/pending. The conversion gain keeps 0.70 dB above its lower limit at ss_hot, short of the 1 dB margin that the linearized mixer was to keep. The mixer's own IIP3 budget of +5 dBm at its rf pin is not met (+1.1 to +4.3 dBm at -32 and -26 dBm a tone), and the chain's two-tone run did not end (Fatrix recorded runs, sections 1.2 and 8). These, and the records that wait for a quiet machine, are listed in signoff/pending with their reasons.
 
 The CI run on a clean clone took more than 90 minutes on 8 cores, against the budget of 45 minutes: the receiver's spec check took 2774 s, the LNA's 134 s, and the mixer's chain gain runs had not ended after 39 minutes when this was written. The wall time of each bench's run at tt in that run, with 8 runs sharing 8 cores, is listed below.
 
