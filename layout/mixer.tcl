@@ -95,16 +95,21 @@ proc pair_pattern {a b cells} {
     return [concat $half [lreverse $half]]
 }
 
-# Four devices in the order 1 2 3 4 4 3 2 1, repeated
-proc quad_pattern {devices cells} {
+# The switches of the p side (1 and 2) in the left half, mirrored about
+# the half's centre as 1 2 2 1, and those of the n side (3 and 4) in the
+# right half as 3 4 4 3. Each switching node then has Metal3 along one
+# half of the row only, and the two nodes never run side by side.
+proc quad_pattern {cells} {
     if {$cells % 2} {
         error "quad_pattern: $cells cells of each switch do not mirror"
     }
-    set order {}
+    set left {}
+    set right {}
     for {set k 0} {$k < $cells / 2} {incr k} {
-        set order [concat $order $devices [lreverse $devices]]
+        set left  [concat $left 1 2 2 1]
+        set right [concat $right 3 4 4 3]
     }
-    return $order
+    return [concat $left $right]
 }
 
 # ------------------------------------------------------------------------
@@ -150,6 +155,7 @@ proc slots {x span} {
 # Metal3. Returns the straps as {net side x width y}, side -1 for down.
 proc place_row {y w cells tie} {
     set x [expr {-[row_width $cells] / 2.0}]
+    set ::boundaries {}
     set bar [expr {$y + $w / 2.0 + 0.22}]
     set straps {}
 
@@ -160,6 +166,7 @@ proc place_row {y w cells tie} {
         set edge  [margin $generator]
         set xc    [expr {$x + $span + $edge}]
         set x     [expr {$xc + $span + $edge}]
+        lappend ::boundaries $x
         # Stripes of a long channel reach nearer to the joined gate bar,
         # so their vias cover 90% of the diffusion to keep Metal2 apart
         set s [expr {$w - 0.27}]
@@ -269,7 +276,8 @@ proc bus {net y1 y2 xs} {
     global spines
     set low  [expr {[tcl::mathfunc::min {*}$xs] - 0.5}]
     set high [expr {[tcl::mathfunc::max {*}$xs] + 0.5}]
-    foreach spine [dict get $spines $net] {
+    set list [expr {[dict exists $spines $net] ? [dict get $spines $net] : {}}]
+    foreach spine $list {
         lassign $spine x width
         set low  [expr {min($low, $x - $width / 2.0)}]
         set high [expr {max($high, $x + $width / 2.0)}]
@@ -277,6 +285,27 @@ proc bus {net y1 y2 xs} {
         reach $net $y1 $y2
     }
     wire $net m3 $low $y1 $high $y2
+    dict set ::extents "$net,$y1" [list $low $high]
+}
+
+# True if a Metal4 rectangle of NET keeps the spacing to every other
+# net's Metal4 drawn so far
+proc m4_free {net x1 y1 x2 y2} {
+    global wires
+    foreach item $wires {
+        lassign $item other layer bx1 by1 bx2 by2
+        if {$layer ne "m4"} continue
+        if {!($x1 < $bx2 + 0.22 && $bx1 < $x2 + 0.22 && $y1 < $by2 + 0.22 && $by1 < $y2 + 0.22)} continue
+        # Another net within the spacing, or the same net near but apart,
+        # which leaves a notch
+        if {$other ne $net} {
+            return 0
+        }
+        if {!($x1 <= $bx2 && $bx1 <= $x2 && $y1 <= $by2 && $by1 <= $y2)} {
+            return 0
+        }
+    }
+    return 1
 }
 
 # Straps from their Metal3 to the bus of their net
@@ -296,8 +325,12 @@ proc strap {net x width from y1 y2} {
 }
 
 # Buses of a row: BELOW from the top down, ABOVE from the bottom up.
+# EARLY are straps of the row beneath that rise to this row's BELOW
+# buses; they are drawn first. A strap of a net in YIELD that would meet
+# another net's Metal4 is left out, as each such device has several.
 # Returns the lowest and highest y used.
-proc buses {straps bottom top below above tie} {
+proc buses {straps bottom top below above tie {early {}} {yield {}}} {
+    global skipped
     global bus_width bus_space tie_height
     set tracks {}
     set y [expr {$bottom - $tie_height}]
@@ -317,6 +350,16 @@ proc buses {straps bottom top below above tie} {
     set highest $y
 
     set xs {}
+    foreach item $early {
+        lassign $item net side x width from
+        set key "$net,-1"
+        if {![dict exists $tracks $key]} {
+            error "no bus for $net below the row"
+        }
+        lassign [dict get $tracks $key] y1 y2
+        strap $net $x $width $from $y1 $y2
+        dict lappend xs $key $x
+    }
     foreach item $straps {
         lassign $item net side x width from
         if {$net eq $tie && $side == -1} {
@@ -328,9 +371,18 @@ proc buses {straps bottom top below above tie} {
             error "no bus for $net on side $side"
         }
         lassign [dict get $tracks $key] y1 y2
+        if {$net in $yield} {
+            set low  [expr {min($from, $y1)}]
+            set high [expr {max($from, $y2)}]
+            if {![m4_free $net [expr {$x - $width / 2.0}] $low [expr {$x + $width / 2.0}] $high]} {
+                incr skipped
+                continue
+            }
+        }
         strap $net $x $width $from $y1 $y2
         dict lappend xs $key $x
     }
+    set ::tracks $tracks
     dict for {key range} $tracks {
         set net [lindex [split $key ,] 0]
         set list [expr {[dict exists $xs $key] ? [dict get $xs $key] : {}}]
@@ -381,7 +433,7 @@ set switches {
 }
 set quad_row {}
 set k 0
-foreach switch [quad_pattern {1 2 3 4} [expr {$quad_units / $quad_cell}]] {
+foreach switch [quad_pattern [expr {$quad_units / $quad_cell}]] {
     lassign [dict get $switches $switch] drain gate source
     lappend quad_row [list sw$k $nmos 0.13 $quad_cell $drain $gate $source]
     incr k
@@ -393,18 +445,24 @@ lappend bleed_row [list mrepp $pmos 0.3 4 vbg vbq vdd]
 lappend bleed_row [list mpt   $pmos 0.3 4 ng  vbq vdd]
 set k 0
 foreach side [pair_pattern p n [expr {$bleed_units / $bleed_cell}]] {
-    lappend bleed_row [list bleed$k $pmos 0.3 $bleed_cell sw_$side vbp vdd]
+    lappend bleed_row [list bleed$k $pmos 0.3 $bleed_cell vdd vbp sw_$side]
     incr k
 }
 lappend bleed_row [list mpd   $pmos 0.3 4 vbd vbd vdd]
 lappend bleed_row [list mpb   $pmos 0.3 4 vbp vbp vdd]
 
-# Buses of each row, nearest first
+# Buses of each row, nearest first. The switching nodes sw_p and sw_n
+# carry the RF current, so they have no spines: the gm pair's drains rise
+# past the pair's gate buses to the buses below the quad, the bleeds
+# (drawn with sw as their source) have buses below their row, and risers
+# between the quad's cells join the two. Each row is {cells w tie below
+# above carried}, where CARRIED are the nets whose rising straps end on
+# the next row's buses below.
 set rows [list \
-    [list $tail_row  4.0 vss {otail} {src_p src_n ib vbq x otail vbd vbp ng cm ref}] \
-    [list $gm_row    1.4 vss {src_p src_n shift x} {sw_p sw_n vbg ng gate_p gate_n}] \
-    [list $quad_row  1.0 vss {sw_p sw_n} {bb_p bb_n lo_p lo_n}] \
-    [list $bleed_row 1.0 vdd {} {sw_p sw_n vbq vbg ng vbd vbp}]]
+    [list $tail_row  4.0 vss {otail} {src_p src_n ib vbq x otail vbd vbp ng cm ref} {}] \
+    [list $gm_row    1.4 vss {src_p src_n shift x} {vbg ng gate_p gate_n} {sw_p sw_n}] \
+    [list $quad_row  1.0 vss {sw_p sw_n} {bb_p bb_n lo_p lo_n} {}] \
+    [list $bleed_row 1.0 vdd {sw_p sw_n} {vdd vbq vbg ng vbd vbp} {}]]
 
 # ------------------------------------------------------------------------
 # Spines
@@ -418,8 +476,8 @@ foreach row $rows {
 }
 set half [expr {$half + 2.0}]
 
-set left_nets  {bb_p sw_p src_p gate_p cm ib vbq x shift otail vbg lo_p}
-set right_nets {bb_n sw_n src_n gate_n ref ng vbd vbp lo_n}
+set left_nets  {bb_p src_p gate_p cm ib vbq x shift otail vbg lo_p}
+set right_nets {bb_n src_n gate_n ref ng vbd vbp lo_n}
 set k 0
 foreach net $left_nets {
     spine_at $net [expr {-$half - $k * $spine_pitch}] $spine_width
@@ -442,14 +500,112 @@ set edge $outer
 # Rows, bottom up
 # ------------------------------------------------------------------------
 
+set rs_room 6.5
 set y 0.0
+set carry {}
+set skipped 0
+set extents {}
+set channels {}
 foreach row $rows {
-    lassign $row cells w tie below above
+    lassign $row cells w tie below above carried
     set down [expr {$w / 2.0 + 0.67 + $tie_height + [llength $below] * ($bus_width + $bus_space)}]
     set yc [expr {$y + $down}]
     set straps [place_row $yc $w $cells $tie]
-    lassign [buses $straps [expr {$yc - $w / 2.0 - 0.67}] [expr {$yc + $w / 2.0 + 0.6}] $below $above $tie] lowest highest
+    set own {}
+    set next {}
+    foreach item $straps {
+        lassign $item net side
+        if {$side == 1 && $net in $carried} {
+            lappend next $item
+        } else {
+            lappend own $item
+        }
+    }
+    lassign [buses $own [expr {$yc - $w / 2.0 - 0.67}] [expr {$yc + $w / 2.0 + 0.6}] $below $above $tie $carry {sw_p sw_n}] lowest highest
+    lappend channels [list $tracks $boundaries]
+    set carry $next
     set y [expr {$highest + 1.5}]
+    # Room under the gm pair's buses for the degeneration resistor
+    if {[llength $channels] == 1} {
+        set rs_floor $y
+        set y [expr {$y + $rs_room}]
+    }
+}
+
+# Risers from the switching buses under the quad to those under the
+# bleeds, in the gaps between the quad's cells: sw_p in the left half,
+# where its switches are, and sw_n in the right half. A riser moves
+# within its gap to keep clear of the Metal4 around it, and a gap with no
+# clear place is passed over.
+lassign [lindex $channels 2] quad_tracks quad_gaps
+lassign [lindex $channels 3] bleed_tracks
+foreach net {sw_p sw_n} sign {-1 1} {
+    lassign [dict get $quad_tracks "$net,-1"] a1 a2
+    lassign [dict get $bleed_tracks "$net,-1"] b1 b2
+    set count 0
+    foreach gap [lrange $quad_gaps 0 end-1] {
+        if {$gap * $sign <= 0} continue
+        set x {}
+        foreach shift {0.0 -0.3 0.3 -0.6 0.6} {
+            set try [expr {$gap + $shift}]
+            if {[m4_free $net [expr {$try - 0.25}] $a1 [expr {$try + 0.25}] $b2]} {
+                set x $try
+                break
+            }
+        }
+        if {$x eq {}} continue
+        wire $net m4 [expr {$x - 0.25}] $a1 [expr {$x + 0.25}] $b2
+        foreach {y1 y2} [list $a1 $a2 $b1 $b2] {
+            cut via3 [expr {$x - 0.25}] [expr {$y1 + 0.06}] [expr {$x + 0.25}] [expr {$y2 - 0.06}]
+            lassign [dict get $extents "$net,$y1"] low high
+            if {$x - 0.5 < $low || $x + 0.5 > $high} {
+                wire $net m3 [expr {min($low, $x - 0.5)}] $y1 [expr {max($high, $x + 0.5)}] $y2
+            }
+        }
+        incr count
+    }
+    puts "mixer.tcl: $count risers of $net"
+    if {$count < 2} {
+        error "only $count risers of $net between the quad's cells"
+    }
+}
+puts "mixer.tcl: $skipped switch straps left out where they met another net"
+
+# ------------------------------------------------------------------------
+# Degeneration resistor
+# ------------------------------------------------------------------------
+# R_S lies in the room under the gm pair's buses, at the centre of the
+# pair, so the RF current of the pair's sources reaches it over a few
+# microns of Metal2 and Metal3. In the resistor row it had about 135 ohm
+# of wiring in series, through the spines at both sides of the cell.
+# Its top head rises on Metal2 to the src_n bus; its bottom head turns
+# left and rises beside the body to the src_p bus.
+
+lassign [lindex $channels 1] gm_tracks
+set rs_w 6.0
+set rs_l 2.7
+set rs_y [expr {$rs_floor + $rs_room / 2.0 - 0.75}]
+lassign [core::device rs sg13g2::rppd 0.0 $rs_y w $rs_w l $rs_l m 1 bar 0 guard 0] rx1 ry1 rx2 ry2
+set pad [expr {$rs_w / 2.0 - 0.07}]
+set top [expr {$ry2 - 0.005}]
+set bottom [expr {$ry1 + 0.005}]
+rect m2 [expr {-$pad}] [expr {$top - 0.37}] $pad [expr {$top + 0.75}]
+rect m2 [expr {-$pad}] [expr {$bottom - 0.75}] $pad [expr {$bottom + 0.37}]
+lassign [dict get $gm_tracks "src_n,-1"] n1 n2
+lassign [dict get $gm_tracks "src_p,-1"] p1 p2
+# src_n: straight up from the top head
+rect m2 -0.6 $top 0.6 $n2
+cut via2 -0.5 [expr {$n1 + 0.06}] 0.5 [expr {$n2 - 0.06}]
+# src_p: from the bottom head to the left of the body, then up
+set side [expr {$rx1 - 1.2}]
+rect m2 [expr {$side - 0.6}] [expr {$bottom - 0.75}] [expr {-$pad + 0.01}] [expr {$bottom + 0.37}]
+rect m2 [expr {$side - 0.6}] [expr {$bottom - 0.75}] [expr {$side + 0.6}] $p2
+cut via2 [expr {$side - 0.5}] [expr {$p1 + 0.06}] [expr {$side + 0.5}] [expr {$p2 - 0.06}]
+foreach {net x y1 y2} [list src_n 0.0 $n1 $n2 src_p $side $p1 $p2] {
+    lassign [dict get $extents "$net,$y1"] low high
+    if {$x - 0.7 < $low || $x + 0.7 > $high} {
+        wire $net m3 [expr {min($low, $x - 0.7)}] $y1 [expr {max($high, $x + 0.7)}] $y2
+    }
 }
 
 # ------------------------------------------------------------------------
@@ -470,7 +626,6 @@ foreach side [pair_pattern p n $load_bars] {
     lappend resistors [list rl$k rppd 1.0 13.2 1 vdd bb_$side]
     incr k
 }
-lappend resistors [list rs     rppd  2.0 2.7  1 src_n src_p]
 lappend resistors [list rshift rppd  1.0 14   1 shift vss]
 lappend resistors [list rbn    rhigh 0.5 7    1 vbg   gate_n]
 lappend resistors [list rbot   rhigh 0.5 60   3 ref   vss]
@@ -564,8 +719,9 @@ set top_of_rows $highest
 
 set capacitors {
     {cifp  -1 26    bb_p  vdd}
-    {cin   -1 26    rf    gate_p}
     {ccm   -1 20    cm    vss}
+    {cin0  -1 26    gate_p rf}
+    {cin1  -1 26    gate_p rf}
     {cifn   1 26    bb_n  vdd}
     {cgnd0  1 25.38 gate_n vss}
     {cgnd1  1 25.38 gate_n vss}
@@ -583,6 +739,7 @@ proc spine_of {net side} {
 }
 
 set column_x 17.0
+set rf_bars {}
 set cap_y [dict create -1 4.0 1 4.0]
 foreach capacitor $capacitors {
     lassign $capacitor name side size top bottom
@@ -590,7 +747,9 @@ foreach capacitor $capacitors {
     set xc [expr {$side * $column_x}]
     set yc [expr {$y1 + 2.5 + $size / 2.0}]
     lassign [core::device $name sg13g2::cap_cmim $xc $yc w $size l $size] cx1 cy1 cx2 cy2
-    dict set cap_y $side [expr {$cy2 + 4.0}]
+    # A unit whose bottom plate is rf has its TopMetal1 bar above it, so
+    # the next unit keeps 1.64 um of TopMetal1 space from that bar
+    dict set cap_y $side [expr {$cy2 + ($bottom eq "rf" ? 7.0 : 4.0)}]
 
     # Tabs as the generator draws them between units of a column: the
     # bottom plate's Metal5 at the top edge, the top plate's TopMetal1
@@ -602,9 +761,16 @@ foreach capacitor $capacitors {
 
     foreach {net layer range} [list $bottom m5 $m5_bar $top m6 $m6_bar] {
         lassign $range low high
+        # The input's bottom plates rise to TopMetal1 above each unit and
+        # run out there, clear of the switching buses that a Metal5 bar
+        # would cross
         if {$net eq "rf"} {
-            wire rf m6 [expr {-$edge}] $low [expr {$xc + 0.82}] $high
-            core::pin rf m6 [expr {-$edge}] $low [expr {-$edge + 2.0}] $high
+            set low  [expr {$cy2 + 2.2}]
+            set high [expr {$cy2 + 4.4}]
+            rect m5 [expr {$xc - 1.5}] [expr {$cy2 - 0.1}] [expr {$xc + 1.5}] $high
+            core::stack m5 m6 [expr {$xc - 1.5}] $low [expr {$xc + 1.5}] $high
+            wire rf m6 [expr {-$edge}] $low [expr {$xc + 1.5}] $high
+            lappend rf_bars $low $high
             continue
         }
         lassign [spine_of $net $side] sx width
@@ -619,6 +785,13 @@ foreach capacitor $capacitors {
         reach $net $low $high
     }
 }
+
+# The rf bars meet on TopMetal1 at the cell's left edge, where the port
+# is
+set rf_low  [tcl::mathfunc::min {*}$rf_bars]
+set rf_high [tcl::mathfunc::max {*}$rf_bars]
+wire rf m6 [expr {-$edge}] $rf_low [expr {-$edge + 2.0}] $rf_high
+core::pin rf m6 [expr {-$edge}] $rf_low [expr {-$edge + 2.0}] [expr {$rf_low + 2.2}]
 
 # ------------------------------------------------------------------------
 # Spines and ports
