@@ -513,6 +513,54 @@ limited to drc, lvs and pex, on the GDS that layout/mixer.tcl wrote.
      - The bench's time-out in the mixer's configuration is 120 minutes.
        The run time of the whole-receiver benches with the extracted
        mixer is still open.
+   * - mixer
+     - Conversion gain on the extracted mixer of 12.79 dB at ss_hot and
+       at most 14.47 dB over the four corners, against 16 to 22 dB
+       (chain_gain in signoff/mixer.toml, CI run of the commit before
+       this change). One-off runs of a one-mixer deck with a 50 ohm
+       source, its bias, DAC, comparator and channel load, not kept in the
+       project, gave 5.67 dB at tt on the schematic and 2.15 dB on the
+       extraction.
+     - Three things, found by removing one kind of parasitic at a time
+       from the extracted netlist in that bench: about 160 fF on each
+       switching node (sw_p, sw_n), most of it inside the devices (the
+       quad's, bleeds' and pair's stripes and bands), which alone took
+       3.4 dB; 63 and 72 ohm of wiring between R_S in the resistor row and
+       the pair's sources, through the spines at both sides; and 116 fF
+       on gate_p, whose Metal5 bottom plate lay over the device rows.
+     - R_S lies under the pair's buses at the centre of the pair (11 and
+       10 ohm of wiring), the input capacitor has gate_p on its top plate
+       and grew to 2 pF, and R_S fell so that the pair's gain makes up
+       for the switching nodes. With R_S of 120 ohm the same one-mixer
+       deck at ss_hot gave 4.82 dB on the extraction, against 4.48 dB on
+       the first drawn mixer's schematic.
+   * - chain_gain
+     - With R_S of 120 ohm the receiver's chain on the mixer's schematic
+       read 22.17 dB at ff_cold, over the row's 22 dB, and 21.45 dB at tt
+       (`signoff sim signoff/fatrix.toml chain_gain`, extracted LNA).
+     - The schematic has no estimate of the switching nodes' 160 fF, so
+       it reads 3 to 4 dB above the extracted mixer, and the receiver's
+       configuration simulates the mixer's schematic.
+     - R_S of 150 ohm, between the extracted mixer's lower limit at
+       ss_hot and the schematic's upper limit at ff_cold.
+   * - mixer
+     - Switching nodes with no spines, a quad ordered 1 2 2 1 3 4 4 3 and
+       the bleeds' buses under their own row moved the switching nodes'
+       capacitance from 172 to 160 fF only (extraction of the redrawn
+       cell), and gained no conversion gain.
+     - The capacitance lies in the devices, not in the buses.
+     - Kept, because the quad ordering stops the two switching nodes
+       running side by side (25.5 to 18.6 fF between them); the gain
+       came from R_S and its wiring.
+   * - merge_fingers.py
+     - With the extraction's wires of at most 5 ohm shorted as well, a
+       one-mixer run took 3.5 instead of 7.7 minutes and read 0.15 dB high,
+       but `signoff sim` refused the netlist as no extraction of the cell
+       (one net more than the schematic).
+     - Not found in the time there was; signoff's check of an extracted
+       netlist reads its nets in a way that the shorted netlist upsets.
+     - Not used: both configurations simulate the merge without shorted
+       wires, and the receiver's benches keep the mixer's schematic.
 
 6 Mixer linearity
 =================

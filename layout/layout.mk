@@ -43,7 +43,7 @@ $(GDS_DIR)/%.gds: $(LAYOUT_DIR)/%.tcl $(LAYOUT_DIR)/common.tcl $(LAYOUT_DIR)/fix
 # The mixer's fingers each have a gate node of their own in the poly, so
 # its fingers are merged across their gates too. The wiring from the
 # ports to each row is kept.
-MERGE_FLAGS_mixer := --gates --short 5
+MERGE_FLAGS_mixer := --gates
 
 .PHONY: merged
 merged: $(MERGED)

@@ -9,13 +9,7 @@
 # extracted. Only the wiring along a row is lost, and the LNA's match and
 # noise figure moved by less than 0.01 dB when it went.
 #
-# With --short OHMS, every wire of at most OHMS is then shorted: its two
-# nodes become one, which keeps a port's own name, and the capacitance
-# between nodes so joined is summed. The wiring capacitance is kept whole
-# but for what then lies between two pieces of one node.
-#
-# Usage: $PYTHON_EXE layout/merge_fingers.py [--gates] [--short OHMS]
-#            EXTRACTED.spice RES.ext OUT.spice
+# Usage: $PYTHON_EXE layout/merge_fingers.py EXTRACTED.spice RES.ext OUT.spice
 # RES.ext is Magic's resistance extraction of the same run, which holds
 # the position of every terminal node.
 
@@ -83,47 +77,6 @@ def effective_areas(values):
     width = number(values["w"])
     default = {"as": width * Z1, "ad": width * Z1, "ps": 2 * (width + Z1), "pd": 2 * (width + Z1)}
     return {key: number(values[key]) or default[key] for key in AREAS}
-
-
-def short_wires(lines, ohms, ports):
-    """Lines with every wire of at most OHMS shorted."""
-    joined = Joined()
-    for line in lines:
-        words = line.split()
-        if words and words[0].startswith("Rw") and number(words[3]) <= ohms:
-            joined.join(words[1], words[2])
-    name = {}
-    for node in list(joined.parent):
-        if node in ports:
-            name[joined.find(node)] = node
-
-    def final(node):
-        root = joined.find(node)
-        return name.get(root, root)
-
-    resistors = collections.defaultdict(float)
-    capacitors = collections.defaultdict(float)
-    kept = []
-    for line in lines:
-        words = line.split()
-        if words and words[0].startswith("Rw"):
-            a, b = sorted((final(words[1]), final(words[2])))
-            if a != b:
-                resistors[(a, b)] += 1.0 / number(words[3])
-        elif words and words[0].startswith("Cw"):
-            a, b = sorted((final(words[1]), final(words[2])))
-            if a != b:
-                capacitors[(a, b)] += number(words[3])
-        elif words and words[0][0] in "XxRrCc":
-            kept.append(" ".join(final(word) if word in joined.parent else word for word in words))
-        else:
-            kept.append(line)
-    ends = [n for n, line in enumerate(kept) if line.lower().startswith(".ends")][0]
-    wires = [f"Rw{n} {a} {b} {1.0 / siemens:.6g}" for n, ((a, b), siemens) in enumerate(sorted(resistors.items()))]
-    wires += [f"Cw{n} {a} {b} {farads:.6g}" for n, ((a, b), farads) in enumerate(sorted(capacitors.items()))]
-    print(f"merge_fingers.py: wires of at most {ohms:g} ohm shorted, {len(resistors)} wires and "
-          f"{len(capacitors)} capacitors left")
-    return kept[:ends] + wires + kept[ends:]
 
 
 def main(netlist_path, res_path, out_path):
@@ -216,14 +169,8 @@ def main(netlist_path, res_path, out_path):
     tail = [line for line in rest if line not in header]
     ends = [line for line in tail if line.lower().startswith(".ends")]
     middle = [line for line in tail if line not in ends]
-    lines = [*header, f"* {len(devices)} fingers merged into {len(merged)} devices", *middle, *body, *ends]
-    if SHORT is not None:
-        subckt = [line for line in header if line.lower().startswith(".subckt")]
-        ports = set(subckt[0].split()[2:]) if subckt else set()
-        lines = short_wires(lines, SHORT, ports)
-        lines.insert(len(header) + 1, f"* wires of at most {SHORT:g} ohm shorted")
     with open(out_path, "w") as handle:
-        handle.write("\n".join(lines) + "\n")
+        handle.write("\n".join([*header, f"* {len(devices)} fingers merged into {len(merged)} devices", *middle, *body, *ends]) + "\n")
     print(f"merge_fingers.py: {len(devices)} fingers into {len(merged)} devices, "
           f"{sum(1 for line in others if line.startswith('Rw'))} wires into {len(resistors)}")
 
@@ -233,12 +180,6 @@ if __name__ == "__main__":
     JOIN_GATES = arguments[:1] == ["--gates"]
     if JOIN_GATES:
         arguments = arguments[1:]
-    SHORT = None
-    if arguments[:1] == ["--short"]:
-        if len(arguments) < 2 or not re.fullmatch(r"[0-9]+(\.[0-9]*)?", arguments[1]):
-            raise SystemExit("merge_fingers.py: --short needs a number of ohms")
-        SHORT = float(arguments[1])
-        arguments = arguments[2:]
     if len(arguments) != 3:
-        raise SystemExit("usage: merge_fingers.py [--gates] [--short OHMS] EXTRACTED.spice RES.ext OUT.spice")
+        raise SystemExit("usage: merge_fingers.py [--gates] EXTRACTED.spice RES.ext OUT.spice")
     main(*arguments)

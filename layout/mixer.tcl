@@ -582,7 +582,7 @@ puts "mixer.tcl: $skipped switch straps left out where they met another net"
 # left and rises beside the body to the src_p bus.
 
 lassign [lindex $channels 1] gm_tracks
-set rs_w 6.0
+set rs_w 4.8
 set rs_l 2.7
 set rs_y [expr {$rs_floor + $rs_room / 2.0 - 0.75}]
 lassign [core::device rs sg13g2::rppd 0.0 $rs_y w $rs_w l $rs_l m 1 bar 0 guard 0] rx1 ry1 rx2 ry2

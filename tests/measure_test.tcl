@@ -661,27 +661,6 @@ near merge.joined_gate_wire {
     lindex [lsearch -inline -regexp $lines {^Rw\d+ g g__label2xt0 }] 3
 } 0.5 1e-9
 
-# Wires shorted after the merge. The two fingers' 1 ohm drain and source
-# wires, merged into wires of 0.5 ohm, are shorted at 0.6 ohm, so a
-# capacitor between the first finger's drain and source nodes lands
-# between the ports a and s; the 1 ohm wire of the next row stays. At 1 ohm that wire goes too, and with it the capacitor
-# between its two ends.
-set shorting [string map {".ends cell" "Cw0 a__label1xt0 s__label3xt0 1f\nCw1 a a__label1xt2 2f\n.ends cell"} $netlist]
-write_file $scratch/merge_short/cell.spice $shorting
-write_file $scratch/merge_short/cell.res.ext $positions
-set lines [merged $python $merge $scratch/merge_short --short 0.6]
-near merge.short_port_name {llength [lsearch -all -regexp $lines {a__label1xt0}]} 0 0
-near merge.short_cap_moved {
-    lindex [lsearch -inline -regexp $lines {^Cw\d+ a s }] 3
-} 1e-15 1e-21
-near merge.short_kept_wire {
-    lindex [lsearch -inline -regexp $lines {^Rw\d+ a a__label1xt2 }] 3
-} 1 1e-9
-set lines [merged $python $merge $scratch/merge_short --short 1]
-near merge.short_all_wires {llength [lsearch -all -regexp $lines {^Rw\d+ a }]} 0 0
-near merge.short_cap_dropped {llength [lsearch -all -regexp $lines {^Cw\d+ a a__}]} 0 0
-fails merge.short_garbled {merged $python $merge $scratch/merge_short --short five} "needs a number"
-
 write_file $scratch/merge_ng/cell.spice [string map {w=5u "ng=2 w=5u"} $netlist]
 write_file $scratch/merge_ng/cell.res.ext $positions
 fails merge.multi_finger {merged $python $merge $scratch/merge_ng} "not a single finger"

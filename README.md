@@ -65,7 +65,7 @@ The drawn core is the LNA without its tank inductor, and one mixer cell that bot
 | Cell | Size | Drawn as | Checks (CI run) |
 |---|---|---|---|
 | lna | 239.5 x 252.6 um | Input device and cascode as rows of 80 RF fingers of 5 x 0.13 um, sources on both sides of every drain, gate plates fed straight from the input capacitor. Tank MOS capacitor of 400 two-finger RF units under a TopMetal2 plate, supply port on the tank MIM | DRC 0 errors, LVS match, RF model kept on all 1000 RF fingers |
-| mixer | 173.5 x 111.7 um | Switching quad common-centroid (1 2 3 4 4 3 2 1), gm pair interdigitated with an RF dummy at each end, tails and bleed interleaved, loads interleaved p n n p, outputs routed symmetrically (108 and 110 fF of wiring) | DRC 0 errors, LVS match, the broken-wire fault caught by LVS |
+| mixer | 170.3 x 133.8 um | Switching quad with the p side's switches mirrored in the left half (1 2 2 1) and the n side's in the right (3 4 4 3), gm pair interdigitated with an RF dummy at each end, tails and bleed interleaved, loads interleaved p n n p; the switching nodes have no spines, and R_S lies under the pair's buses at its centre (11 and 10 ohm of wiring to the pair's sources); about 160 fF of wiring and device coupling on each switching node and 110 to 116 fF on the outputs | DRC 0 errors, LVS match, the broken-wire fault caught by LVS |
 
 ![LNA layout](doc/lna_layout.png)
 ![Mixer layout](doc/mixer_layout.png)
