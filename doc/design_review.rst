@@ -317,6 +317,20 @@ each.
      - Time of each bench at tt in the CI run (README). The CI run took
        more than 90 minutes on 8 cores, over the 45-minute budget
        (signoff/pending, ci_time)
+   * - 19
+     - The mixer's schematic carries no estimate of the drawn switching
+       nodes' wiring and device coupling (about 160 fF each), nor of the
+       wiring between R_S and the pair (135 ohm in the first drawing), so
+       the extracted mixer's gain fell 3.5 to 4 dB below the schematic's
+       and missed 16 dB at every corner.
+     - serious
+     - R_S moved beside the pair and fell to 150 ohm, the input capacitor
+       has gate_p on its top plate and is 2 pF (Fatrix design failures,
+       section 5). The mixer's linearity sweep has not been repeated with
+       the lower degeneration.
+     - conversion_gain on the extracted mixer (signoff/mixer.toml); the
+       receiver's benches on the mixer's schematic read high
+       (signoff/pending, mixer_in_receiver_benches)
 
 5 LNA hand calculation
 ======================

@@ -110,7 +110,10 @@ Reading of the sweep:
 Run: ``make iip3``, bench mixer_iip3 at the four corners, 8, 16 and 32 mV
 of EMF a tone (``IIP3_LEVELS``), on the schematic of the linearized mixer
 (split degenerated tails, output common-mode loop, 40 um switches, the gm
-pair on the RF model and the quad on the quasi-static model). The bench
+pair on the RF model and the quad on the quasi-static model), with R_S of
+360 ohm and 1 pF of input coupling. The mixer now has R_S of 150 ohm and
+2 pF, set for the extracted mixer's gain (Fatrix design failures, section
+5), and this sweep has not been repeated on it. The bench
 is that of section 1.1 with the LO moved to 2.178 GHz, so the IF tones
 fall at 6 and 8 MHz and the products at 4 and 10 MHz, clear of every
 second-order product. The runs take 300 ns of settling and then a 1 us

@@ -6,7 +6,9 @@
 # straps carry it to Metal3 buses below (sources) or above (drains and
 # gates) the row. The buses end on Metal4 spines at both sides of the
 # cell, the p-side nets at the left and the n-side nets at the right at
-# mirrored places. The MIM capacitors lie over the device rows, and their
+# mirrored places, except the switching nodes, which carry the RF current
+# and are joined by risers inside the rows instead, and the degeneration
+# resistor, which lies beside the gm pair. The MIM capacitors lie over the device rows, and their
 # Metal5 and TopMetal1 bars run out to the spines.
 
 source [file join [file dirname [info script]] common.tcl]

@@ -25,7 +25,7 @@ In that run, two calibration samples at ss_hot and the four span runs could not 
 | Row | Limit | tt | Worst over corners | Source, run |
 |---|---|---|---|---|
 | Conversion gain, I and Q | 16 to 22 dB | 17.93, 17.93 dB | 16.70 dB (ss_hot) to 18.35 dB (ff_cold) | extracted LNA, receive, CI run |
-| Conversion gain, extracted mixer | 16 to 22 dB | not ended when this was written | not ended when this was written | extracted mixer, chain_gain (signoff/mixer.toml), CI run; on the mixer's schematic 18.43 to 18.52 dB at tt and 16.66 to 17.29 dB at ss_hot, read from 40 ns |
+| Conversion gain, extracted mixer | 16 to 22 dB | 14.47 dB at most over the corners | 12.79 dB (ss_hot) | extracted mixer with R_S of 360 ohm, chain_gain (signoff/mixer.toml), CI run; missed, see below |
 | LNA noise figure | at most 3.5 dB | 2.52 dB (1.8 nH) | 3.05 dB (ss_hot, 1.8 nH) | extracted LNA, lna_noise, CI run |
 | S11 with package | at most -10 dB | -15.0 dB (1.8 nH) | -12.2 dB (ss_cold, 1.8 nH) | extracted LNA, input_match, CI run (the same in signoff/lna.toml on signoff's own netlist) |
 | Supply power | at most 23 mW | 17.58 mW | (tt only) | receive, CI run |
@@ -44,7 +44,9 @@ In that run, two calibration samples at ss_hot and the four span runs could not 
 | Mixer switch current a side | at least 170 uA | 233 uA | 198 uA (ss_cold) | mixer_bias, CI run |
 | Mixer common-mode loop margin | at least 45 deg | 52.8 deg | 50.4 deg (ff_cold) | mixer_cm_loop, CI run |
 
-Every transistor row that ran is met. The extracted mixer's conversion gain has no figure yet, because its runs had not ended when the CI run was stopped. The model rows (chain IIP3, model agreement), the logic rows (logic bench, reset, routing, setup and hold slack) and the stretch row stand in signoff/pending. The conversion gain keeps 0.70 dB above its lower limit at ss_hot, short of the 1 dB margin that the linearized mixer was to keep. The mixer's own IIP3 budget of +5 dBm at its rf pin is not met (+1.1 to +4.3 dBm at -32 and -26 dBm a tone), and the chain's two-tone run did not end (Fatrix recorded runs, sections 1.2 and 8). These, and the records that wait for a quiet machine, are listed in signoff/pending with their reasons.
+In that CI run the extracted mixer's conversion gain missed its row at every corner (12.79 to 14.47 dB): each switching node of the drawn mixer carries about 160 fF of wiring and device coupling, and R_S had 135 ohm of wiring in series (Fatrix design failures, section 5). The mixer was then changed: R_S lies beside the pair and is 150 ohm, and the input capacitor is 2 pF with gate_p on its top plate. With that change, `signoff sim signoff/fatrix.toml chain_gain --corner ff_cold,ss_hot,tt,ss_cold` (extracted LNA, mixer's schematic) read 20.87 dB at tt, 20.10 dB at ss_cold, 19.35 dB at ss_hot and 21.56 dB at ff_cold. The mixer's row on the extracted mixer at four corners had not ended when this was written, and the receiver's other benches and the CI run have not been run on the change. The table's other rows are from the design before it.
+
+Every other transistor row that ran is met. The model rows (chain IIP3, model agreement), the logic rows (logic bench, reset, routing, setup and hold slack) and the stretch row stand in signoff/pending. The conversion gain keeps 0.70 dB above its lower limit at ss_hot, short of the 1 dB margin that the linearized mixer was to keep. The mixer's own IIP3 budget of +5 dBm at its rf pin is not met (+1.1 to +4.3 dBm at -32 and -26 dBm a tone), and the chain's two-tone run did not end (Fatrix recorded runs, sections 1.2 and 8). These, and the records that wait for a quiet machine, are listed in signoff/pending with their reasons.
 
 The CI run on a clean clone took more than 90 minutes on 8 cores, against the budget of 45 minutes: the receiver's spec check took 2774 s, the LNA's 134 s, and the mixer's chain gain runs had not ended after 39 minutes when this was written. The wall time of each bench's run at tt in that run, with 8 runs sharing 8 cores, is listed below.
 
