@@ -44,7 +44,7 @@ In that run, two calibration samples at ss_hot and the four span runs could not 
 | Mixer switch current a side | at least 170 uA | 233 uA | 198 uA (ss_cold) | mixer_bias, CI run |
 | Mixer common-mode loop margin | at least 45 deg | 52.8 deg | 50.4 deg (ff_cold) | mixer_cm_loop, CI run |
 
-In that CI run the extracted mixer's conversion gain missed its row at every corner (12.79 to 14.47 dB): each switching node of the drawn mixer carries about 160 fF of wiring and device coupling, and R_S had 135 ohm of wiring in series (Fatrix design failures, section 5). The mixer was then changed: R_S lies beside the pair and is 150 ohm, and the input capacitor is 2 pF with gate_p on its top plate. With that change, `signoff sim signoff/fatrix.toml chain_gain --corner ff_cold,ss_hot,tt,ss_cold` (extracted LNA, mixer's schematic) read 20.87 dB at tt, 20.10 dB at ss_cold, 19.35 dB at ss_hot and 21.56 dB at ff_cold. The mixer's row on the extracted mixer at four corners had not ended when this was written, and the receiver's other benches and the CI run have not been run on the change. The table's other rows are from the design before it.
+In that CI run the extracted mixer's conversion gain missed its row at every corner (12.79 to 14.47 dB): each switching node of the drawn mixer carries about 160 fF of wiring and device coupling, and R_S had 135 ohm of wiring in series (Fatrix design failures, section 5). The mixer was then changed: R_S lies beside the pair and is 150 ohm, and the input capacitor is 2 pF with gate_p on its top plate. With that change, `signoff sim signoff/fatrix.toml chain_gain --corner ff_cold,ss_hot,tt,ss_cold` (extracted LNA, mixer's schematic) read 20.87 dB at tt, 20.10 dB at ss_cold, 19.35 dB at ss_hot and 21.56 dB at ff_cold. The mixer's row on the extracted mixer (`signoff sim signoff/mixer.toml chain_gain` at four corners) then read 17.94 dB at tt, 17.34 dB at ss_cold, 16.30 dB at ss_hot and 18.57 dB at ff_cold: met, with 0.30 dB above the lower limit at ss_hot. The receiver's other benches and the CI run have not been run on the change. The table's other rows are from the design before it.
 
 Every other transistor row that ran is met. The model rows (chain IIP3, model agreement), the logic rows (logic bench, reset, routing, setup and hold slack) and the stretch row stand in signoff/pending. The conversion gain keeps 0.70 dB above its lower limit at ss_hot, short of the 1 dB margin that the linearized mixer was to keep. The mixer's own IIP3 budget of +5 dBm at its rf pin is not met (+1.1 to +4.3 dBm at -32 and -26 dBm a tone), and the chain's two-tone run did not end (Fatrix recorded runs, sections 1.2 and 8). These, and the records that wait for a quiet machine, are listed in signoff/pending with their reasons.
 
