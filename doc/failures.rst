@@ -559,8 +559,9 @@ limited to drc, lvs and pex, on the GDS that layout/mixer.tcl wrote.
        (one net more than the schematic).
      - Not found in the time there was; signoff's check of an extracted
        netlist reads its nets in a way that the shorted netlist upsets.
-     - Not used: both configurations simulate the merge without shorted
-       wires, and the receiver's benches keep the mixer's schematic.
+     - The option was removed: both configurations simulate the merge
+       without shorted wires, and the receiver's benches keep the mixer's
+       schematic.
 
 6 Mixer linearity
 =================

@@ -38,7 +38,7 @@ XMnc     ng    vbg   x     vss  sg13_lv_nmos  w=1.4u  l=0.25u m=2    $ pair repl
 XMnr     x     ng    vss   vss  sg13_lv_nmos  w=4u    l=0.25u m=4
 XMtailp  src_p ng    vss   vss  sg13_lv_nmos  w=4u    l=0.25u m=60   $ 0.88 mA at tt, 0.51 mA at ss_cold
 XMtailn  src_n ng    vss   vss  sg13_lv_nmos  w=4u    l=0.25u m=60
-XRs      src_p src_n vss        rppd          w=4.8u  l=2.7u  b=0    $ 150 ohm, 1 + gm R_S/2 = 1.6 at tt; the drawn switching nodes' 155 fF take what 360 ohm left
+XRs      src_p src_n vss        rppd          w=4.8u  l=2.7u  b=0    $ 150 ohm, 1 + gm R_S/2 = 1.6 at tt; the drawn switching nodes' 160 fF take what 360 ohm left
 
 * ------------------------------------------------------------------------
 * RF coupling and AC ground

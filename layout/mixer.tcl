@@ -65,6 +65,15 @@ proc wire {net layer x1 y1 x2 y2} {
     }
 }
 
+# True if two rectangles come closer than GAP; with a GAP of 0, if they
+# overlap or touch
+proc within {ax1 ay1 ax2 ay2 bx1 by1 bx2 by2 gap} {
+    if {$gap > 0} {
+        return [expr {$ax1 < $bx2 + $gap && $bx1 < $ax2 + $gap && $ay1 < $by2 + $gap && $by1 < $ay2 + $gap}]
+    }
+    return [expr {$ax1 <= $bx2 && $bx1 <= $ax2 && $ay1 <= $by2 && $by1 <= $ay2}]
+}
+
 proc check_wires {} {
     global wires
     set count [llength $wires]
@@ -73,7 +82,7 @@ proc check_wires {} {
         for {set j [expr {$i + 1}]} {$j < $count} {incr j} {
             lassign [lindex $wires $j] other layer2 bx1 by1 bx2 by2
             if {$layer ne $layer2 || $net eq $other} continue
-            if {$ax1 < $bx2 + 0.22 && $bx1 < $ax2 + 0.22 && $ay1 < $by2 + 0.22 && $by1 < $ay2 + 0.22} {
+            if {[within $ax1 $ay1 $ax2 $ay2 $bx1 $by1 $bx2 $by2 0.22]} {
                 error "$layer of $net ($ax1 $ay1 $ax2 $ay2) meets $other ($bx1 $by1 $bx2 $by2)"
             }
         }
@@ -297,13 +306,13 @@ proc m4_free {net x1 y1 x2 y2} {
     foreach item $wires {
         lassign $item other layer bx1 by1 bx2 by2
         if {$layer ne "m4"} continue
-        if {!($x1 < $bx2 + 0.22 && $bx1 < $x2 + 0.22 && $y1 < $by2 + 0.22 && $by1 < $y2 + 0.22)} continue
+        if {![within $x1 $y1 $x2 $y2 $bx1 $by1 $bx2 $by2 0.22]} continue
         # Another net within the spacing, or the same net near but apart,
         # which leaves a notch
         if {$other ne $net} {
             return 0
         }
-        if {!($x1 <= $bx2 && $bx1 <= $x2 && $y1 <= $by2 && $by1 <= $y2)} {
+        if {![within $x1 $y1 $x2 $y2 $bx1 $by1 $bx2 $by2 0.0]} {
             return 0
         }
     }
