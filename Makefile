@@ -9,7 +9,7 @@ JOBS           ?= 8
 DRIFT_SAMPLES  ?= 5
 SPREAD_SAMPLES ?= 30
 
-.PHONY: all typ calib iip3 chain-iip3 diagnosis lna_iip3 ramp drift spread crossings core plot test signoff clean
+.PHONY: all typ calib iip3 chain-iip3 diagnosis lna_iip3 ramp drift spread crossings core plot logic logic-flow test signoff clean
 all: build/cosim/calib_fsm_cosim.so gds merged
 
 include rtl/rtl.mk
@@ -84,6 +84,17 @@ core: gds
 	for cell in $(CORE_CELLS); do signoff run signoff/$$cell.toml || exit 1; done
 
 plot: $(CORE_CELLS:%=doc/%_layout.png)
+
+# ------------------------------------------------------------------------
+# Calibration logic
+# ------------------------------------------------------------------------
+
+logic: logic-flow
+
+# Yosys and the stock OpenROAD flow in build/flow, then slow and fast
+# timing with a 5% derate
+logic-flow:
+	tclsh flow/run.tcl
 
 # ------------------------------------------------------------------------
 # Tests

@@ -10,6 +10,7 @@ set here [file dirname [file normalize [info script]]]
 source [file join $here .. scripts measure.tcl]
 source [file join $here .. scripts post.tcl]
 source [file join $here .. scripts samples.tcl]
+source [file join $here .. flow run.tcl]
 
 set passed 0
 set failed 0
@@ -664,6 +665,67 @@ near merge.joined_gate_wire {
 write_file $scratch/merge_ng/cell.spice [string map {w=5u "ng=2 w=5u"} $netlist]
 write_file $scratch/merge_ng/cell.res.ext $positions
 fails merge.multi_finger {merged $python $merge $scratch/merge_ng} "not a single finger"
+
+# ------------------------------------------------------------------------
+# Flow reports
+# ------------------------------------------------------------------------
+# Reports of one run of the flow. Slow: setup 68.763 and 8.876 ns, hold
+# 0.464 and 0.346 ns. Fast: setup 9.476 ns, hold 0.086 ns. The violated
+# copy of the slow report has -1.250 ns of setup in its first path group
+# and -0.020 ns of hold in its second. The route log counts 90, 7, 1 and
+# then 0 violations.
+
+set cases [file join $here cases]
+set slow [flow::read_file $cases/logic_flow_slow.rpt]
+set fast [flow::read_file $cases/logic_flow_fast.rpt]
+set violated [flow::read_file $cases/logic_flow_violated.rpt]
+set route [flow::read_file $cases/logic_flow_route.log]
+
+near flow.slow_setup {dict get [flow::corner_slack $slow slow] setup} 8.876 0
+near flow.slow_hold {dict get [flow::corner_slack $slow slow] hold} 0.346 0
+near flow.fast_hold {dict get [flow::corner_slack $fast fast] hold} 0.086 0
+near flow.worst_setup {dict get [flow::worst_slack [list slow $slow fast $fast]] setup} 8.876 0
+near flow.worst_setup_reversed {dict get [flow::worst_slack [list fast $fast slow $slow]] setup} 8.876 0
+near flow.worst_hold {dict get [flow::worst_slack [list slow $slow fast $fast]] hold} 0.086 0
+near flow.worst_hold_reversed {dict get [flow::worst_slack [list fast $fast slow $slow]] hold} 0.086 0
+near flow.violated_setup {dict get [flow::corner_slack $violated slow] setup} -1.25 0
+near flow.violated_hold {dict get [flow::corner_slack $violated slow] hold} -0.02 0
+near flow.violated_worst_hold {dict get [flow::worst_slack [list fast $fast slow $violated]] hold} -0.02 0
+
+# A slack that rounds to zero and is marked violated stays negative.
+near flow.violated_zero {
+    dict get [flow::corner_slack [string map {"0.346   slack (MET)" "-0.000   slack (VIOLATED)"} $slow] slow] hold
+} -0.001 0
+
+set hold_start [string first "== hold" $slow]
+fails flow.missing_hold {flow::corner_slack [string range $slow 0 [expr {$hold_start - 1}]] slow} "no 'hold' section"
+fails flow.missing_end {flow::corner_slack [string map {"== end" ""} $slow] slow} "no 'end' section"
+fails flow.other_corner {flow::corner_slack $slow fast} "written for corner 'slow'"
+fails flow.garbled_slack {flow::corner_slack [string map {"8.876   slack" "8.87x   slack"} $slow] slow} "unreadable slack"
+fails flow.wrong_verdict {flow::corner_slack [string map {"8.876   slack (MET)" "8.876   slack (VIOLATED)"} $slow] slow} "marked VIOLATED"
+fails flow.no_paths {flow::corner_slack [regsub {== setup\n.*?== hold} $slow "== setup\nNo paths found.\n== hold"] slow} "no paths"
+fails flow.empty_section {flow::corner_slack [regsub {(== hold\n).*?(== end)} $slow {\1\2}] slow} "no slack line"
+fails flow.unconstrained {
+    flow::corner_slack [string map {"== checks\n" "== checks\nThere is 1 input port missing set_input_delay.\n"} $slow] slow
+} "check_setup found"
+fails flow.warning {flow::corner_slack "\[WARNING STA-0337\] port 'cmp' not found.\n$slow" slow} "reported"
+fails flow.no_reports {flow::worst_slack {}} "no timing report"
+
+near flow.route_final {flow::route_violations $route} 0 0
+near flow.route_final_three {flow::route_violations [string map {"Number of violations = 0." "Number of violations = 3."} $route]} 3 0
+near flow.route_rerun {
+    flow::route_violations "$route\[INFO DRT-0199\]   Number of violations = 2.\n\[INFO DRT-0198\] Complete detail routing.\n"
+} 2 0
+fails flow.route_rerun_cut {flow::route_violations "$route\[INFO DRT-0199\]   Number of violations = 2.\n"} "did not complete"
+fails flow.route_incomplete {flow::route_violations [string map {"Complete detail routing" ""} $route]} "did not complete"
+fails flow.route_garbled {flow::route_violations [string map {"Number of violations = 0." "Number of violations = none."} $route]} "unreadable"
+fails flow.route_empty {flow::route_violations ""} "no violation count"
+
+set timing_files [list slow $cases/logic_flow_slow.rpt fast $cases/logic_flow_fast.rpt]
+near flow.figures_hold {dict get [flow::figures $cases/logic_flow_route.log $timing_files] hold_slack_ns} 0.086 0
+near flow.figures_route {dict get [flow::figures $cases/logic_flow_route.log $timing_files] route_violations} 0 0
+fails flow.figures_no_route_log {flow::figures $scratch/none.log $timing_files} "missing file"
+fails flow.figures_no_report {flow::figures $cases/logic_flow_route.log [list slow $scratch/none.rpt]} "missing file"
 
 # ------------------------------------------------------------------------
 # Bench cases
