@@ -9,7 +9,7 @@ JOBS           ?= 8
 DRIFT_SAMPLES  ?= 5
 SPREAD_SAMPLES ?= 30
 
-.PHONY: all typ calib iip3 chain-iip3 diagnosis lna_iip3 ramp drift spread crossings core plot test signoff clean
+.PHONY: all typ calib iip3 chain-iip3 diagnosis lna_iip3 ramp drift spread crossings logic logic-sim core plot test signoff clean
 all: build/cosim/calib_fsm_cosim.so gds merged
 
 include rtl/rtl.mk
@@ -74,6 +74,16 @@ spread: all
 	status=$$?; \
 	tclsh scripts/samples.tcl build/signoff/spread/spec/calib residual_mv offset_before_i_mv offset_before_q_mv \
 	    settle_cycles && exit $$status
+
+# ------------------------------------------------------------------------
+# Calibration logic
+# ------------------------------------------------------------------------
+
+logic: logic-sim
+
+# Self-checking bench around the chain model and the reset test, in Icarus
+logic-sim:
+	tclsh model/logic_sim.tcl
 
 # ------------------------------------------------------------------------
 # Drawn core
