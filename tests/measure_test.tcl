@@ -10,6 +10,7 @@ set here [file dirname [file normalize [info script]]]
 source [file join $here .. scripts measure.tcl]
 source [file join $here .. scripts post.tcl]
 source [file join $here .. scripts samples.tcl]
+source [file join $here .. model logic_sim.tcl]
 
 set passed 0
 set failed 0
@@ -664,6 +665,37 @@ near merge.joined_gate_wire {
 write_file $scratch/merge_ng/cell.spice [string map {w=5u "ng=2 w=5u"} $netlist]
 write_file $scratch/merge_ng/cell.res.ext $positions
 fails merge.multi_finger {merged $python $merge $scratch/merge_ng} "not a single finger"
+
+# ------------------------------------------------------------------------
+# Logic simulation logs
+# ------------------------------------------------------------------------
+# Three failed runs and a failed check give 3 failures, the sense of each
+# verdict word. Two unknown outputs of eight give unknown_outputs = 2.
+
+proc logic_log {name} {
+    global here
+    set handle [open [file join $here cases $name.log]]
+    set text [read $handle]
+    close $handle
+    return $text
+}
+
+near logic.bench_counts {logic_sim::read_bench [logic_log logic_bench_counts]} 3 0
+near logic.bench_clean {logic_sim::read_bench [logic_log logic_bench_clean]} 0 0
+fails logic.bench_missing_summary {logic_sim::read_bench [logic_log logic_bench_missing_summary]} "no 'failures' summary"
+fails logic.bench_garbled {logic_sim::read_bench [logic_log logic_bench_garbled]} "unparsed line"
+fails logic.bench_short {logic_sim::read_bench [logic_log logic_bench_short]} "printed 2 of 3"
+fails logic.bench_miscount {logic_sim::read_bench [logic_log logic_bench_miscount]} "lines show 1"
+fails logic.bench_time_out {logic_sim::read_bench [logic_log logic_bench_time_out]} "timed out"
+fails logic.bench_empty {logic_sim::read_bench ""} "summary"
+near logic.reset_counts {logic_sim::read_reset [logic_log logic_reset_counts]} 2 0
+fails logic.reset_missing {logic_sim::read_reset [logic_log logic_reset_missing]} "no 'unknown_outputs' summary"
+fails logic.reset_garbled {logic_sim::read_reset [logic_log logic_reset_garbled]} "unparsed line"
+fails logic.reset_empty {logic_sim::read_reset ""} "summary"
+file mkdir [file join $scratch logic]
+fails logic.missing_source {
+    logic_sim::simulate [file join $scratch logic] calib_tb model/absent_tb.sv
+} "compiling calib_tb failed"
 
 # ------------------------------------------------------------------------
 # Bench cases

@@ -666,3 +666,43 @@ for {set index 0} {$index <= 600} {incr index} {
 }
 write_lines [file join $folder loop.dat] $lines
 write_lines [file join $folder expect] {mixer_cm_loop phase_margin_deg 60 0.01}
+
+# ------------------------------------------------------------------------
+# Logic simulation logs
+# ------------------------------------------------------------------------
+# Logs of the logic bench and the reset test for model/logic_sim.tcl. They
+# are files, not case folders, because they are read by that script's own
+# readers.
+
+set pass_run  "run  zero                 pass  offsets   +0.00   +0.00 mV  cmp +0.00 mV  codes 10000 10000  residual  -0.00  -0.00 mV  done in 7 cycles"
+set fail_run  "run  span_top             fail  offsets  +65.60  +65.60 mV  cmp +0.00 mV  codes 11111 11111  residual +126.00 +126.00 mV  done in 7 cycles residual_i residual_q"
+set late_run  "run  sweep_03             fail  offsets  -52.05  +53.75 mV  cmp +0.00 mV  codes 11101 00010  residual  -0.05  -0.25 mV  done in 9 cycles late_done"
+set fail_note "check  reset_in_search      fail  outputs not at their reset values during reset"
+
+write_lines [file join $here logic_bench_counts.log] \
+    [list $pass_run $fail_run $late_run $fail_note "runs = 3 of 3" "failures = 3"]
+write_lines [file join $here logic_bench_clean.log] \
+    [list $pass_run $pass_run "runs = 2 of 2" "failures = 0"]
+write_lines [file join $here logic_bench_missing_summary.log] \
+    [list $pass_run $fail_run "runs = 2 of 2"]
+write_lines [file join $here logic_bench_garbled.log] \
+    [list $pass_run "run  span_top             fa" "runs = 2 of 2" "failures = 0"]
+write_lines [file join $here logic_bench_short.log] \
+    [list $pass_run $pass_run "runs = 2 of 3" "failures = 0"]
+write_lines [file join $here logic_bench_miscount.log] \
+    [list $pass_run $fail_run "runs = 2 of 2" "failures = 0"]
+write_lines [file join $here logic_bench_time_out.log] \
+    [list $pass_run "time-out: not every case finished"]
+
+set reset_lines {}
+foreach moment {reset_asserted reset_released} {
+    foreach {output state value} {code_i known 10000 code_q known 10000 search unknown x done known 0} {
+        lappend reset_lines [format "check  %-14s %-7s %-8s %s" $moment $output $state $value]
+    }
+}
+write_lines [file join $here logic_reset_counts.log] \
+    [list {*}$reset_lines "checks = 8" "unknown_outputs = 2"]
+write_lines [file join $here logic_reset_missing.log] \
+    [list {*}$reset_lines "checks = 8"]
+write_lines [file join $here logic_reset_garbled.log] \
+    [list {*}[lrange $reset_lines 0 6] "check  reset_released done    kn" "checks = 8" "unknown_outputs = 2"]
