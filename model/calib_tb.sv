@@ -161,10 +161,6 @@ module calib_case #(
         return (value < 0.0) ? -value : value;
     endfunction
 
-    function automatic string bits(input logic [4:0] code);
-        return $sformatf("%b", code);
-    endfunction
-
     // Beyond the span the end code is the right answer. Inside it the
     // residual may reach half a step plus the comparator offset.
     function automatic string judge_channel(input string channel, input real offset_mv,
@@ -179,6 +175,7 @@ module calib_case #(
             if (code !== 5'd31)
                 reason = {" code_", channel, "_not_11111"};
         end else if (!(magnitude(residual_mv) <= STEP_MV / 2.0 + magnitude(CMP_OFFSET_MV))) begin
+            // Negated so that a NaN fails as well
             reason = {" residual_", channel};
         end
         return reason;
@@ -189,7 +186,7 @@ module calib_case #(
     // and done low.
     task automatic judge_search(input real offset_i_mv, input real offset_q_mv);
         int    cycles;
-        string reasons;
+        string reasons, ending;
         real   residual_i_mv, residual_q_mv;
 
         reasons = "";
@@ -203,10 +200,13 @@ module calib_case #(
                 reasons = {reasons, " no_restart"};
         end while (done !== 1'b1 && cycles < WATCH_LIMIT);
 
-        if (done !== 1'b1)
+        ending = "done";
+        if (done !== 1'b1) begin
+            ending  = "no done";
             reasons = {reasons, " no_done"};
-        else if (cycles > CYCLE_LIMIT)
+        end else if (cycles > CYCLE_LIMIT) begin
             reasons = {reasons, " late_done"};
+        end
 
         #200ns;
         residual_i_mv = bb_i * 1.0e3;
@@ -219,9 +219,9 @@ module calib_case #(
         runs++;
         if (reasons != "")
             failures++;
-        $display("run  %-20s %s  offsets %+7.2f %+7.2f mV  cmp %+5.2f mV  codes %s %s  residual %+6.2f %+6.2f mV  done in %0d cycles%s",
+        $display("run  %-20s %s  offsets %+7.2f %+7.2f mV  cmp %+5.2f mV  codes %b %b  residual %+6.2f %+6.2f mV  %s in %0d cycles%s",
                  label, reasons == "" ? "pass" : "fail", offset_i_mv, offset_q_mv, CMP_OFFSET_MV,
-                 bits(code_i), bits(code_q), residual_i_mv, residual_q_mv, cycles, reasons);
+                 code_i, code_q, residual_i_mv, residual_q_mv, ending, cycles, reasons);
     endtask
 
     // ------------------------------------------------------------------------
@@ -313,11 +313,13 @@ endmodule
 
 module calib_tb;
 
-    localparam int  SWEEP_CASES = 39;
-    localparam int  FIXED_CASES = 19;
-    localparam int  CASES       = SWEEP_CASES + FIXED_CASES;
-    localparam int  RUNS        = CASES + 1;
-    localparam real HALF_PERIOD = 50.0e3;
+    localparam int SWEEP_CASES = 39;
+    localparam int FIXED_CASES = 19;
+    localparam int CASES       = SWEEP_CASES + FIXED_CASES;
+    localparam int WATCH_LIMIT = 200;
+
+    // start_after_done judges two searches, every other case one
+    localparam int RUNS = CASES + 1;
 
     // Cases by event
     localparam int NONE             = 0;
@@ -330,7 +332,7 @@ module calib_tb;
     int   runs     [CASES];
     int   failures [CASES];
 
-    always #(HALF_PERIOD) clk = ~clk;
+    always #50ns clk = ~clk;
 
     // ------------------------------------------------------------------------
     // Span sweep
@@ -405,16 +407,18 @@ module calib_tb;
     // the run cannot be read as a pass.
 
     initial begin
-        int total_runs, total_failures;
+        int total_runs, total_failures, periods;
         bit all_finished;
 
+        periods = 0;
         do begin
-            #(2.0 * HALF_PERIOD);
+            @(posedge clk);
+            periods++;
             all_finished = 1'b1;
             foreach (finished[k])
                 if (finished[k] !== 1'b1)
                     all_finished = 1'b0;
-        end while (!all_finished && $realtime < 20.0e6);
+        end while (!all_finished && periods < WATCH_LIMIT);
 
         if (!all_finished) begin
             $display("time-out: not every case finished");
