@@ -3,9 +3,8 @@
 # logic_sim.tcl   Logic bench and reset test of calib_fsm
 # ------------------------------------------------------------------------
 # Usage: tclsh model/logic_sim.tcl
-# Works in $SIGNOFF_DIR when it is set, else in build/logic_sim. Prints
-# the figures failures and unknown_outputs only when both simulations
-# compiled, ran and were read in full; otherwise it exits 1.
+# The figures are printed only when both simulations compiled, ran and
+# were read in full. Anything else ends the script with exit 1.
 
 namespace eval logic_sim {
     variable root [file normalize [file join [file dirname [info script]] ..]]

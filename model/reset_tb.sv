@@ -6,8 +6,7 @@
 
 module reset_tb;
 
-    localparam real HALF_PERIOD = 50.0e3;
-    localparam int  EDGES       = 8;
+    localparam int EDGES = 8;
 
     logic       clk = 1'b0;
     logic       rst_n, start;
@@ -95,7 +94,7 @@ module reset_tb;
         check_all("reset_released");
 
         fork
-            forever #(HALF_PERIOD) clk = ~clk;
+            forever #50ns clk = ~clk;
         join_none
 
         for (int edge_count = 1; edge_count <= EDGES; edge_count++) begin
