@@ -9,7 +9,7 @@ JOBS           ?= 8
 DRIFT_SAMPLES  ?= 5
 SPREAD_SAMPLES ?= 30
 
-.PHONY: all typ calib iip3 chain-iip3 diagnosis lna_iip3 ramp drift spread crossings core plot logic logic-flow test signoff clean
+.PHONY: all typ calib iip3 chain-iip3 diagnosis lna_iip3 ramp drift spread crossings logic logic-sim logic-flow core plot test signoff clean
 all: build/cosim/calib_fsm_cosim.so gds merged
 
 include rtl/rtl.mk
@@ -76,6 +76,21 @@ spread: all
 	    settle_cycles && exit $$status
 
 # ------------------------------------------------------------------------
+# Calibration logic
+# ------------------------------------------------------------------------
+
+logic: logic-sim logic-flow
+
+# Self-checking bench around the chain model and the reset test, in Icarus
+logic-sim:
+	tclsh model/logic_sim.tcl
+
+# Yosys and the stock OpenROAD flow in build/flow, then slow and fast
+# timing with a 5% derate
+logic-flow:
+	tclsh flow/run.tcl
+
+# ------------------------------------------------------------------------
 # Drawn core
 # ------------------------------------------------------------------------
 # Each drawn cell has its own configuration signoff/CELL.toml.
@@ -84,17 +99,6 @@ core: gds
 	for cell in $(CORE_CELLS); do signoff run signoff/$$cell.toml || exit 1; done
 
 plot: $(CORE_CELLS:%=doc/%_layout.png)
-
-# ------------------------------------------------------------------------
-# Calibration logic
-# ------------------------------------------------------------------------
-
-logic: logic-flow
-
-# Yosys and the stock OpenROAD flow in build/flow, then slow and fast
-# timing with a 5% derate
-logic-flow:
-	tclsh flow/run.tcl
 
 # ------------------------------------------------------------------------
 # Tests

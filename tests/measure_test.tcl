@@ -12,6 +12,8 @@ source [file join $here .. scripts post.tcl]
 source [file join $here .. scripts samples.tcl]
 source [file join $here .. flow run.tcl]
 
+source [file join $here .. model logic_sim.tcl]
+
 set passed 0
 set failed 0
 set missed 0
@@ -726,6 +728,37 @@ near flow.figures_hold {dict get [flow::figures $cases/logic_flow_route.log $tim
 near flow.figures_route {dict get [flow::figures $cases/logic_flow_route.log $timing_files] route_violations} 0 0
 fails flow.figures_no_route_log {flow::figures $scratch/none.log $timing_files} "missing file"
 fails flow.figures_no_report {flow::figures $cases/logic_flow_route.log [list slow $scratch/none.rpt]} "missing file"
+
+# ------------------------------------------------------------------------
+# Logic simulation logs
+# ------------------------------------------------------------------------
+# Three failed runs and a failed check give 3 failures, the sense of each
+# verdict word. Two unknown outputs of eight give unknown_outputs = 2.
+
+proc logic_log {name} {
+    global here
+    set handle [open [file join $here cases $name.log]]
+    set text [read $handle]
+    close $handle
+    return $text
+}
+
+near logic.bench_counts {logic_sim::read_bench [logic_log logic_bench_counts]} 3 0
+near logic.bench_clean {logic_sim::read_bench [logic_log logic_bench_clean]} 0 0
+fails logic.bench_missing_summary {logic_sim::read_bench [logic_log logic_bench_missing_summary]} "no 'failures' summary"
+fails logic.bench_garbled {logic_sim::read_bench [logic_log logic_bench_garbled]} "unparsed line"
+fails logic.bench_short {logic_sim::read_bench [logic_log logic_bench_short]} "printed 2 of 3"
+fails logic.bench_miscount {logic_sim::read_bench [logic_log logic_bench_miscount]} "lines show 1"
+fails logic.bench_time_out {logic_sim::read_bench [logic_log logic_bench_time_out]} "timed out"
+fails logic.bench_empty {logic_sim::read_bench ""} "summary"
+near logic.reset_counts {logic_sim::read_reset [logic_log logic_reset_counts]} 2 0
+fails logic.reset_missing {logic_sim::read_reset [logic_log logic_reset_missing]} "no 'unknown_outputs' summary"
+fails logic.reset_garbled {logic_sim::read_reset [logic_log logic_reset_garbled]} "unparsed line"
+fails logic.reset_empty {logic_sim::read_reset ""} "summary"
+file mkdir [file join $scratch logic]
+fails logic.missing_source {
+    logic_sim::simulate [file join $scratch logic] calib_tb model/absent_tb.sv
+} "compiling calib_tb failed"
 
 # ------------------------------------------------------------------------
 # Bench cases
