@@ -9,7 +9,7 @@ JOBS           ?= 8
 DRIFT_SAMPLES  ?= 5
 SPREAD_SAMPLES ?= 30
 
-.PHONY: all typ calib iip3 chain-iip3 diagnosis lna_iip3 ramp drift spread crossings logic logic-sim logic-flow core plot test signoff clean
+.PHONY: all typ calib iip3 chain-iip3 diagnosis lna_iip3 ramp drift spread crossings datasheet logic logic-sim logic-flow core plot test signoff clean
 all: build/cosim/calib_fsm_cosim.so gds merged
 
 include rtl/rtl.mk
@@ -89,6 +89,22 @@ logic-sim:
 # timing with a 5% derate
 logic-flow:
 	tclsh flow/run.tcl
+
+# ------------------------------------------------------------------------
+# Datasheet curves
+# ------------------------------------------------------------------------
+# The runs behind the datasheet's plots, then the plots themselves. The
+# PNG files are committed; the runs stay in build/datasheet.
+
+DATASHEET_PLOTS := doc/datasheet_rf.png doc/datasheet_dac.png doc/datasheet_calib.png
+
+datasheet: all
+	signoff sim benches/datasheet.toml datasheet_rf --corner tt --at lbond=1.8e-9,2.3e-9,2.8e-9 --out build/datasheet/rf
+	signoff sim signoff/fatrix.toml dac_transfer --corner $(CORNERS) --samples 0 -j 4 --out build/datasheet/dac
+	signoff sim signoff/fatrix.toml calib --corner tt --samples 0 --out build/datasheet/calib
+	gnuplot -e "runs='build/datasheet/rf/spec/datasheet_rf'" doc/plots/rf.gp
+	gnuplot -e "runs='build/datasheet/dac/spec/dac_transfer'" doc/plots/dac.gp
+	gnuplot -e "run='build/datasheet/calib/spec/calib/tt'" doc/plots/calib.gp
 
 # ------------------------------------------------------------------------
 # Drawn core

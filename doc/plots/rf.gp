@@ -3,7 +3,7 @@
 # ------------------------------------------------------------------------
 # gnuplot -e "runs='build/datasheet/rf/spec/datasheet_rf'" doc/plots/rf.gp
 
-set terminal pngcairo size 720,300 font "sans,9"
+set terminal pngcairo noenhanced size 720,300 font "sans,9"
 set output "doc/datasheet_rf.png"
 set multiplot layout 1,2
 
