@@ -295,6 +295,43 @@ proc measure::nf_db {densities {resistance 50.0} {kelvin 290.0}} {
     return $worst
 }
 
+# Zero-IF chain estimate. Every density is referred to the baseband
+# output, where both sidebands f_LO +/- f_IF land on f_IF:
+#
+#   N_source = CG^2 sum(|H_k|^2) 4kTR      H_k = S_tank,k / S_input,k
+#   N_lna    = CG^2 sum(S_tank,k^2)
+#   F        = 1 + (N_lna + S_bb^2) / N_source
+#
+# tank and input hold the tank node's output and input-referred densities
+# (V/rtHz) at the sidebands k, bb the mixer's own output density and cg
+# the conversion gain from tank to output (V/V).
+proc measure::chain_noise_figure {cg tank input bb {resistance 50.0} {kelvin 290.0}} {
+    variable boltzmann
+    if {[llength $tank] == 0 || [llength $tank] != [llength $input]} {
+        error "chain noise needs one tank and one input density a sideband, got [llength $tank] and [llength $input]"
+    }
+    foreach value [list $cg $bb {*}$tank {*}$input] {
+        if {![string is double -strict $value] || $value <= 0.0} {
+            error "chain noise input '$value' is not a positive number"
+        }
+    }
+    set source [expr {4.0 * $boltzmann * $kelvin * $resistance}]
+    set gains 0.0
+    set lna 0.0
+    foreach output $tank density $input {
+        set gains [expr {$gains + ($output / $density) ** 2}]
+        set lna [expr {$lna + $output ** 2}]
+    }
+    set gain_squared [expr {$cg * $cg}]
+    set source_noise [expr {$gain_squared * $gains * $source}]
+    set lna_noise [expr {$gain_squared * $lna}]
+    set mixer_noise [expr {$bb * $bb}]
+    return [dict create \
+                nf_db         [expr {10.0 * log10(1.0 + ($lna_noise + $mixer_noise) / $source_noise)}] \
+                lna_part_db   [expr {10.0 * log10(1.0 + $lna_noise / $source_noise)}] \
+                mixer_part_db [expr {10.0 * log10(1.0 + $mixer_noise / $source_noise)}]]
+}
+
 # ------------------------------------------------------------------------
 # Loop stability
 # ------------------------------------------------------------------------

@@ -97,9 +97,50 @@ proc post::lna_noise {folder} {
     figure nf_db [measure::nf_db [measure::column $table inoise_spectrum]]
 }
 
+# Chain noise estimate from three runs: tank_noise.dat (the tank at both
+# sidebands, LO frozen), bb_noise.dat (the I outputs at f_bb, LO frozen)
+# and gain.dat (one mixer with the LO running and a tone of amplitude tone
+# at its rf pin). The conversion gain is read over one period of f_bb.
+# lna_gain_db is the tank over half the EMF at the upper sideband, where
+# the chain's test tone lies.
 proc post::chain_noise {folder} {
-    set table [table $folder noise.dat]
-    figure nf_db [measure::nf_db [measure::column $table inoise_spectrum]]
+    set values [params $folder]
+    set f_lo [param $values f_lo]
+    set f_bb [param $values f_bb]
+
+    set tank [table $folder tank_noise.dat]
+    set wanted [list [expr {$f_lo - $f_bb}] [expr {$f_lo + $f_bb}]]
+    set found [measure::column $tank frequency]
+    if {[llength $found] != 2 || [lsort -real $found] ne $found
+        || abs([lindex $found 0] - [lindex $wanted 0]) > 1.0 || abs([lindex $found 1] - [lindex $wanted 1]) > 1.0} {
+        error "tank_noise.dat holds $found Hz, not the sidebands $wanted Hz"
+    }
+    set baseband [table $folder bb_noise.dat]
+    set found [measure::column $baseband frequency]
+    if {[llength $found] != 1 || abs([lindex $found 0] - $f_bb) > 1.0} {
+        error "bb_noise.dat holds $found Hz, not $f_bb Hz"
+    }
+
+    set run [table $folder gain.dat]
+    set times [measure::column $run time]
+    set from [param $values t_tone_from]
+    set to [expr {$from + 1.0 / $f_bb}]
+    set outputs {bb_p bb_n}
+    set levels [lmap name $outputs {measure::mean $times [measure::column $run $name] $from $to}]
+    measure::check_outputs $outputs $levels [supply]
+    set amplitude [measure::tone_amplitude $times [differential $run bb_p bb_n] $f_bb $from 1]
+    set cg [expr {$amplitude / [param $values tone]}]
+
+    set tank_densities [measure::column $tank s_tank]
+    set input_densities [measure::column $tank s_input]
+    set bb_density [lindex [measure::column $baseband s_bb] 0]
+    set result [measure::chain_noise_figure $cg $tank_densities $input_densities $bb_density]
+    figure nf_db [dict get $result nf_db]
+    figure lna_part_db [dict get $result lna_part_db]
+    figure mixer_part_db [dict get $result mixer_part_db]
+    figure cg_db [expr {20.0 * log10($cg)}]
+    figure lna_gain_db [expr {20.0 * log10(2.0 * [lindex $tank_densities 1] / [lindex $input_densities 1])}]
+    figure mixer_noise_nv [expr {$bb_density * 1e9}]
 }
 
 # The mixer's common-mode loop writes its return ratio as the LNA's does.

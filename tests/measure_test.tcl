@@ -10,6 +10,7 @@ set here [file dirname [file normalize [info script]]]
 source [file join $here .. scripts measure.tcl]
 source [file join $here .. scripts post.tcl]
 source [file join $here .. scripts samples.tcl]
+source [file join $here .. scripts chain_noise.tcl]
 source [file join $here .. flow run.tcl]
 
 source [file join $here .. model logic_sim.tcl]
@@ -141,6 +142,26 @@ near nf.worst_last {measure::nf_db [list $source_density [expr {$source_density 
 near nf.worst_first {measure::nf_db [list [expr {$source_density * sqrt(3)}] $source_density]} 6.0206 1e-3
 fails nf.zero_density {measure::nf_db {0}} "not positive"
 fails nf.empty {measure::nf_db {}} "no noise"
+
+# Chain estimate, with s the source's 4kTR. The lower sideband has a tank
+# gain of 2 and the LNA adds s, the upper a gain of 1 and s/4, so
+# N_source = 45 s, N_lna = 38.25 s and N_mix = 22.5 s at CG = 3:
+# F = 2.35. One sideband alone would give 5.74 dB, twice the CG 2.96 dB.
+
+set root_source $source_density
+set chain_tank [list [expr {2 * $root_source}] [expr {0.5 * $root_source}]]
+set chain_input [list $root_source [expr {0.5 * $root_source}]]
+set chain_bb [expr {sqrt(22.5) * $root_source}]
+near chain_nf.both_sidebands {dict get [measure::chain_noise_figure 3 $chain_tank $chain_input $chain_bb] nf_db} 3.7107 1e-3
+near chain_nf.sidebands_swapped {
+    dict get [measure::chain_noise_figure 3 [lreverse $chain_tank] [lreverse $chain_input] $chain_bb] nf_db
+} 3.7107 1e-3
+near chain_nf.lna_part {dict get [measure::chain_noise_figure 3 $chain_tank $chain_input $chain_bb] lna_part_db} 2.6717 1e-3
+near chain_nf.mixer_part {dict get [measure::chain_noise_figure 3 $chain_tank $chain_input $chain_bb] mixer_part_db} 1.7609 1e-3
+near chain_nf.double_gain {dict get [measure::chain_noise_figure 6 $chain_tank $chain_input $chain_bb] nf_db} 2.9557 1e-3
+fails chain_nf.uneven_lists {measure::chain_noise_figure 3 $chain_tank [lrange $chain_input 0 0] $chain_bb} "one tank and one input"
+fails chain_nf.zero_gain {measure::chain_noise_figure 0 $chain_tank $chain_input $chain_bb} "not a positive"
+fails chain_nf.garbled {measure::chain_noise_figure 3 $chain_tank [list $root_source x1] $chain_bb} "not a positive"
 
 # ------------------------------------------------------------------------
 # Two-tone intercept
@@ -759,6 +780,32 @@ file mkdir [file join $scratch logic]
 fails logic.missing_source {
     logic_sim::simulate [file join $scratch logic] calib_tb model/absent_tb.sv
 } "compiling calib_tb failed"
+
+# ------------------------------------------------------------------------
+# Chain noise decks
+# ------------------------------------------------------------------------
+# A divider that runs cleanly, one that ngspice rejects, and one whose
+# .control fails after the netlist was read. Relative includes are taken
+# from the deck's folder.
+
+set noise_folder [file join $scratch chain_noise]
+file mkdir $noise_folder
+set noise_header [write_file $noise_folder/header.spice ".param vdd=1.2\n"]
+set noise_cells [write_file $noise_folder/cells.spice "* no cells\n"]
+write_file $noise_folder/decks/divider.inc "R2 mid 0 1k\n"
+set clean_deck [write_file $noise_folder/decks/clean.spice \
+    "Divider\n.include divider.inc\nV1 top 0 {vdd}\nR1 top mid 1k\n.control\nset wr_singlescale\nset wr_vecnames\nop\nwrdata mid.dat v(mid)\n.endc\n.end\n"]
+set rejected_deck [write_file $noise_folder/decks/rejected.spice \
+    "Rejected\nV1 top 0 1\nQ1 top mid 0 no_such_model\n.control\nop\n.endc\n.end\n"]
+set control_deck [write_file $noise_folder/decks/control.spice \
+    "Control\nV1 top 0 1\nR1 top 0 1k\n.control\nop\nlet x = no_such_vector\n.endc\n.end\n"]
+near chain_noise.clean_deck {
+    chain_noise::simulate $clean_deck $noise_folder $noise_header $noise_cells
+    lindex [measure::column [measure::read_table $noise_folder/mid.dat] v(mid)] 0
+} 0.6 1e-6
+fails chain_noise.rejected_deck {chain_noise::simulate $rejected_deck $noise_folder $noise_header $noise_cells} "ngspice failed"
+fails chain_noise.control_error {chain_noise::simulate $control_deck $noise_folder $noise_header $noise_cells} "ngspice failed"
+fails chain_noise.missing_deck {chain_noise::simulate $noise_folder/decks/none.spice $noise_folder $noise_header $noise_cells} "missing"
 
 # ------------------------------------------------------------------------
 # Bench cases

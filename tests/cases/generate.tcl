@@ -708,3 +708,66 @@ write_lines [file join $here logic_reset_missing.log] \
     [list {*}$reset_lines "checks = 8"]
 write_lines [file join $here logic_reset_garbled.log] \
     [list {*}[lrange $reset_lines 0 6] "check  reset_released done    kn" "checks = 8" "unknown_outputs = 2"]
+
+# ------------------------------------------------------------------------
+# Chain noise estimate
+# ------------------------------------------------------------------------
+# s is the source's 4kTR at 290 K. The tank gains are 2 and 1 at the
+# lower and upper sideband, the LNA adds s and s/4, and a 30 mV tone from
+# 10 mV at the rf pin gives CG = 3. With 22.5 s at the output, F = 2.35.
+# The outputs carry 20 mV of offset and a 12 MHz harmonic that whole
+# periods of 4 MHz reject.
+
+proc chain_noise_run {folder options} {
+    global pi
+    set source [expr {4 * 1.380649e-23 * 290 * 50}]
+    set root [expr {sqrt($source)}]
+    set level [dict get $options level]
+    lassign [dict get $options sidebands] low high
+
+    write_lines [file join $folder tank_noise.dat] [list "frequency s_tank s_input" \
+        [row [list $low [expr {2 * $root}] $root]] [row [list $high [expr {0.5 * $root}] [expr {0.5 * $root}]]]]
+    if {[dict get $options baseband]} {
+        write_lines [file join $folder bb_noise.dat] [list "frequency s_bb" [row [list 4e6 [expr {sqrt(22.5) * $root}]]]]
+    }
+    set lines [list "time bb_p bb_n"]
+    for {set step 0} {$step <= 900} {incr step} {
+        set time [expr {$step * 0.5e-9}]
+        set signal [expr {0.030 * sin(2 * $pi * 4e6 * $time + 0.3) + 0.002 * sin(2 * $pi * 12e6 * $time)}]
+        lappend lines [row [list $time [expr {$level + 0.010 + $signal / 2}] [expr {$level - 0.010 - $signal / 2}]]]
+    }
+    write_lines [file join $folder gain.dat] $lines
+    params $folder {f_lo 2.181e9 f_bb 4e6 tone 10e-3 t_tone_from 0.2e-6}
+}
+
+set chain_noise_defaults {level 0.75 sidebands {2.177e9 2.185e9} baseband 1}
+
+set folder [file join $here chain_noise_estimate]
+chain_noise_run $folder $chain_noise_defaults
+write_lines [file join $folder expect] [list [join {
+    chain_noise nf_db 3.7107 0.001 lna_part_db 2.6717 0.001 mixer_part_db 1.7609 0.001
+    cg_db 9.5424 0.001 lna_gain_db 6.0206 0.001 mixer_noise_nv 4.2445 0.001
+}]]
+
+set folder [file join $here chain_noise_missing]
+chain_noise_run $folder [dict replace $chain_noise_defaults baseband 0]
+write_lines [file join $folder expect] {chain_noise fails missing}
+
+# A row cut short in the tank file
+set folder [file join $here chain_noise_garbled]
+chain_noise_run $folder $chain_noise_defaults
+set handle [open [file join $folder tank_noise.dat]]
+set text [read $handle]
+close $handle
+write_lines [file join $folder tank_noise.dat] [list [string trimright [string range $text 0 end-20]]]
+write_lines [file join $folder expect] {chain_noise fails "fields"}
+
+# The tank read 4 MHz from the LO on one side only
+set folder [file join $here chain_noise_sidebands]
+chain_noise_run $folder [dict replace $chain_noise_defaults sidebands {2.181e9 2.185e9}]
+write_lines [file join $folder expect] {chain_noise fails sidebands}
+
+# Outputs 50 mV below the supply: a dead mixer.
+set folder [file join $here chain_noise_dead]
+chain_noise_run $folder [dict replace $chain_noise_defaults level 1.15]
+write_lines [file join $folder expect] {chain_noise failed dead}
