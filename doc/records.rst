@@ -7,10 +7,9 @@ Fatrix recorded runs
 ===========================
 
 The runs below take too long for CI. Each is a make target that runs one
-bench through ``signoff sim`` on the schematic (every block as kit
-transistors, with estimated wire loads until a block was drawn), and its
-figures are copied here by hand from the run's output. None comes from an
-extracted layout or from the model.
+bench through ``signoff sim``, and its figures are copied here by hand
+from the run's output. Each section says which cells were simulated
+extracted and which from their schematics. None comes from the model.
 
 1 Mixer two-tone power sweep
 ============================
@@ -808,25 +807,67 @@ Reading of the runs:
 
 Run: ``make chain-iip3``, bench chain_iip3 at ss_cold and ff_cold, 4 and
 8 mV of EMF a tone (-44 and -38 dBm available a tone,
-``CHAIN_LEVELS``). The whole chain on transistors: the QFN package, the
-LNA with its tank, both mixers, the trim DACs at mid-scale and the
-comparators, with no logic. The tones and LO are those of section 1.2,
-with 300 ns of settling and a 1 us window at a maximum step of T_LO/64
-and reltol 1e-5.
+``CHAIN_LEVELS``). The whole chain on transistors, from the schematic of
+every block (benches/records.toml): the QFN package, the LNA with its
+tank, both mixers with R_S of 150 ohm and 2 pF of input coupling, the
+trim DACs at mid-scale and the comparators, with no logic. Tones at 2.184
+and 2.186 GHz, LO at 2.178 GHz, 300 ns of settling and a 1 us window at a
+maximum step of T_LO/64 and reltol 1e-5.
 
-The four runs were made on the schematic, side by side with up to 14
-other runs on 8 cores. None ended: each stopped at the bench's time-out
-of 180 minutes after 85 to 86 CPU minutes, so the run has no figure. It
-needs a machine with a core free for each run.
+An earlier try of the four runs, side by side with up to 14 other runs
+on 8 cores, stopped at the bench's time-out of 180 minutes after 85 CPU
+minutes each. The run recorded here had a core for each run, and each
+took about 50 CPU minutes. Its figures are listed in the table below,
+I channel.
 
-Until it is repeated, the block figures give an estimate. With the LNA's
-IIP3 P_L, its gain G from the source to the mixer's rf pin, and the
-mixer's IIP3 P_M at the level that the chain's -38 dBm puts at its pin,
-1/P = 1/P_L + G/P_M. At ss_cold, P_L = +2.66 dBm (section 6),
-G = 12.6 dB and P_M = +4.3 dBm (section 1.2, -26 dBm) give about
--8.7 dBm. At ff_cold, +3.34 dBm, 13.2 dB and +2.1 dBm give about
--11.2 dBm, under the -10 dBm that the chain must reach. These are
-estimates from single levels, not figures by the IIP3 definition.
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - P_in a tone
+     - Gain
+     - IM3
+     - Above the floor
+     - IIP3 at this level
+   * - ss_cold
+     - -43.98 dBm
+     - 19.43 dB
+     - -63.8 dBc
+     - 42.8 dB
+     - -12.08 dBm
+   * - ss_cold
+     - -37.96 dBm
+     - 19.42 dB
+     - -58.7 dBc
+     - 47.6 dB
+     - -8.62 dBm
+   * - ff_cold
+     - -43.98 dBm
+     - 21.08 dB
+     - -62.8 dBc
+     - 49.4 dB
+     - -12.58 dBm
+   * - ff_cold
+     - -37.96 dBm
+     - 21.01 dB
+     - -44.3 dBc
+     - 64.1 dB
+     - -15.79 dBm
+
+The run fails. No pair of levels meets the IIP3 definition: over the
+6 dB step the larger product grows 11.1 dB at ss_cold and 24.4 dB at
+ff_cold, against 18 dB. The single-level figures lie between -15.8 and
+-8.6 dBm, under the -10 dBm that the chain must reach at both corners
+except at the upper level at ss_cold. The product's growth of 4 dB per dB
+at ff_cold matches the higher-order products that the diagnosis found in
+the switching quad (section 7), which the lower R_S of 150 ohm, chosen
+for the extracted mixer's gain, leaves less masked.
+
+The model bench's block fits of the same mixer (bench model, tt) found
+the same growth: its levels of -35 to -29 dBm and -32 to -26 dBm at the
+mixer's rf pin gave 9.3 and 21.5 dB for 6 dB, so the mixer's own IIP3
+has no figure by the definition either. At -35 dBm it read -1.7 dBm
+at the rf pin, against the +5 dBm budget.
 
 9 Crossings
 ===========
@@ -834,14 +875,11 @@ estimates from single levels, not figures by the IIP3 definition.
 Run: ``make crossings``, each block's short bench at the crossings of
 benches/crossings.toml (ff transistors at 105 C and 1.14 V; ss
 transistors with bcs passives and ff transistors with wcs passives, each
-at -40 and 105 C and at 1.14 and 1.26 V), on the schematic with the
-LNA's estimated wire loads, before the LNA and mixer were drawn, one run
-at a time. The run was stopped after startup, input_match, lna_noise,
-lna_loop, lna_mute, dac_transfer and five of the nine chain_gain
-crossings. chain_gain, mixer_bias and mixer_cm_loop were then started
-again at the five missing crossings and stopped before they ended, to
-leave the cores to other runs. The worst figure of each bench over the
-crossings that ran is listed in the table below.
+at -40 and 105 C and at 1.14 and 1.26 V), with the receiver's
+configuration: the drawn LNA extracted and merged, the mixer (R_S
+150 ohm, 2 pF input coupling) and the other blocks from their schematics,
+one run at a time. Every bench ended at every crossing. The worst figure
+of each bench is listed in the table below.
 
 .. list-table::
    :header-rows: 1
@@ -855,47 +893,60 @@ crossings that ran is listed in the table below.
      - ss_bcs_hot_high
      - at most 5 us
    * - input_match
-     - -9.52 dB (1.8 nH)
+     - -10.04 dB (1.8 nH)
      - ff_wcs_cold_low
-     - at most -10 dB, missed
-   * - input_match
-     - -9.72 dB (1.8 nH)
-     - ff_wcs_cold_high
-     - at most -10 dB, missed
+     - at most -10 dB
    * - lna_noise
-     - 2.73 dB (1.8 nH)
+     - 3.04 dB (1.8 nH)
      - ss_bcs_hot_low
      - at most 3.5 dB
    * - lna_loop
-     - 54.4 deg (2.8 nH)
+     - 54.5 deg (2.8 nH)
      - ss_bcs_hot_high
      - at least 45 deg
    * - lna_mute
-     - 37.4 dB
-     - ss_bcs_hot_low
+     - 36.1 dB
+     - ff_wcs_cold_high
      - at least 30 dB
-   * - dac_transfer
-     - 0.993 of the mean step (smallest), 1.004 (largest)
-     - ss_bcs_hot_high
+   * - dac_transfer, smallest and largest step
+     - 0.992 (ss_bcs_hot_high) and 1.004 (ff_hot_low) of the mean step
+     - 
      - 0.8 to 1.2
+   * - dac_transfer, step with the LO running
+     - 2.81 mV (ff_wcs_hot_high) to 4.87 mV (ss_bcs_hot_low)
+     - 
+     - 3.6 to 4.4 mV at tt only
    * - chain_gain
-     - 15.50 dB (I), 15.98 dB (Q)
-     - ff_hot_low
-     - 16 to 22 dB, missed
+     - 17.56 dB (ff_wcs_hot_high) to 21.27 dB (ss_bcs_cold_high)
+     - 
+     - 16 to 22 dB
    * - chain_gain, supply power
-     - 26.6 mW
+     - 26.1 mW
      - ss_bcs_hot_high
      - none (the row holds at tt only)
+   * - mixer_bias, pair margin
+     - 0.082 V
+     - ss_bcs_hot_low
+     - at least 0.05 V
+   * - mixer_bias, switch current
+     - 202 uA
+     - ff_wcs_cold_low
+     - at least 170 uA
+   * - mixer_cm_loop
+     - 51.4 deg
+     - ss_bcs_cold_high
+     - at least 45 deg
 
 Reading of the run:
 
-- The chain_gain misses were read from 40 ns, while the I mixer's output
-  common mode still rose by 0.14 V (Fatrix design failures, section 2).
-  The bench now reads from 200 ns, and these crossings have not been run
-  again.
-- S11 at ff_wcs_cold and 1.8 nH misses by up to 0.5 dB on the schematic.
-  The drawn LNA has since been retuned (R_F 271 ohm) for its extracted
-  input capacitance, and the crossings have not been run on it.
-- The supply power reaches 26.6 mW at ss_bcs_hot_high, because the
+- Every row holds at every crossing on this configuration. S11 at
+  ff_wcs_cold and 1.8 nH keeps 0.04 dB, and is the smallest margin.
+- The chain gain comes from the mixer's schematic, which reads some dB
+  more than the extracted mixer (Fatrix design failures, section 5). The
+  extracted mixer has not been run at the crossings.
+- The trim step follows I R_L, so it spans 2.8 to 4.9 mV over the
+  crossings. The span cases hold at tt and ss_hot, and the smallest step
+  over the span (ff_wcs) still leaves a span of 87 mV.
+- The supply power reaches 26.1 mW at ss_bcs_hot_high, because the
   constant-gm bias raises every current as the bcs resistors fall. The
   supply row holds at tt only.
