@@ -18,47 +18,41 @@ Fatrix is a zero-IF receive front end for the 2.17 to 2.20 GHz DVB-SH satellite 
 
 ## 1 Results
 
-The figures below come from the CI run of `bash .ci/run` on a clean clone of the commit before the last bench change (corners tt, ss_cold, ss_hot, ff_cold; lbond 1.8, 2.3 and 2.8 nH where the row asks; five mismatch samples a corner for the calibration rows). The receiver's configuration (signoff/fatrix.toml) simulates the drawn LNA from its extraction with resistance, fingers merged (section 2), and the mixer, bias, trim DAC and comparator from their schematics. The LNA's and mixer's own configurations simulate their rows on the extracted cell. The tank inductor is a lumped L with series R at Q = 10, and the logic is calib_fsm under Verilator in d_cosim. No figure comes from the model, which is not built yet.
-
-In that run, two calibration samples at ss_hot and the four span runs could not be judged: the offset before trim still settled in its window, because the I mixer started from an operating point with its LO at mid-rail. The LO now starts with every switch hard on or off, and the window is back at 60 to 90 ns, clear of the clock's edges (Fatrix design failures, section 2). The calibration at tt and ss_hot and the span cases were then run again with `signoff sim`, and their figures below name that run.
+The datasheet (doc/datasheet.rst) gives the functions, the trim procedure and the electrical characteristics over the corners, with curves. The table below gives each row of the specification with the run that made its figure. Corners are tt, ss_cold, ss_hot and ff_cold, with lbond 1.8, 2.3 and 2.8 nH where the row asks. The receiver's configuration (signoff/fatrix.toml) simulates the drawn LNA from its extraction with resistance and capacitance, fingers merged (section 2), and the mixer, bias, trim DAC and comparator from their schematics. The mixer's own configuration (signoff/mixer.toml) simulates its row on the extracted mixer with the other blocks from their schematics. The tank inductor is a lumped L with series R at Q = 10, and the logic is calib_fsm under Verilator in d_cosim. "signoff sim" in the last column means `signoff sim CONFIG BENCH --corner tt,ss_cold,ss_hot,ff_cold` on the committed design, without mismatch unless stated.
 
 | Row | Limit | tt | Worst over corners | Source, run |
 |---|---|---|---|---|
-| Conversion gain, I and Q | 16 to 22 dB | 17.93, 17.93 dB | 16.70 dB (ss_hot) to 18.35 dB (ff_cold) | extracted LNA, receive, CI run |
-| Conversion gain, extracted mixer | 16 to 22 dB | 14.47 dB at most over the corners | 12.79 dB (ss_hot) | extracted mixer with R_S of 360 ohm, chain_gain (signoff/mixer.toml), CI run; missed, see below |
-| LNA noise figure | at most 3.5 dB | 2.52 dB (1.8 nH) | 3.05 dB (ss_hot, 1.8 nH) | extracted LNA, lna_noise, CI run |
-| S11 with package | at most -10 dB | -15.0 dB (1.8 nH) | -12.2 dB (ss_cold, 1.8 nH) | extracted LNA, input_match, CI run (the same in signoff/lna.toml on signoff's own netlist) |
-| Supply power | at most 23 mW | 17.58 mW | (tt only) | receive, CI run |
-| LNA stability margin | at least 45 deg | 55.4 deg (2.8 nH) | 54.8 deg (ff_cold, 2.8 nH) | extracted LNA, lna_loop, CI run |
-| Bias start-up | at most 5 us | 1.14 us (1 us ramp) | 2.2 us (ff_cold, 100 us ramp) | startup, CI run |
-| Residual offset after trim | at most 8 mV | 2.44 mV (worst sample) | 2.79 mV (ss_hot sample 2) | calib, rerun at tt and ss_hot with the LO start fixed; CI run at ss_cold (1.79 mV) and ff_cold (2.27 mV) |
-| Calibration cycles | at most 8 | 7 | 7 in every sample | calib, as above |
-| Chain IIP3 (model) | at least -12 dBm | not built | | |
-| Chain noise figure (stretch) | at most 6 dB | 16.1 dB | 18.0 dB (ss_hot); the LO-frozen estimate is no figure of the switching chain (signoff/pending) | chain_noise, CI run |
-| LNA mute attenuation (review case) | at least 30 dB | 38.5 dB | 35.7 dB (ff_cold) | extracted LNA, lna_mute, CI run |
-| Residual offset with a -40 dBm tone during the search (review case) | at most 8 mV | 1.85, 1.86 mV | (tt only) | calib_tone, CI run |
-| Trim step (review case) | 3.6 to 4.4 mV | 3.71 mV | (tt only; 4.15 mV at ss_hot) | dac_transfer, CI run |
-| Smallest and largest step over the mean, with mismatch | 0.8 to 1.2 | 0.90 and 1.18 | | dac_transfer, five samples, CI run |
-| Span cases, +50 and -50 mV (review case) | within 8 mV in 7 cycles | 0.84 mV in 7 cycles, from +51.9 and -48.4 mV | 1.69 mV at ss_hot with the earlier 8 kohm bench resistor; not run with 10 kohm | calib_span_high, calib_span_low, rerun with the LO start fixed and a 10 kohm bench resistor (Fatrix design failures, section 2) |
-| Mixer pair margin above saturation | at least 0.05 V | 0.20 V | 0.11 V (ss_hot) | mixer_bias, CI run |
-| Mixer switch current a side | at least 170 uA | 233 uA | 198 uA (ss_cold) | mixer_bias, CI run |
-| Mixer common-mode loop margin | at least 45 deg | 52.8 deg | 50.4 deg (ff_cold) | mixer_cm_loop, CI run |
+| Conversion gain, extracted mixer | 16 to 22 dB | 17.94 dB | 16.30 dB (ss_hot) to 18.57 dB (ff_cold) | extracted mixer, chain_gain, signoff sim on signoff/mixer.toml |
+| Conversion gain, I and Q | 16 to 22 dB | 20.87, 20.87 dB | 19.35 dB (ss_hot) to 21.56 dB (ff_cold) | extracted LNA, receive at tt and chain_gain at four corners, signoff sim |
+| LNA noise figure | at most 3.5 dB | 2.52 dB (1.8 nH) | 3.05 dB (ss_hot, 1.8 nH) | extracted LNA, lna_noise, signoff sim |
+| S11 with package | at most -10 dB | -15.1 dB (1.8 nH) | -12.1 dB (ss_cold, 1.8 nH) | extracted LNA, input_match, signoff sim (signoff/lna.toml on signoff's own netlist) |
+| Supply power | at most 23 mW | 17.58 mW | (tt only) | receive, signoff sim at tt |
+| LNA stability margin | at least 45 deg | 55.4 deg (2.8 nH) | 54.9 deg (ff_cold, 2.8 nH) | extracted LNA, lna_loop, signoff sim |
+| Bias start-up | at most 5 us | 1.14 us (1 us ramp) | 2.2 us (ff_cold, 100 us ramp) | startup, signoff sim |
+| Residual offset after trim | at most 8 mV | 1.87 mV | 2.09 mV (ss_hot) | extracted LNA, calib at tt and ss_hot without mismatch, signoff sim; SPREAD_ROW |
+| Calibration cycles | at most 8 | 7 | 7 in every run | calib, as above |
+| Chain IIP3 (model) | at least -12 dBm | MODEL_ROW |
+| Model agreement | at most 1 dB | AGREE_ROW |
+| Logic bench (calib_fsm around the model) | 0 failures | 0 | (no corner) | logic_sim, 59 runs of 58 cases in Icarus, signoff sim |
+| Outputs unknown after reset | 0 | 0 | (no corner) | logic_sim, Icarus, signoff sim |
+| Routing violations | 0 | 0 | (no corner) | logic_flow, stock OpenROAD flow on sg13g2_stdcell, signoff sim |
+| Setup and hold slack, slow and fast, 5% derate | at least 0 ns | 8.876 and 0.086 ns | (worst of both corners) | logic_flow, signoff sim |
+| Chain noise figure (stretch) | at most 6 dB | 23.9 dB | 25.0 dB (ss_hot) | chain_noise estimate from block runs, signoff sim; not met (signoff/pending) |
+| LNA mute attenuation (review case) | at least 30 dB | 38.4 dB | 35.7 dB (ff_cold) | extracted LNA, lna_mute, signoff sim |
+| Trim step (review case) | 3.6 to 4.4 mV | 3.72 mV | (tt only; 2.84 to 4.17 mV over the corners) | dac_transfer, signoff sim |
+| Smallest and largest step over the mean | 0.8 to 1.2 | 0.997 and 1.001 without mismatch | | dac_transfer, signoff sim; with five mismatch samples in the CI run |
+| Span cases, +50 and -50 mV (review case) | within 8 mV in 7 cycles | 0.84 mV in 7 cycles, from +51.9 and -48.4 mV | 1.69 mV at ss_hot with an earlier 8 kohm bench resistor | calib_span_high, calib_span_low, an earlier run before the mixer's R_S change; run again in every CI run |
+| Mixer pair margin above saturation | at least 0.05 V | 0.20 V | 0.11 V (ss_hot) | mixer_bias, signoff sim |
+| Mixer switch current a side | at least 170 uA | 233 uA | 198 uA (ss_cold) | mixer_bias, signoff sim |
+| Mixer common-mode loop margin | at least 45 deg | 52.8 deg | 50.4 deg (ff_cold) | mixer_cm_loop, signoff sim |
 
-In that CI run the extracted mixer's conversion gain missed its row at every corner (12.79 to 14.47 dB): each switching node of the drawn mixer carries about 160 fF of wiring and device coupling, and R_S had 135 ohm of wiring in series (Fatrix design failures, section 5). The mixer was then changed: R_S lies beside the pair and is 150 ohm, and the input capacitor is 2 pF with gate_p on its top plate. With that change, `signoff sim signoff/fatrix.toml chain_gain --corner ff_cold,ss_hot,tt,ss_cold` (extracted LNA, mixer's schematic) read 20.87 dB at tt, 20.10 dB at ss_cold, 19.35 dB at ss_hot and 21.56 dB at ff_cold. The mixer's row on the extracted mixer (`signoff sim signoff/mixer.toml chain_gain` at four corners) then read 17.94 dB at tt, 17.34 dB at ss_cold, 16.30 dB at ss_hot and 18.57 dB at ff_cold: met, with 0.30 dB above the lower limit at ss_hot. The receiver's other benches and the CI run have not been run on the change. The table's other rows are from the design before it.
+The receiver's benches read the mixer from its schematic, which holds no estimate of the about 160 fF of wiring and device coupling on each switching node of the drawn mixer, so they read 3 to 3.6 dB more conversion gain than the extracted mixer (Fatrix design failures, section 5). With both cells extracted, the whole-receiver benches ran more than three times as long, which the CI run cannot afford (signoff/pending, mixer_in_receiver_benches).
 
-Every other transistor row that ran is met. The model rows (chain IIP3, model agreement), the logic rows (logic bench, reset, routing, setup and hold slack) and the stretch row stand in signoff/pending. The conversion gain keeps 0.70 dB above its lower limit at ss_hot, short of the 1 dB margin that the linearized mixer was to keep. The mixer's own IIP3 budget of +5 dBm at its rf pin is not met (+1.1 to +4.3 dBm at -32 and -26 dBm a tone), and the chain's two-tone run did not end (Fatrix recorded runs, sections 1.2 and 8). These, and the records that wait for a quiet machine, are listed in signoff/pending with their reasons.
+The chain's linearity is not met. The mixer's R_S was lowered from 360 to 150 ohm to bring the extracted mixer's gain into its row, and the mixer then reaches only about -1.7 dBm at its rf pin at tt, against its +5 dBm budget. The chain's two-tone run on transistors at ss_cold and ff_cold gives -15.8 to -8.6 dBm at single levels, with products that grow 2 and 4 dB per dB, so no level pair meets the IIP3 definition (Fatrix recorded runs, section 8). MODEL_SENTENCE The way out is more pair current with a larger R_S, which keeps the gain and raises the overdrive and the loop gain of the degeneration, within the 23 mW supply limit (17.58 mW now); it needs the mixer redrawn.
 
-The CI run on a clean clone took more than 90 minutes on 8 cores, against the budget of 45 minutes: the receiver's spec check took 2774 s, the LNA's 134 s, and the mixer's chain gain runs had not ended after 39 minutes when this was written. The wall time of each bench's run at tt in that run, with 8 runs sharing 8 cores, is listed below.
+The conversion gain keeps 0.30 dB above its lower limit at ss_hot on the extracted mixer, short of the 1 dB margin that the linearized mixer was to keep. These, and every other open item, are listed in signoff/pending with their reasons.
 
-| Bench | Runs at tt | Time a run at tt |
-|---|---|---|
-| receive | 1 | 16.9 min (10.7 min on the schematic) |
-| calib | 5 mismatch samples | 10.0 to 12.0 min a sample (9.2 min at ss_hot) |
-| calib_tone | 1 | 10.3 min |
-| calib_span_high, calib_span_low | 1 each | 10.0 and 10.1 min |
-| dac_transfer | 1, and 5 mismatch samples | 0.5 min |
-| chain_gain (extracted mixer) | 1 | over 39 min, 28 CPU minutes, not ended when this was written (4.3 min on the schematic) |
-| input_match, lna_noise, lna_loop | 3 each (bond wires) | about 1 s each |
+CI_PARAGRAPH
 
 ## 2 Layout
 
@@ -78,7 +72,7 @@ The gm pair is simulated on the kit's RF model (rfmode=1) and the switching quad
 
 ## 3 Set-up
 
-The project needs the IHP SG13G2 PDK in `$PDK_ROOT/ihp-sg13g2`, ngspice 45 with XSPICE and d_cosim, Verilator, Tcl 8.6 and the sign-off command `signoff`. Only a `signoff run` whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the list signoff/pending.
+The project needs the IHP SG13G2 PDK in `$PDK_ROOT/ihp-sg13g2`, ngspice 45 with XSPICE and d_cosim, Verilator, Icarus Verilog, Yosys, OpenROAD with OpenROAD-flow-scripts in `$FLOW_HOME`, Magic, Tcl 8.6 and the sign-off command `signoff`. gnuplot draws the datasheet's curves. Only a `signoff run` whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the list signoff/pending.
 
 Two commands do all set-up on a fresh machine:
 
@@ -103,6 +97,9 @@ bash .ci/run  # installs what it uses, then make test
 | `make spread` | The calibration with 30 mismatch samples at ss_hot |
 | `make drift` | A trim at ss_cold with its codes held at ss_hot |
 | `make ramp` | The whole receiver from a supply ramp |
+| `make model` | The model bench at the four corners: block fits, the model in Icarus, the transistor chain at -40 and -20 dBm |
+| `make logic` | calib_fsm in Icarus around the model (logic bench and reset test), then through Yosys and the stock OpenROAD flow in build/flow with its timing at the slow and fast corners with a 5% derate |
+| `make datasheet` | The runs behind the datasheet's curves, then the curves (gnuplot) |
 
 ## 4 Pins
 
@@ -125,7 +122,7 @@ The tuner holds rst_n low for at least 7 us after vdd has reached 1.14 V, with t
 
 ## 6 Documents
 
-The folder doc/ holds three documents: Fatrix design review (the faults found in the plan and in the first cut, and the test or run that covers each), Fatrix design failures (each design failure met, with its cause and fix) and Fatrix recorded runs (the long runs made outside CI, failures included). It also holds the two layout plots.
+The folder doc/ holds the datasheet (doc/datasheet.rst) and three documents: Fatrix design review (the faults found in the plan and in the first cut, and the test or run that covers each), Fatrix design failures (each design failure met, with its cause and fix) and Fatrix recorded runs (the long runs made outside CI, failures included). It also holds the datasheet's curves, drawn by the gnuplot scripts in doc/plots/, and the two layout plots.
 
 ## 7 Tools
 
