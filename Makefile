@@ -9,7 +9,7 @@ JOBS           ?= 8
 DRIFT_SAMPLES  ?= 5
 SPREAD_SAMPLES ?= 30
 
-.PHONY: all typ calib iip3 chain-iip3 diagnosis lna_iip3 ramp drift spread crossings core plot test signoff clean
+.PHONY: all typ calib model iip3 chain-iip3 diagnosis lna_iip3 ramp drift spread crossings core plot test signoff clean
 all: build/cosim/calib_fsm_cosim.so gds merged
 
 include rtl/rtl.mk
@@ -25,6 +25,11 @@ typ: all
 # The mismatch draw SEED: five samples a corner, as the residual row
 calib: all
 	signoff sim $(CONFIG) calib --corner $(CORNERS) --seed $(SEED)
+
+# The chain model at the four corners: block runs, fit, transistor chain
+# at -40 and -20 dBm, and the model's figures
+model: all
+	signoff sim $(CONFIG) model --corner $(CORNERS) -j 3
 
 # Mixer two-tone sweep at every corner, levels 6 dB apart, then the IIP3
 # of each corner from the first pair of levels that meets the definition

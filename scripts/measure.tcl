@@ -471,6 +471,12 @@ proc measure::mean {times values from to} {
 
 # Amplitude of the component at frequency over a whole number of periods.
 proc measure::tone_amplitude {times values frequency from {periods 2}} {
+    return [cabs [tone_phasor $times $values $frequency $from $periods]]
+}
+
+# Complex amplitude {re im} of the component at frequency, A exp(j phi)
+# for A cos(wt + phi), over a whole number of periods from 'from'.
+proc measure::tone_phasor {times values frequency from {periods 2}} {
     variable pi
     if {$frequency <= 0.0 || $periods < 1} {
         error "tone_amplitude needs a positive frequency and at least one period"
@@ -487,17 +493,21 @@ proc measure::tone_amplitude {times values frequency from {periods 2}} {
         set quadrature [expr {$quadrature + 0.5 * $step * ($v0 * sin($omega * $t0) + $v1 * sin($omega * $t1))}]
     }
     set span [expr {$to - $from}]
-    return [expr {2.0 * hypot($in_phase, $quadrature) / $span}]
+    return [list [expr {2.0 * $in_phase / $span}] [expr {-2.0 * $quadrature / $span}]]
 }
 
 # Amplitude at frequency over the window from, from + span, which must hold
 # a whole number of its periods.
 proc measure::bin_amplitude {times values frequency from span} {
+    return [cabs [bin_phasor $times $values $frequency $from $span]]
+}
+
+proc measure::bin_phasor {times values frequency from span} {
     set periods [expr {$frequency * $span}]
     if {$frequency <= 0.0 || round($periods) < 1 || abs($periods - round($periods)) > 1e-6 * max(1.0, $periods)} {
         error "$frequency Hz is not a whole number of periods in $span s"
     }
-    return [tone_amplitude $times $values $frequency $from [expr {round($periods)}]]
+    return [tone_phasor $times $values $frequency $from [expr {round($periods)}]]
 }
 
 # Window that starts at from and holds a whole number of periods.

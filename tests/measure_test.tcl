@@ -270,6 +270,16 @@ circuit_fails pair_intercept.step_too_small {measure::pair_intercept [list $lowe
 fails pair_intercept.one_run {measure::pair_intercept [list $lower]} "two levels"
 fails pair_intercept.missing_key {measure::pair_intercept [list [dict remove $lower floor] $upper]} "no floor"
 
+# Complex amplitude of 0.3 cos(wt + 0.5) at 4 MHz, the phase kept.
+set times {}
+set values {}
+for {set step 0} {$step <= 1000} {incr step} {
+    lappend times [expr {$step * 1e-9}]
+    lappend values [expr {0.3 * cos(2 * $pi * 4e6 * $step * 1e-9 + 0.5)}]
+}
+near phasor.real {lindex [measure::tone_phasor $times $values 4e6 0 2] 0} [expr {0.3 * cos(0.5)}] 1e-6
+near phasor.imaginary {lindex [measure::tone_phasor $times $values 4e6 0 2] 1} [expr {0.3 * sin(0.5)}] 1e-6
+
 # ------------------------------------------------------------------------
 # Mute attenuation
 # ------------------------------------------------------------------------
@@ -664,6 +674,205 @@ near merge.joined_gate_wire {
 write_file $scratch/merge_ng/cell.spice [string map {w=5u "ng=2 w=5u"} $netlist]
 write_file $scratch/merge_ng/cell.res.ext $positions
 fails merge.multi_finger {merged $python $merge $scratch/merge_ng} "not a single finger"
+
+# ------------------------------------------------------------------------
+# Model fit
+# ------------------------------------------------------------------------
+# Block runs are made up from the fit's own equations, scaled down in
+# frequency: four levels 3 dB apart, each 0.5 us window after 100 ns and
+# 30 ns gaps, as the block decks step them. The LNA case reads at RF, the
+# tones at 44 and 48 MHz from one EMF, y = G (x + a3 x^3) with x half the
+# EMF, on a tank at 1.19 V. The mixer case has its LO at 400 MHz, tones at
+# 412 and 416 MHz on its pin, and a 20 MHz pole on its output.
+
+source [file join $here .. model fit.tcl]
+
+proc stepped_levels {count} {
+    set starts {}
+    for {set index 0} {$index < $count} {incr index} {
+        lappend starts [expr {100e-9 + $index * 530e-9}]
+    }
+    return $starts
+}
+
+# Amplitude of the level in force at time. The level steps just after
+# the end of a window, as the decks' sources do.
+proc level_at {amplitudes time} {
+    set index [expr {int(floor(($time - 100e-9) / 530e-9 + 1e-9))}]
+    set index [expr {max(0, min($index, [llength $amplitudes] - 1))}]
+    if {$time > 100e-9 + $index * 530e-9 + 500e-9 + 1e-12} {
+        set index [expr {min($index + 1, [llength $amplitudes] - 1)}]
+    }
+    return [lindex $amplitudes $index]
+}
+
+proc fit_params {path names values} {
+    write_table $path [list index {*}$names] [list [list 0 {*}$values]]
+}
+
+# exponent 3 is a cubic; 2 gives products that grow 2 dB per dB.
+proc lna_run {folder gain a3 {exponent 3} {noise 0.0}} {
+    global pi
+    set emfs {}
+    foreach dbm {-42 -39 -36 -33} {
+        lappend emfs [expr {2.0 * sqrt(2.0 * 50.0 * pow(10.0, $dbm / 10.0) * 1e-3)}]
+    }
+    set rows {}
+    for {set step 0} {$step <= 2190} {incr step} {
+        set time [expr {$step * 1e-9}]
+        set emf [level_at $emfs $time]
+        set one [expr {2.0 * $pi * 44e6 * $time}]
+        set two [expr {2.0 * $pi * 48e6 * $time}]
+        set x [expr {0.5 * $emf * (cos($one) + cos($two))}]
+        set y [expr {$gain * ($x + $a3 * $x * $x * $x)}]
+        if {$exponent != 3} {
+            # Products of amplitude 3/4 a3 A^exponent in place of the cubic's
+            set amplitude [expr {0.5 * $emf}]
+            set y [expr {$gain * ($amplitude * (1.0 + 2.25 * $a3 * $amplitude * $amplitude) * (cos($one) + cos($two))
+                                  + 0.75 * $a3 * pow($amplitude, $exponent) * (cos(2 * $one - $two) + cos(2 * $two - $one)))}]
+        }
+        set y [expr {$y + $noise * cos(2.0 * $pi * 46e6 * $time)}]
+        lappend rows [list $time [expr {$emf * (cos($one) + cos($two))}] [expr {1.19 + $y}]]
+    }
+    write_table $folder/lna_fit.dat {time vemf vtank} $rows
+    fit_params $folder/lna_fit_params.dat {f_one f_two t_settle t_gap t_window levels} {44e6 48e6 100e-9 30e-9 500e-9 4}
+    return $folder
+}
+
+# The output is made from phasors: the cubic's tones and products, each
+# through the pole, as the model's equations give them at baseband.
+proc mixer_run {folder gain a3 pole} {
+    global pi
+    set pins {}
+    foreach dbm {-35 -32 -29 -26} {
+        lappend pins [expr {sqrt(2.0 * 50.0 * pow(10.0, $dbm / 10.0) * 1e-3)}]
+    }
+    set rows {}
+    for {set step 0} {$step <= 21900} {incr step} {
+        set time [expr {$step * 0.1e-9}]
+        set amplitude [level_at $pins $time]
+        set rf [expr {$amplitude * (cos(2.0 * $pi * 412e6 * $time) + cos(2.0 * $pi * 416e6 * $time))}]
+        set tone [expr {$gain * $amplitude * (1.0 + 2.25 * $a3 * $amplitude * $amplitude)}]
+        set product [expr {$gain * 0.75 * $a3 * pow($amplitude, 3)}]
+        set bb 0.002
+        foreach {frequency size} [list 12e6 $tone 16e6 $tone 8e6 $product 20e6 $product] {
+            lassign [fit::pole_response $frequency $pole] re im
+            set bb [expr {$bb + $size * ($re * cos(2.0 * $pi * $frequency * $time) - $im * sin(2.0 * $pi * $frequency * $time))}]
+        }
+        lappend rows [list $time $rf $bb]
+    }
+    write_table $folder/mixer_fit.dat {time vrf vbb} $rows
+    fit_params $folder/mixer_fit_params.dat {f_lo f_one f_two t_settle t_gap t_window levels} {400e6 412e6 416e6 100e-9 30e-9 500e-9 4}
+    return $folder
+}
+
+set lna_folder [lna_run $scratch/fit_lna 4.5 -2.0]
+set lna_fit [fit::cubic [fit::lna_levels $lna_folder]]
+near fit.lna_a3 {expr {[dict get $lna_fit a3] / -2.0}} 1.0 0.01
+near fit.lna_gain {expr {[dict get $lna_fit gain] / 4.5}} 1.0 0.01
+near fit.lna_iip3 {dict get $lna_fit iip3_v} [expr {sqrt(4.0 / 6.0)}] 0.005
+near fit.lna_levels_descending {
+    expr {[dict get [fit::cubic [lreverse [fit::lna_levels $lna_folder]]] a3] / -2.0}
+} 1.0 0.01
+set lna_rows [fit::level_figures [fit::lna_levels $lna_folder]]
+near fit.level_gain {dict get [lindex $lna_rows 0] gain_db} [expr {20.0 * log10(4.5)}] 0.01
+near fit.level_iip3 {dict get [lindex $lna_rows 0] iip3_dbm} [measure::dbm [expr {sqrt(4.0 / 6.0)}]] 0.01
+near fit.level_order {dict get [lindex [fit::level_figures [lreverse [fit::lna_levels $lna_folder]]] 0] pin_dbm} -42.0 0.01
+circuit_fails fit.lna_expansive {fit::cubic [fit::lna_levels [lna_run $scratch/fit_expansive 4.5 2.0]]} compressive
+circuit_fails fit.lna_slope_two {fit::cubic [fit::lna_levels [lna_run $scratch/fit_slope 4.5 -2.0 2]]} "grows"
+circuit_fails fit.lna_floor {fit::cubic [fit::lna_levels [lna_run $scratch/fit_floor 4.5 -2.0 3 1e-6]]} floor
+
+set mixer_fit [fit::mixer [fit::mixer_levels [mixer_run $scratch/fit_mixer 2.0 -1.0 20e6]]]
+near fit.mixer_a3 {expr {[dict get $mixer_fit a3] / -1.0}} 1.0 0.01
+near fit.mixer_gain {expr {[dict get $mixer_fit gain] / 2.0}} 1.0 0.01
+near fit.mixer_pole {expr {[dict get $mixer_fit pole_hz] / 20e6}} 1.0 0.01
+
+near fit.pole_known {fit::pole_hz 12e6 16e6 [expr {sqrt((1.0 + 0.36) / (1.0 + 0.64))}]} 20e6 1e3
+circuit_fails fit.pole_rising {fit::pole_hz 12e6 16e6 1.01} "no pole"
+circuit_fails fit.pole_too_steep {fit::pole_hz 12e6 16e6 0.7} "faster"
+near fit.stepped_pole {measure::cabs [fit::stepped_response 4e6 15e6 7.164e-12]} [measure::cabs [fit::pole_response 4e6 15e6]] 1e-6
+
+file delete $lna_folder/lna_fit.dat
+fails fit.missing_run {fit::lna_levels $lna_folder} missing
+write_file $scratch/fit_garbled/lna_fit.dat "time vemf vtank\n0 1 1.19\n1e-9 x 1.19\n"
+file copy -force $scratch/fit_lna/lna_fit_params.dat $scratch/fit_garbled/lna_fit_params.dat
+fails fit.garbled_run {fit::lna_levels $scratch/fit_garbled} "not a number"
+write_file $scratch/fit_short/lna_fit.dat "time vemf vtank\n0 1 1.19\n1e-9 1 1.19\n"
+file copy -force $scratch/fit_lna/lna_fit_params.dat $scratch/fit_short/lna_fit_params.dat
+fails fit.short_run {fit::lna_levels $scratch/fit_short} "before its window"
+fails fit.one_level {fit::cubic [lrange [fit::lna_levels [lna_run $scratch/fit_lna 4.5 -2.0]] 0 0]} "two levels"
+
+# Chain run: 4 MHz outputs of 0.1 and 0.9 of the 6.325 and 63.25 mV EMF,
+# I 1 dB under Q, on offsets of 2 and -3 mV.
+proc chain_run {folder {level 0.7}} {
+    global pi bias_names
+    set rows {}
+    for {set step 0} {$step <= 1111} {incr step} {
+        set time [expr {0.199e-6 + $step * 1e-9}]
+        set scale [expr {$time < 0.705e-6 ? 0.1 * 6.325e-3 : 0.9 * 63.25e-3}]
+        set tone [expr {$scale * sin(2.0 * $pi * 4e6 * $time)}]
+        set i [expr {pow(10.0, -1.0 / 20.0) * $tone + 2e-3}]
+        set q [expr {$tone - 3e-3}]
+        lappend rows [list $time [expr {$level + $i / 2}] [expr {$level - $i / 2}] [expr {$level + $q / 2}] [expr {$level - $q / 2}] \
+                          50e-6 50e-6 50e-6 50e-6 50e-6 50e-6 50e-6]
+    }
+    write_table $folder/chain.dat {time bb_ip bb_in bb_qp bb_qn i_lna i_mix_i i_mix_q i_dac_i i_dac_q i_cmp_i i_cmp_q} $rows
+    fit_params $folder/chain_params.dat {f_bb t_low_from t_high_from emf_low emf_high} {4e6 0.2e-6 0.81e-6 6.325e-3 63.25e-3}
+    return $folder
+}
+set operating {i_lna 50e-6 i_mix_i 50e-6 i_mix_q 50e-6 i_dac_i 50e-6 i_dac_q 50e-6 i_cmp_i 50e-6 i_cmp_q 50e-6}
+set chain [fit::chain [chain_run $scratch/fit_chain] $operating 1.2]
+near chain.low_i {lindex [dict get $chain gains low] 0} [expr {20.0 * log10(0.2) - 1.0}] 0.01
+near chain.low_q {lindex [dict get $chain gains low] 1} [expr {20.0 * log10(0.2)}] 0.01
+near chain.high_q {lindex [dict get $chain gains high] 1} [expr {20.0 * log10(1.8)}] 0.01
+near chain.offset_i {lindex [dict get $chain offsets] 0} 2e-3 1e-6
+near chain.offset_q {lindex [dict get $chain offsets] 1} -3e-3 1e-6
+circuit_fails chain.dead_outputs {fit::chain [chain_run $scratch/fit_chain_dead 1.15] $operating 1.2} dead
+circuit_fails chain.starved {fit::chain [chain_run $scratch/fit_chain] [dict replace $operating i_mix_q 200e-6] 1.2} "i_mix_q"
+file delete $scratch/fit_chain_dead/chain_params.dat
+fails chain.missing_params {fit::chain $scratch/fit_chain_dead $operating 1.2} missing
+
+# Model runs: one bin of the LO scaled by the step, 2181 x 64 steps a
+# repeat. A tone of 0.1 V at bin 4 on an EMF of 20 mV is 20 dB. The
+# two-tone levels are those of a cubic with IIP3 at -10 dBm available:
+# 0.1 V at bins 3 and 5 with products at bins 1 and 7 of A^3 / A_ip3^2.
+set step 7.164e-12
+set bin [fit::model_bin $step]
+proc model_run {path spectrum count} {
+    global pi step bin
+    set rows {}
+    for {set index 0} {$index <= $count} {incr index} {
+        set time [expr {(41868 + $index) * $step}]
+        set i 0.01
+        foreach {bins amplitude} $spectrum {
+            set i [expr {$i + $amplitude * cos(2.0 * $pi * $bins * $bin * $time + 0.3)}]
+        }
+        lappend rows [list $time $i [expr {-$i}]]
+    }
+    write_table $path {time bb_i bb_q} $rows
+    return $path
+}
+near model.gain {lindex [fit::model_gain [model_run $scratch/model_gain.dat {4 0.1} 69792] 0.02 4 $step] 0} 20.0 1e-3
+near model.gain_q {lindex [fit::model_gain $scratch/model_gain.dat 0.02 4 $step] 1} 20.0 1e-3
+fails model.short_gain {fit::model_gain [model_run $scratch/model_short.dat {4 0.1} 6000] 0.02 4 $step} "two periods"
+
+set intercept_v [expr {sqrt(2.0 * 50.0 * 1e-4)}]
+set model_levels {}
+foreach dbm {-46 -40 -34} {
+    set half [expr {sqrt(2.0 * 50.0 * pow(10.0, $dbm / 10.0) * 1e-3)}]
+    set product [expr {pow($half, 3) / pow($intercept_v, 2)}]
+    model_run $scratch/model_two_tone.dat [list 3 $half 5 $half 1 $product 7 $product 2 1e-12] 139584
+    lappend model_levels [fit::model_two_tone $scratch/model_two_tone.dat [expr {2.0 * $half}] $step]
+}
+near model.two_tone_iip3 {dict get [measure::intercept $model_levels] iip3_dbm} -10.0 0.01
+fails model.short_two_tone {fit::model_two_tone [model_run $scratch/model_short.dat {3 0.1} 6000] 0.02 $step} "whole repeat"
+
+# Parameter files
+set parameters {LNA_GAIN 4.5 LNA_A3 -2.0 STEP_PS 7.164}
+fit::write_params $scratch/fit.params $parameters
+near params.round_trip {dict get [fit::read_parameters $scratch/fit.params] LNA_A3} -2.0 0
+fails params.garbled {fit::read_parameters [write_file $scratch/bad.params "LNA_GAIN 4.5\nLNA_A3 minus\n"]} "not a parameter"
+fails params.missing {fit::read_parameters $scratch/none.params} missing
 
 # ------------------------------------------------------------------------
 # Bench cases

@@ -1,0 +1,80 @@
+* ------------------------------------------------------------------------
+* lna_fit.spice   LNA two-tone level steps for the model fit
+* ------------------------------------------------------------------------
+
+.include ../benches/common.spice
+
+.param f_one    = 2.184e9
+.param f_two    = 2.188e9
+.param t_settle = 150n
+.param t_gap    = 30n
+.param t_window = 0.5u
+
+* EMF peak of each tone; -42, -39, -36 and -33 dBm available a tone
+.param level1 = 5.02m
+.param level2 = 7.10m
+.param level3 = 10.02m
+.param level4 = 14.16m
+
+VDD     vdd   0  {vdd}
+Vmute   mute  0  dc 0
+
+* ------------------------------------------------------------------------
+* Two tones at 2.184 and 2.188 GHz from one 50 ohm port
+* ------------------------------------------------------------------------
+* The products fall at 2.180 and 2.192 GHz. Every signal repeats each
+* 0.25 us, so in each 0.5 us window the odd 2 MHz bins hold only the
+* floor. The level steps 5 ns into each gap.
+
+Venv    env   0     pwl(0 {level1} {t_settle+t_window+5n} {level1}
++                       {t_settle+t_window+5.1n} {level2} {t_settle+2*t_window+t_gap+5n} {level2}
++                       {t_settle+2*t_window+t_gap+5.1n} {level3} {t_settle+3*t_window+2*t_gap+5n} {level3}
++                       {t_settle+3*t_window+2*t_gap+5.1n} {level4})
+Btone1  emf1  0     v = v(env) * sin(2*pi*{f_one}*time)
+Btone2  emf   emf1  v = v(env) * sin(2*pi*{f_two}*time)
+Rport   emf   board 50  noisy=0
+Xpkg    board pad   vdd  0  qfn_package
+
+* ------------------------------------------------------------------------
+* LNA, tank and both mixers as load, LO held at DC
+* ------------------------------------------------------------------------
+
+Xlna    pad  tank  tank  mute  ib_lna  vdd  0  lna
+Xtank   vdd  tank  tank_inductor
+Xmix_i  tank  vdd  0  bb_ip  bb_in  ib_mix_i  vdd  0  mixer
+Xmix_q  tank  vdd  0  bb_qp  bb_qn  ib_mix_q  vdd  0  mixer
+Xload_i bb_ip  bb_in  0  channel_load
+Xload_q bb_qp  bb_qn  0  channel_load
+
+Xbias   ib_lna  ib_mix_i  ib_mix_q  ib_dac_i  ib_dac_q  ib_cmp_i  ib_cmp_q  vdd  0  bias
+XMdac_i ib_dac_i  ib_dac_i  0  0  sg13_lv_nmos  w=2u  l=0.5u
+XMdac_q ib_dac_q  ib_dac_q  0  0  sg13_lv_nmos  w=2u  l=0.5u
+XMcmp_i ib_cmp_i  ib_cmp_i  0  0  sg13_lv_nmos  w=2u  l=0.5u
+XMcmp_q ib_cmp_q  ib_cmp_q  0  0  sg13_lv_nmos  w=2u  l=0.5u
+
+* trtol=200 holds the step at its T_LO/64 maximum, as in the mixer run.
+.options method=gear reltol=1e-5 trtol=200
+
+* ------------------------------------------------------------------------
+* Analysis
+* ------------------------------------------------------------------------
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save emf tank
+tran 7.17p 2.24u 149n 7.17p
+let vemf = v(emf)
+let vtank = v(tank)
+wrdata lna_fit.dat vemf vtank
+setplot new
+let index    = 0
+let f_one    = 2.184e9
+let f_two    = 2.188e9
+let t_settle = 150n
+let t_gap    = 30n
+let t_window = 0.5u
+let levels   = 4
+wrdata lna_fit_params.dat f_one f_two t_settle t_gap t_window levels
+.endc

@@ -1,0 +1,89 @@
+* ------------------------------------------------------------------------
+* mixer_fit.spice   Mixer two-tone level steps for the model fit
+* ------------------------------------------------------------------------
+
+.include ../benches/common.spice
+
+.param f_lo     = 2.172e9
+.param f_one    = 2.184e9
+.param f_two    = 2.188e9
+.param t_settle = 200n
+.param t_gap    = 50n
+.param t_window = 0.5u
+
+* EMF peak of each tone at the four levels, 3 dB apart
+.param level1 = 5.65m
+.param level2 = 7.98m
+.param level3 = 11.27m
+.param level4 = 15.92m
+
+VDD   vdd  0  {vdd}
+Xlo   lo_ip lo_in lo_qp lo_qn 0 lo_quadrature
+
+* ------------------------------------------------------------------------
+* Two tones at 2.184 and 2.188 GHz
+* ------------------------------------------------------------------------
+* With the LO at 2.172 GHz the IF tones fall at 12 and 16 MHz and the IM3
+* products at 8 and 20 MHz, clear of the second-order products at 4, 24,
+* 28 and 32 MHz. Every signal repeats each 0.25 us, so in each 0.5 us
+* window the odd 2 MHz bins hold only the floor. The level steps 5 ns
+* into each gap, and the 50 ohm ports sit in series and return to
+* vdd as the tank does.
+
+Venv    env   0     pwl(0 {level1} {t_settle+t_window+5n} {level1}
++                       {t_settle+t_window+5.1n} {level2} {t_settle+2*t_window+t_gap+5n} {level2}
++                       {t_settle+2*t_window+t_gap+5.1n} {level3} {t_settle+3*t_window+2*t_gap+5n} {level3}
++                       {t_settle+3*t_window+2*t_gap+5.1n} {level4})
+Btone1  emf1  vdd   v = v(env) * sin(2*pi*{f_one}*time)
+Btone2  emf   emf1  v = v(env) * sin(2*pi*{f_two}*time)
+Rport   emf   rf    100  noisy=0
+
+* ------------------------------------------------------------------------
+* Mixer at code 10000 with its bias, DAC, comparator and load
+* ------------------------------------------------------------------------
+
+Xbias  ib_lna ib_mix ib_mix_q ib_dac ib_dac_q ib_cmp ib_cmp_q vdd 0  bias
+Xmix   rf lo_ip lo_in bb_p bb_n ib_mix vdd 0  mixer
+Xdac   vdd 0 0 0 0 0 bb_p bb_n ib_dac vdd 0  trim_dac
+Xcmp   bb_p bb_n 0 decide ib_cmp vdd 0  comparator
+Xload  bb_p bb_n 0  channel_load
+
+XMl_lna   ib_lna   ib_lna   0 0 sg13_lv_nmos w=2u l=0.5u
+XMl_mix_q ib_mix_q ib_mix_q 0 0 sg13_lv_nmos w=2u l=0.5u
+XMl_dac_q ib_dac_q ib_dac_q 0 0 sg13_lv_nmos w=2u l=0.5u
+XMl_cmp_q ib_cmp_q ib_cmp_q 0 0 sg13_lv_nmos w=2u l=0.5u
+
+* trtol=200 holds the step at its T_LO/64 maximum. A step that follows
+* the envelope modulates the tones and puts false products on the IM3
+* bins.
+.options method=gear reltol=1e-5 trtol=200
+
+* ------------------------------------------------------------------------
+* Analysis
+* ------------------------------------------------------------------------
+* The .op runs at the default tolerance, because at 1e-5 gmin and source
+* stepping fail at ss_cold.
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option reltol=1e-3
+op
+option reltol=1e-5
+save rf vdd bb_p bb_n
+tran 7.17p 2.35u 199n 7.17p
+let vrf = v(rf) - v(vdd)
+let vbb = v(bb_p) - v(bb_n)
+wrdata mixer_fit.dat vrf vbb
+setplot new
+let index    = 0
+let f_lo     = 2.172e9
+let f_one    = 2.184e9
+let f_two    = 2.188e9
+let t_settle = 200n
+let t_gap    = 50n
+let t_window = 0.5u
+let levels   = 4
+wrdata mixer_fit_params.dat f_lo f_one f_two t_settle t_gap t_window levels
+.endc

@@ -1,0 +1,309 @@
+#!/usr/bin/env tclsh
+# ------------------------------------------------------------------------
+# model_bench.tcl   Block runs, model fit and model figures
+# ------------------------------------------------------------------------
+
+source [file join [file dirname [info script]] fit.tcl]
+
+namespace eval bench {
+    variable root   [file normalize [file join [file dirname [info script]] ..]]
+    variable cpu    {}
+    variable figure_format "%s = %.6g"
+    # Model runs: EMF peak of one tone
+    variable gain_emfs      {6.325e-3 63.25e-3}
+    variable two_tone_emfs  {3.170e-3 6.325e-3 12.62e-3}
+    variable settle_steps   41868
+}
+
+proc bench::figure {name value} {
+    variable figure_format
+    puts [format $figure_format $name $value]
+}
+
+proc bench::env {name} {
+    if {![info exists ::env($name)] || $::env($name) eq ""} {
+        error "$name is not set; run this bench through signoff"
+    }
+    return $::env($name)
+}
+
+# ------------------------------------------------------------------------
+# Decks
+# ------------------------------------------------------------------------
+# Every deck starts with signoff's header and netlist and the kit's
+# standard cells, which the netlist of a command bench does not carry.
+# The corner's parameters are repeated at the end, so they win over a
+# bench's defaults, as in signoff's own decks.
+
+proc bench::read_text {path} {
+    if {![file readable $path]} {
+        error "$path is missing"
+    }
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    return $text
+}
+
+proc bench::preamble {title} {
+    set cells [file join [env PDK_ROOT] ihp-sg13g2 libs.ref sg13g2_stdcell spice sg13g2_stdcell.spice]
+    if {![file readable $cells]} {
+        error "the kit's standard cells $cells are missing"
+    }
+    return [list $title ".include [env SIGNOFF_HEADER]" ".include [env SIGNOFF_NETLIST]" ".include $cells"]
+}
+
+proc bench::corner_params {} {
+    return [lsearch -all -inline -regexp [split [read_text [env SIGNOFF_HEADER]] "\n"] {^\.param\s}]
+}
+
+# A deck of the project's own benches: the kit's and the cells' includes
+# give way to the netlist, and relative paths are made absolute.
+proc bench::from_bench {source target} {
+    set cells [regexp -all -inline -line {^\.subckt\s+(\S+)} [read_text [env SIGNOFF_NETLIST]]]
+    set cells [lmap {line name} $cells {string tolower $name}]
+    set lines [split [read_text $source] "\n"]
+    set deck [preamble [lindex $lines 0]]
+    foreach line [lrange $lines 1 end] {
+        if {[regexp -nocase {^\.include\s+(\S+)} $line -> path]} {
+            if {[file tail [file dirname $path]] eq "ip" && [string tolower [file rootname [file tail $path]]] in $cells} {
+                continue
+            }
+            set line ".include [file normalize [file join [file dirname $source] $path]]"
+        } elseif {[regexp -nocase {^\.end\s*$} $line]} {
+            continue
+        }
+        lappend deck $line
+    }
+    write_deck $target $deck
+}
+
+# A deck from a fragment in model/.
+proc bench::from_fragment {title source target} {
+    set deck [preamble $title]
+    lappend deck ".include [file normalize $source]"
+    write_deck $target $deck
+}
+
+proc bench::write_deck {target lines} {
+    lappend lines {*}[corner_params] .end
+    set handle [open $target w]
+    puts $handle [join $lines "\n"]
+    close $handle
+}
+
+# ------------------------------------------------------------------------
+# Runs
+# ------------------------------------------------------------------------
+# Each run has its own folder. A non-zero exit, an error line in the log
+# or a missing data file fails the bench.
+
+proc bench::timed {part folder log command} {
+    variable cpu
+    set times [file join $folder cpu.txt]
+    set status [catch {exec -ignorestderr /usr/bin/time -f "%U %S" -o $times {*}$command >& $log} message]
+    if {![file readable $times]} {
+        error "$part: no CPU time was recorded ($message)"
+    }
+    lassign [regexp -all -inline {[0-9.]+} [lindex [split [string trim [read_text $times]] "\n"] end]] user system
+    dict set cpu $part [expr {$user + $system}]
+    if {$status} {
+        error "$part failed: $message (log $log)"
+    }
+}
+
+proc bench::simulate {part deck} {
+    set folder [file dirname $deck]
+    set log [file join $folder run.log]
+    set here [pwd]
+    cd $folder
+    set status [catch {timed $part $folder $log [list ngspice -b [file tail $deck]]} message]
+    cd $here
+    if {$status} {
+        error $message
+    }
+    foreach line [split [read_text $log] "\n"] {
+        if {[regexp -nocase {^\s*error|simulation interrupted|timestep too small|aborted|no such vector} $line]} {
+            error "$part: ngspice reports '[string trim $line]' (log $log)"
+        }
+    }
+}
+
+proc bench::post {part bench folder} {
+    variable root
+    set output [file join $folder figures.txt]
+    set status [catch {exec tclsh [file join $root scripts post.tcl] $bench $folder > $output 2>@1} message]
+    if {$status} {
+        error "$part: post.tcl $bench failed: $message"
+    }
+    set figures [measure::read_figures $output]
+    return $figures
+}
+
+proc bench::first {figures name} {
+    if {![dict exists $figures $name]} {
+        error "no figure $name among [dict keys $figures]"
+    }
+    return [lindex [dict get $figures $name] 0]
+}
+
+# ------------------------------------------------------------------------
+# Model in Icarus
+# ------------------------------------------------------------------------
+
+proc bench::compile_model {folder parameters} {
+    variable root
+    set flags [dict values [dict map {name value} $parameters {format "-Pmodel_tb.%s=%.12g" $name $value}]]
+    set log [file join $folder iverilog.log]
+    timed model_compile $folder $log [list iverilog -g2012 -o [file join $folder model_tb.vvp] {*}$flags \
+                                          [file join $root model fatrix_model.sv] [file join $root model model_tb.sv]]
+}
+
+# One model run: EMF peak of each tone, tone bins above the LO, and the
+# number of steps recorded after the settling.
+proc bench::run_model {folder name emf bins steps} {
+    variable settle_steps
+    set output [file join $folder $name.dat]
+    set arguments [list +emf=$emf +bins=[lindex $bins 0] +from=$settle_steps \
+                       +to=[expr {$settle_steps + $steps}] +out=$output]
+    if {[llength $bins] > 1} {
+        lappend arguments +bins2=[lindex $bins 1]
+    }
+    timed model_$name $folder [file join $folder $name.log] [list vvp -n [file join $folder model_tb.vvp] {*}$arguments]
+    return $output
+}
+
+# ------------------------------------------------------------------------
+# Main
+# ------------------------------------------------------------------------
+
+proc bench::main {} {
+    variable root
+    variable cpu
+    variable gain_emfs
+    variable two_tone_emfs
+    set dir [env SIGNOFF_DIR]
+    set vdd [env SIGNOFF_VDD]
+    env SIGNOFF_HEADER
+    env SIGNOFF_NETLIST
+
+    # Mute and trim step from their own benches
+    foreach bench {lna_mute dac_transfer} {
+        file mkdir [file join $dir $bench]
+        from_bench [file join $root benches $bench.spice] [file join $dir $bench run.sp]
+        simulate $bench [file join $dir $bench run.sp]
+    }
+    set mute_db [first [post lna_mute lna_mute [file join $dir lna_mute]] mute_db]
+    set step_mv [first [post dac_transfer dac_transfer [file join $dir dac_transfer]] step_mv]
+    figure mute_db $mute_db
+    figure dac_step_mv $step_mv
+
+    # Block fits, the cheaper first, so a fit that fails stops the bench
+    # before the chain run
+    foreach {part title} {lna_fit "Fatrix model fit, LNA two-tone level steps"
+                          mixer_fit "Fatrix model fit, mixer two-tone level steps"} {
+        file mkdir [file join $dir $part]
+        from_fragment $title [file join $root model $part.spice] [file join $dir $part run.sp]
+        simulate $part [file join $dir $part run.sp]
+    }
+    set lna_levels [fit::lna_levels [file join $dir lna_fit]]
+    set mixer_levels [fit::mixer_levels [file join $dir mixer_fit]]
+    level_figures lna $lna_levels
+    level_figures mixer $mixer_levels
+    set lna [fit::cubic $lna_levels]
+    figure lna_gain_db [expr {20.0 * log10([dict get $lna gain])}]
+    figure lna_a3 [dict get $lna a3]
+    figure lna_iip3_dbm [measure::dbm [dict get $lna iip3_v]]
+    figure lna_fit_level_dbm [dict get $lna level_dbm]
+    set mixer [fit::mixer $mixer_levels]
+    figure mixer_gain_db [expr {20.0 * log10([dict get $mixer gain])}]
+    figure mixer_a3 [dict get $mixer a3]
+    figure mixer_iip3_dbm [measure::dbm [dict get $mixer iip3_v]]
+    figure mixer_pole_mhz [expr {[dict get $mixer pole_hz] * 1e-6}]
+    figure mixer_fit_level_dbm [dict get $mixer level_dbm]
+
+    # Transistor chain
+    file mkdir [file join $dir chain]
+    from_fragment "Fatrix model check, receiver at -40 then -20 dBm" \
+        [file join $root model chain_steps.spice] [file join $dir chain run.sp]
+    simulate chain [file join $dir chain run.sp]
+    source [file join $root scripts post.tcl]
+    set chain [fit::chain [file join $dir chain] [post::operating_currents [file join $dir chain]] $vdd]
+
+    set parameters [fit::parameters $lna $mixer $chain $mute_db $step_mv]
+    fit::write_params [file join $dir fit.params] $parameters
+    figure offset_i_mv [expr {[dict get $parameters OFFSET_I_V] * 1e3}]
+    figure offset_q_mv [expr {[dict get $parameters OFFSET_Q_V] * 1e3}]
+
+    # Model runs
+    set model [file join $dir model]
+    file mkdir $model
+    compile_model $model $parameters
+    set step [expr {[dict get $parameters STEP_PS] * 1e-12}]
+    set model_gains {}
+    foreach emf $gain_emfs name {gain_40 gain_20} {
+        set path [run_model $model $name $emf 4 [expr {2181 * 64 / 2}]]
+        dict set model_gains $name [fit::model_gain $path $emf 4 $step]
+    }
+    set levels {}
+    foreach emf $two_tone_emfs index {1 2 3} {
+        set path [run_model $model two_tone_$index $emf {3 5} [expr {2181 * 64}]]
+        lappend levels [fit::model_two_tone $path $emf $step]
+    }
+    set intercept [measure::intercept $levels]
+
+    # Figures
+    set errors {}
+    foreach name {gain_40 gain_20} level {low high} {
+        foreach model_db [dict get $model_gains $name] chain_db [dict get $chain gains $level] {
+            lappend errors [expr {abs($model_db - $chain_db)}]
+        }
+    }
+    figure iip3_dbm [dict get $intercept iip3_dbm]
+    figure cg_error_db [tcl::mathfunc::max {*}$errors]
+    foreach name {40 20} level {low high} {
+        foreach value [dict get $model_gains gain_$name] {
+            figure cg_model_${name}_db $value
+        }
+        foreach value [dict get $chain gains $level] {
+            figure cg_chain_${name}_db $value
+        }
+    }
+    foreach level [dict get $intercept levels] {
+        figure model_pin_dbm [dict get $level pin_dbm]
+        figure model_level_iip3_dbm [dict get $level iip3_dbm]
+    }
+    report_cpu
+}
+
+proc bench::level_figures {block levels} {
+    foreach row [fit::level_figures $levels] {
+        dict for {name value} $row {
+            figure ${block}_level_$name $value
+        }
+    }
+}
+
+proc bench::report_cpu {} {
+    variable cpu
+    set model 0.0
+    set total 0.0
+    dict for {part seconds} $cpu {
+        set total [expr {$total + $seconds}]
+        if {[string match model_* $part]} {
+            set model [expr {$model + $seconds}]
+        } else {
+            figure cpu_${part}_s $seconds
+        }
+    }
+    figure cpu_model_s $model
+    figure cpu_total_s $total
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {[catch {bench::main} message]} {
+        bench::report_cpu
+        puts stderr "model_bench.tcl: $message"
+        exit 1
+    }
+}
