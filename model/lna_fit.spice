@@ -10,11 +10,14 @@
 .param t_gap    = 30n
 .param t_window = 0.5u
 
-* EMF peak of each tone; -42, -39, -36 and -33 dBm available a tone
-.param level1 = 5.02m
-.param level2 = 7.10m
-.param level3 = 10.02m
-.param level4 = 14.16m
+* EMF peak of each tone; -33, -36, -39 and -42 dBm available a tone.
+* The levels fall, so the smallest products are read furthest from the
+* .op: with the lowest level first, the settling still held its floor
+* within 12 dB of the products at ff_cold.
+.param level1 = 14.16m
+.param level2 = 10.02m
+.param level3 = 7.10m
+.param level4 = 5.02m
 
 VDD     vdd   0  {vdd}
 Vmute   mute  0  dc 0

@@ -11,11 +11,12 @@
 .param t_gap    = 50n
 .param t_window = 0.5u
 
-* EMF peak of each tone at the four levels, 3 dB apart
-.param level1 = 5.65m
-.param level2 = 7.98m
-.param level3 = 11.27m
-.param level4 = 15.92m
+* EMF peak of each tone at the four levels, 3 dB apart and falling, as
+* in lna_fit
+.param level1 = 15.92m
+.param level2 = 11.27m
+.param level3 = 7.98m
+.param level4 = 5.65m
 
 VDD   vdd  0  {vdd}
 Xlo   lo_ip lo_in lo_qp lo_qn 0 lo_quadrature
