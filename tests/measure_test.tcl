@@ -10,6 +10,10 @@ set here [file dirname [file normalize [info script]]]
 source [file join $here .. scripts measure.tcl]
 source [file join $here .. scripts post.tcl]
 source [file join $here .. scripts samples.tcl]
+source [file join $here .. scripts chain_noise.tcl]
+source [file join $here .. flow run.tcl]
+
+source [file join $here .. model logic_sim.tcl]
 
 set passed 0
 set failed 0
@@ -138,6 +142,26 @@ near nf.worst_last {measure::nf_db [list $source_density [expr {$source_density 
 near nf.worst_first {measure::nf_db [list [expr {$source_density * sqrt(3)}] $source_density]} 6.0206 1e-3
 fails nf.zero_density {measure::nf_db {0}} "not positive"
 fails nf.empty {measure::nf_db {}} "no noise"
+
+# Chain estimate, with s the source's 4kTR. The lower sideband has a tank
+# gain of 2 and the LNA adds s, the upper a gain of 1 and s/4, so
+# N_source = 45 s, N_lna = 38.25 s and N_mix = 22.5 s at CG = 3:
+# F = 2.35. One sideband alone would give 5.74 dB, twice the CG 2.96 dB.
+
+set root_source $source_density
+set chain_tank [list [expr {2 * $root_source}] [expr {0.5 * $root_source}]]
+set chain_input [list $root_source [expr {0.5 * $root_source}]]
+set chain_bb [expr {sqrt(22.5) * $root_source}]
+near chain_nf.both_sidebands {dict get [measure::chain_noise_figure 3 $chain_tank $chain_input $chain_bb] nf_db} 3.7107 1e-3
+near chain_nf.sidebands_swapped {
+    dict get [measure::chain_noise_figure 3 [lreverse $chain_tank] [lreverse $chain_input] $chain_bb] nf_db
+} 3.7107 1e-3
+near chain_nf.lna_part {dict get [measure::chain_noise_figure 3 $chain_tank $chain_input $chain_bb] lna_part_db} 2.6717 1e-3
+near chain_nf.mixer_part {dict get [measure::chain_noise_figure 3 $chain_tank $chain_input $chain_bb] mixer_part_db} 1.7609 1e-3
+near chain_nf.double_gain {dict get [measure::chain_noise_figure 6 $chain_tank $chain_input $chain_bb] nf_db} 2.9557 1e-3
+fails chain_nf.uneven_lists {measure::chain_noise_figure 3 $chain_tank [lrange $chain_input 0 0] $chain_bb} "one tank and one input"
+fails chain_nf.zero_gain {measure::chain_noise_figure 0 $chain_tank $chain_input $chain_bb} "not a positive"
+fails chain_nf.garbled {measure::chain_noise_figure 3 $chain_tank [list $root_source x1] $chain_bb} "not a positive"
 
 # ------------------------------------------------------------------------
 # Two-tone intercept
@@ -873,6 +897,124 @@ fit::write_params $scratch/fit.params $parameters
 near params.round_trip {dict get [fit::read_parameters $scratch/fit.params] LNA_A3} -2.0 0
 fails params.garbled {fit::read_parameters [write_file $scratch/bad.params "LNA_GAIN 4.5\nLNA_A3 minus\n"]} "not a parameter"
 fails params.missing {fit::read_parameters $scratch/none.params} missing
+
+# ------------------------------------------------------------------------
+# Flow reports
+# ------------------------------------------------------------------------
+# Reports of one run of the flow. Slow: setup 68.763 and 8.876 ns, hold
+# 0.464 and 0.346 ns. Fast: setup 9.476 ns, hold 0.086 ns. The violated
+# copy of the slow report has -1.250 ns of setup in its first path group
+# and -0.020 ns of hold in its second. The route log counts 90, 7, 1 and
+# then 0 violations.
+
+set cases [file join $here cases]
+set slow [flow::read_file $cases/logic_flow_slow.rpt]
+set fast [flow::read_file $cases/logic_flow_fast.rpt]
+set violated [flow::read_file $cases/logic_flow_violated.rpt]
+set route [flow::read_file $cases/logic_flow_route.log]
+
+near flow.slow_setup {dict get [flow::corner_slack $slow slow] setup} 8.876 0
+near flow.slow_hold {dict get [flow::corner_slack $slow slow] hold} 0.346 0
+near flow.fast_hold {dict get [flow::corner_slack $fast fast] hold} 0.086 0
+near flow.worst_setup {dict get [flow::worst_slack [list slow $slow fast $fast]] setup} 8.876 0
+near flow.worst_setup_reversed {dict get [flow::worst_slack [list fast $fast slow $slow]] setup} 8.876 0
+near flow.worst_hold {dict get [flow::worst_slack [list slow $slow fast $fast]] hold} 0.086 0
+near flow.worst_hold_reversed {dict get [flow::worst_slack [list fast $fast slow $slow]] hold} 0.086 0
+near flow.violated_setup {dict get [flow::corner_slack $violated slow] setup} -1.25 0
+near flow.violated_hold {dict get [flow::corner_slack $violated slow] hold} -0.02 0
+near flow.violated_worst_hold {dict get [flow::worst_slack [list fast $fast slow $violated]] hold} -0.02 0
+
+# A slack that rounds to zero and is marked violated stays negative.
+near flow.violated_zero {
+    dict get [flow::corner_slack [string map {"0.346   slack (MET)" "-0.000   slack (VIOLATED)"} $slow] slow] hold
+} -0.001 0
+
+set hold_start [string first "== hold" $slow]
+fails flow.missing_hold {flow::corner_slack [string range $slow 0 [expr {$hold_start - 1}]] slow} "no 'hold' section"
+fails flow.missing_end {flow::corner_slack [string map {"== end" ""} $slow] slow} "no 'end' section"
+fails flow.other_corner {flow::corner_slack $slow fast} "written for corner 'slow'"
+fails flow.garbled_slack {flow::corner_slack [string map {"8.876   slack" "8.87x   slack"} $slow] slow} "unreadable slack"
+fails flow.wrong_verdict {flow::corner_slack [string map {"8.876   slack (MET)" "8.876   slack (VIOLATED)"} $slow] slow} "marked VIOLATED"
+fails flow.no_paths {flow::corner_slack [regsub {== setup\n.*?== hold} $slow "== setup\nNo paths found.\n== hold"] slow} "no paths"
+fails flow.empty_section {flow::corner_slack [regsub {(== hold\n).*?(== end)} $slow {\1\2}] slow} "no slack line"
+fails flow.unconstrained {
+    flow::corner_slack [string map {"== checks\n" "== checks\nThere is 1 input port missing set_input_delay.\n"} $slow] slow
+} "check_setup found"
+fails flow.warning {flow::corner_slack "\[WARNING STA-0337\] port 'cmp' not found.\n$slow" slow} "reported"
+fails flow.no_reports {flow::worst_slack {}} "no timing report"
+
+near flow.route_final {flow::route_violations $route} 0 0
+near flow.route_final_three {flow::route_violations [string map {"Number of violations = 0." "Number of violations = 3."} $route]} 3 0
+near flow.route_rerun {
+    flow::route_violations "$route\[INFO DRT-0199\]   Number of violations = 2.\n\[INFO DRT-0198\] Complete detail routing.\n"
+} 2 0
+fails flow.route_rerun_cut {flow::route_violations "$route\[INFO DRT-0199\]   Number of violations = 2.\n"} "did not complete"
+fails flow.route_incomplete {flow::route_violations [string map {"Complete detail routing" ""} $route]} "did not complete"
+fails flow.route_garbled {flow::route_violations [string map {"Number of violations = 0." "Number of violations = none."} $route]} "unreadable"
+fails flow.route_empty {flow::route_violations ""} "no violation count"
+
+set timing_files [list slow $cases/logic_flow_slow.rpt fast $cases/logic_flow_fast.rpt]
+near flow.figures_hold {dict get [flow::figures $cases/logic_flow_route.log $timing_files] hold_slack_ns} 0.086 0
+near flow.figures_route {dict get [flow::figures $cases/logic_flow_route.log $timing_files] route_violations} 0 0
+fails flow.figures_no_route_log {flow::figures $scratch/none.log $timing_files} "missing file"
+fails flow.figures_no_report {flow::figures $cases/logic_flow_route.log [list slow $scratch/none.rpt]} "missing file"
+
+# ------------------------------------------------------------------------
+# Logic simulation logs
+# ------------------------------------------------------------------------
+# Three failed runs and a failed check give 3 failures, the sense of each
+# verdict word. Two unknown outputs of eight give unknown_outputs = 2.
+
+proc logic_log {name} {
+    global here
+    set handle [open [file join $here cases $name.log]]
+    set text [read $handle]
+    close $handle
+    return $text
+}
+
+near logic.bench_counts {logic_sim::read_bench [logic_log logic_bench_counts]} 3 0
+near logic.bench_clean {logic_sim::read_bench [logic_log logic_bench_clean]} 0 0
+fails logic.bench_missing_summary {logic_sim::read_bench [logic_log logic_bench_missing_summary]} "no 'failures' summary"
+fails logic.bench_garbled {logic_sim::read_bench [logic_log logic_bench_garbled]} "unparsed line"
+fails logic.bench_short {logic_sim::read_bench [logic_log logic_bench_short]} "printed 2 of 3"
+fails logic.bench_miscount {logic_sim::read_bench [logic_log logic_bench_miscount]} "lines show 1"
+fails logic.bench_time_out {logic_sim::read_bench [logic_log logic_bench_time_out]} "timed out"
+fails logic.bench_empty {logic_sim::read_bench ""} "summary"
+near logic.reset_counts {logic_sim::read_reset [logic_log logic_reset_counts]} 2 0
+fails logic.reset_missing {logic_sim::read_reset [logic_log logic_reset_missing]} "no 'unknown_outputs' summary"
+fails logic.reset_garbled {logic_sim::read_reset [logic_log logic_reset_garbled]} "unparsed line"
+fails logic.reset_empty {logic_sim::read_reset ""} "summary"
+file mkdir [file join $scratch logic]
+fails logic.missing_source {
+    logic_sim::simulate [file join $scratch logic] calib_tb model/absent_tb.sv
+} "compiling calib_tb failed"
+
+# ------------------------------------------------------------------------
+# Chain noise decks
+# ------------------------------------------------------------------------
+# A divider that runs cleanly, one that ngspice rejects, and one whose
+# .control fails after the netlist was read. Relative includes are taken
+# from the deck's folder.
+
+set noise_folder [file join $scratch chain_noise]
+file mkdir $noise_folder
+set noise_header [write_file $noise_folder/header.spice ".param vdd=1.2\n"]
+set noise_cells [write_file $noise_folder/cells.spice "* no cells\n"]
+write_file $noise_folder/decks/divider.inc "R2 mid 0 1k\n"
+set clean_deck [write_file $noise_folder/decks/clean.spice \
+    "Divider\n.include divider.inc\nV1 top 0 {vdd}\nR1 top mid 1k\n.control\nset wr_singlescale\nset wr_vecnames\nop\nwrdata mid.dat v(mid)\n.endc\n.end\n"]
+set rejected_deck [write_file $noise_folder/decks/rejected.spice \
+    "Rejected\nV1 top 0 1\nQ1 top mid 0 no_such_model\n.control\nop\n.endc\n.end\n"]
+set control_deck [write_file $noise_folder/decks/control.spice \
+    "Control\nV1 top 0 1\nR1 top 0 1k\n.control\nop\nlet x = no_such_vector\n.endc\n.end\n"]
+near chain_noise.clean_deck {
+    chain_noise::simulate $clean_deck $noise_folder $noise_header $noise_cells
+    lindex [measure::column [measure::read_table $noise_folder/mid.dat] v(mid)] 0
+} 0.6 1e-6
+fails chain_noise.rejected_deck {chain_noise::simulate $rejected_deck $noise_folder $noise_header $noise_cells} "ngspice failed"
+fails chain_noise.control_error {chain_noise::simulate $control_deck $noise_folder $noise_header $noise_cells} "ngspice failed"
+fails chain_noise.missing_deck {chain_noise::simulate $noise_folder/decks/none.spice $noise_folder $noise_header $noise_cells} "missing"
 
 # ------------------------------------------------------------------------
 # Bench cases
