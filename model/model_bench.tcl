@@ -198,29 +198,31 @@ proc bench::main {} {
     figure mute_db $mute_db
     figure dac_step_mv $step_mv
 
-    # Block fits, the cheaper first, so a fit that fails stops the bench
-    # before the chain run
-    foreach {part title} {lna_fit "Fatrix model fit, LNA two-tone level steps"
-                          mixer_fit "Fatrix model fit, mixer two-tone level steps"} {
+    # Block fits, the mixer's first: it is the cheaper run and the one
+    # whose fit fails on the present mixer, so the bench stops early
+    foreach {part title} {mixer_fit "Fatrix model fit, mixer two-tone level steps"
+                          lna_fit "Fatrix model fit, LNA two-tone level steps"} {
         file mkdir [file join $dir $part]
         from_fragment $title [file join $root model $part.spice] [file join $dir $part run.sp]
         simulate $part [file join $dir $part run.sp]
+        if {$part eq "mixer_fit"} {
+            set mixer_levels [fit::mixer_levels [file join $dir mixer_fit]]
+            level_figures mixer $mixer_levels
+            set mixer [fit::mixer $mixer_levels]
+            figure mixer_gain_db [expr {20.0 * log10([dict get $mixer gain])}]
+            figure mixer_a3 [dict get $mixer a3]
+            figure mixer_iip3_dbm [measure::dbm [dict get $mixer iip3_v]]
+            figure mixer_pole_mhz [expr {[dict get $mixer pole_hz] * 1e-6}]
+            figure mixer_fit_level_dbm [dict get $mixer level_dbm]
+        }
     }
     set lna_levels [fit::lna_levels [file join $dir lna_fit]]
-    set mixer_levels [fit::mixer_levels [file join $dir mixer_fit]]
     level_figures lna $lna_levels
-    level_figures mixer $mixer_levels
     set lna [fit::cubic $lna_levels]
     figure lna_gain_db [expr {20.0 * log10([dict get $lna gain])}]
     figure lna_a3 [dict get $lna a3]
     figure lna_iip3_dbm [measure::dbm [dict get $lna iip3_v]]
     figure lna_fit_level_dbm [dict get $lna level_dbm]
-    set mixer [fit::mixer $mixer_levels]
-    figure mixer_gain_db [expr {20.0 * log10([dict get $mixer gain])}]
-    figure mixer_a3 [dict get $mixer a3]
-    figure mixer_iip3_dbm [measure::dbm [dict get $mixer iip3_v]]
-    figure mixer_pole_mhz [expr {[dict get $mixer pole_hz] * 1e-6}]
-    figure mixer_fit_level_dbm [dict get $mixer level_dbm]
 
     # Transistor chain
     file mkdir [file join $dir chain]
