@@ -101,15 +101,22 @@ logic-flow:
 # The runs behind the datasheet's plots, then the plots themselves. The
 # PNG files are committed; the runs stay in build/datasheet.
 
-DATASHEET_PLOTS := doc/datasheet_rf.png doc/datasheet_dac.png doc/datasheet_calib.png
+# The linearity plot also reads the chain's two-tone run (make chain-iip3).
+# The model bench stops at its mixer fit on the present mixer (see
+# signoff/pending) after it has printed the mixer's levels, which the plot
+# reads, so its exit status is ignored here.
+
+DATASHEET_PLOTS := doc/datasheet_rf.png doc/datasheet_dac.png doc/datasheet_calib.png doc/datasheet_linearity.png
 
 datasheet: all
 	signoff sim benches/datasheet.toml datasheet_rf --corner tt --at lbond=1.8e-9,2.3e-9,2.8e-9 --out build/datasheet/rf
 	signoff sim signoff/fatrix.toml dac_transfer --corner $(CORNERS) --samples 0 -j 4 --out build/datasheet/dac
 	signoff sim signoff/fatrix.toml calib --corner tt --samples 0 --out build/datasheet/calib
+	-signoff sim signoff/fatrix.toml model --corner $(CORNERS) -j 2 --out build/datasheet/model
 	gnuplot -e "runs='build/datasheet/rf/spec/datasheet_rf'" doc/plots/rf.gp
 	gnuplot -e "runs='build/datasheet/dac/spec/dac_transfer'" doc/plots/dac.gp
 	gnuplot -e "run='build/datasheet/calib/spec/calib/tt'" doc/plots/calib.gp
+	gnuplot -e "chain='build/records/chain_iip3/spec/chain_iip3'; blocks='build/datasheet/model/spec/model'" doc/plots/linearity.gp
 
 # ------------------------------------------------------------------------
 # Drawn core

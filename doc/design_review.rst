@@ -56,7 +56,9 @@ test or run that covers it.
      - make iip3 (mixer power sweep at ss_cold and ff_cold, outside CI),
        recorded in Fatrix recorded runs, section 1: -5.4 to -2.9 dBm at
        ss_cold, about -18 to -16 dBm referred to the chain input, so the
-       fix is not enough yet. The chain row waits for the model.
+       fix is not enough yet. chain_iip3 (bench model) has no figure,
+       because the mixer fit finds no level pair that grows 3 dB per dB
+       (signoff/pending).
    * - 3
      - A matched shunt-feedback stage has T below 1 at resonance (0.74
        for 275 and 64 ohm), so a phase margin at a crossing does not
@@ -105,7 +107,12 @@ test or run that covers it.
      - serious
      - The model is compared at -40 and -20 dBm, a3 comes from power
        sweeps at reltol 1e-5, and a fit that is not compressive fails.
-     - Waits for the model (listed in signoff/pending)
+     - model_agreement (bench model): the fit fails on a mixer that is
+       not compressive or not cubic over a 6 dB step (tests in
+       tests/measure_test.tcl); on the present mixer it fails, so the row
+       has no figure (signoff/pending). The mixer slip is written
+       (tests/faults/mixer_degeneration_shorted.patch) but not listed
+       while the clean row has no figure.
    * - 8
      - CI time is over budget: about 350 PSP devices and 64 steps per LO
        period give 39 minutes on 8 cores.
@@ -170,7 +177,9 @@ follows.
      - The drawn LNA will be extracted with resistance on the tank,
        source, gate and supply nets, and that netlist used in receive,
        input_match and lna_noise.
-     - Not built yet (layout, signoff/pending)
+     - input_match in signoff/lna.toml on the RC-extracted LNA, and every
+       bench of the receiver on the extracted LNA with its fingers merged
+       and its wiring resistance kept
    * - 4
      - The stability figure alone reports 60 degrees for the inverted
        resonance T = -4/(1 + jx), which encircles -1.
@@ -216,8 +225,10 @@ each.
        at -32 and -26 dBm a tone, with no pair of levels that meets the
        IIP3 definition, so the mixer budget is not met (signoff/pending,
        mixer_iip3_budget); make lna_iip3 (section 6): +2.66 dBm at
-       ss_cold and more elsewhere; make chain-iip3 (section 8), whose runs
-       did not end; chain_iip3 from the model, which waits
+       ss_cold and more elsewhere; make chain-iip3 (section 8): -15.8 to
+       -8.6 dBm at single levels, no level pair meets the definition, so
+       the -10 dBm is not shown; chain_iip3 from the model has no figure
+       (signoff/pending)
    * - 10
      - The offset before trim was read from 15 to 40 ns after the
        operating point, while the outputs still settle from about
@@ -259,9 +270,12 @@ each.
        the IF capacitors short at 2.2 GHz, so its 12 to 16 dB is no
        figure of the chain.
      - moderate
-     - The estimate from the LNA's RF output noise folded through the
-       measured conversion gain, plus the mixer's own baseband noise with
-       the LO frozen, is not built yet.
+     - The estimate from the LNA's RF output noise at both sidebands,
+       plus the mixer's own baseband noise with the LO frozen, both
+       referred through a conversion gain measured with the LO running
+       (bench chain_noise). It reads 22.1 to 25.0 dB, dominated by the
+       mixer's gate feed resistors, whose 4 MHz noise the running LO
+       moves away from baseband.
      - chain_noise_figure (stretch), listed in signoff/pending
    * - 14
      - Degeneration alone would have targeted the wrong nonlinearity: the

@@ -31,8 +31,8 @@ The datasheet (doc/datasheet.rst) gives the functions, the trim procedure and th
 | Bias start-up | at most 5 us | 1.14 us (1 us ramp) | 2.2 us (ff_cold, 100 us ramp) | startup, signoff sim |
 | Residual offset after trim | at most 8 mV | 1.87 mV | 2.09 mV (ss_hot) | extracted LNA, calib at tt and ss_hot without mismatch, signoff sim; SPREAD_ROW |
 | Calibration cycles | at most 8 | 7 | 7 in every run | calib, as above |
-| Chain IIP3 (model) | at least -12 dBm | MODEL_ROW |
-| Model agreement | at most 1 dB | AGREE_ROW |
+| Chain IIP3 (model) | at least -12 dBm | no figure: the model bench stops at its mixer fit | every corner | model, signoff sim at four corners; not met (signoff/pending) |
+| Model agreement | at most 1 dB | no figure, as above | every corner | model; in a one-off run at tt the transistor chain read 20.87 and 19.55 dB at -40 and -20 dBm |
 | Logic bench (calib_fsm around the model) | 0 failures | 0 | (no corner) | logic_sim, 59 runs of 58 cases in Icarus, signoff sim |
 | Outputs unknown after reset | 0 | 0 | (no corner) | logic_sim, Icarus, signoff sim |
 | Routing violations | 0 | 0 | (no corner) | logic_flow, stock OpenROAD flow on sg13g2_stdcell, signoff sim |
@@ -48,11 +48,26 @@ The datasheet (doc/datasheet.rst) gives the functions, the trim procedure and th
 
 The receiver's benches read the mixer from its schematic, which holds no estimate of the about 160 fF of wiring and device coupling on each switching node of the drawn mixer, so they read 3 to 3.6 dB more conversion gain than the extracted mixer (Fatrix design failures, section 5). With both cells extracted, the whole-receiver benches ran more than three times as long, which the CI run cannot afford (signoff/pending, mixer_in_receiver_benches).
 
-The chain's linearity is not met. The mixer's R_S was lowered from 360 to 150 ohm to bring the extracted mixer's gain into its row, and the mixer then reaches only about -1.7 dBm at its rf pin at tt, against its +5 dBm budget. The chain's two-tone run on transistors at ss_cold and ff_cold gives -15.8 to -8.6 dBm at single levels, with products that grow 2 and 4 dB per dB, so no level pair meets the IIP3 definition (Fatrix recorded runs, section 8). MODEL_SENTENCE The way out is more pair current with a larger R_S, which keeps the gain and raises the overdrive and the loop gain of the degeneration, within the 23 mW supply limit (17.58 mW now); it needs the mixer redrawn.
+The chain's linearity is not met. The mixer's R_S was lowered from 360 to 150 ohm to bring the extracted mixer's gain into its row, and the mixer then reaches only about -1.7 dBm at its rf pin at tt, against its +5 dBm budget. The chain's two-tone run on transistors at ss_cold and ff_cold gives -15.8 to -8.6 dBm at single levels, with products that grow 2 and 4 dB per dB, so no level pair meets the IIP3 definition (Fatrix recorded runs, section 8). The model bench therefore finds no level pair from which to fit the mixer's third-order term, and it stops before it can print the model's IIP3 or its agreement with the transistors. The way out is more pair current with a larger R_S, which keeps the gain and raises the overdrive and the loop gain of the degeneration, within the 23 mW supply limit (17.58 mW now); it needs the mixer redrawn.
 
 The conversion gain keeps 0.30 dB above its lower limit at ss_hot on the extracted mixer, short of the 1 dB margin that the linearized mixer was to keep. These, and every other open item, are listed in signoff/pending with their reasons.
 
-CI_PARAGRAPH
+The CI run (`bash .ci/run`) builds both cells, runs the measurement tests, then `signoff run` on the three configurations side by side. CI_TIME The CPU time of each bench's run is listed below, from the runs named in the table above, each on one core of a machine with 5 to 9 runs on 8 cores.
+
+| Bench | Runs in CI | CPU time a run |
+|---|---|---|
+| receive | 4 | 13.8 min at tt |
+| calib | 20 (five mismatch samples a corner) | 8.2 min at tt, 8.9 min at ss_hot |
+| calib_tone, calib_span_high, calib_span_low | 1, 2, 2 | about 9 min each |
+| chain_gain (receiver, mixer's schematic) | 4 | 4.3 min at tt |
+| chain_gain (mixer's configuration, extracted mixer) | 4 | not timed on the present layout; over 28 min in the CI run of the previous layout |
+| model | 4 | about 12 min up to its mixer fit, where it stops (30 min with the LNA run first, 37 min with the chain run if the fit held) |
+| chain_noise | 4 | 1.2 to 1.3 min |
+| dac_transfer | 4, and 5 mismatch samples | 0.6 min |
+| startup | 4 | about 1 min |
+| input_match, lna_noise, lna_loop, lna_mute, mixer_bias, mixer_cm_loop | 12 or 4 each | a few seconds each |
+| logic_sim | 1 | 0.3 min |
+| logic_flow | 1 | 1.1 min (two threads for the flow) |
 
 ## 2 Layout
 
