@@ -950,3 +950,66 @@ Reading of the run:
 - The supply power reaches 26.1 mW at ss_bcs_hot_high, because the
   constant-gm bias raises every current as the bcs resistors fall. The
   supply row holds at tt only.
+
+10 Model bench
+==============
+
+Run: ``make model``, the command bench model at the four corners
+(model/model_bench.tcl). Each corner runs the mute and trim step from
+their own benches, the mixer's and the LNA's two-tone runs at reltol 1e-5
+(four levels 3 dB apart in one transient, 0.5 us windows, a step held at
+T_LO/64), the fits of model/fit.tcl, the transistor chain at -40 and then
+-20 dBm in one run, and the fitted model (model/fatrix_model.sv) in
+Icarus. The runs below were made with the LNA's run first, on the
+extracted LNA and the mixer's schematic (R_S 150 ohm). The bench now runs
+the mixer first, because its fit is the one that fails.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - LNA gain, IIP3 at its input
+     - Mixer gain; single-level IIP3 at the rf pin, -35 to -26 dBm
+     - Product growth over the two 6 dB steps
+     - CPU to the mixer fit
+   * - tt
+     - 12.20 dB, +5.97 dBm
+     - 7.32 dB; -1.9 to +2.1 dBm
+     - 9.5 and 21.4 dB
+     - 30.2 min
+   * - ss_cold
+     - 11.47 dB, +7.13 dBm
+     - 6.94 dB; -4.5 to +3.8 dBm
+     - 8.6 and 5.3 dB
+     - 25.4 min
+   * - ss_hot
+     - 12.16 dB, +4.50 dBm
+     - 5.67 dB; -1.4 to +2.6 dBm
+     - 18.5 (19.9 dB above the floor) and 23.8 dB
+     - 25.2 min
+   * - ff_cold
+     - 12.02 dB, +7.07 dBm
+     - 8.37 dB; -4.4 to -0.2 dBm
+     - 9.5 and 19.8 dB
+     - 30.0 min
+
+The LNA's fit holds at every corner and meets its 0 dBm budget. The
+mixer's fails at every corner: no 6 dB step grows 18 +/- 0.5 dB, and at tt
+the phase of the product shows an expanding mixer up to -29 dBm and a
+compressive one at -26 dBm. The bench therefore stops before the chain
+run and prints neither model.iip3_dbm nor model.cg_error_db.
+
+Two one-off runs at tt, not kept as benches, are recorded for the next
+try. The chain run alone read 20.87 dB at -40 dBm and 19.55 dB at
+-20 dBm (11.6 CPU minutes, 16% over the bench's budget of 10 minutes a
+corner). With the mixer's a3 taken from its -26 dBm level, which is no
+valid fit, the model read 20.88 and 18.07 dB (1.47 dB apart at -20 dBm)
+and a chain IIP3 of -14.7 dBm, against -15.8 to -8.6 dBm at single levels
+in the transistor chain run of section 8. A mixer run with the tones
+2 MHz apart and 1 us windows was compressive at both levels, but its
+larger product grew 14.8 dB for 6 dB.
+
+The mixer slip (R_S drawn 100 times wide, about 1.5 ohm,
+tests/faults/mixer_degeneration_shorted.patch) raised the mixer's gain by
+3.9 dB and its IM3 at -35 dBm from -67 to -62 dBc at tt, and its fit
+failed too (22.8 and 26.2 dB a 6 dB step).
