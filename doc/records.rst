@@ -320,79 +320,43 @@ run at ss_hot with the same sample, and each sample's seed is its number
 at every corner. A ``reset`` restores the corner's temperature, so the
 deck uses none after the change.
 
-The target was proved on two samples (``make drift JOBS=2
-DRIFT_SAMPLES=2``, 11 minutes on two cores, about 11 CPU-minutes a
-sample). The full run of five samples has not been made. The two samples
-ran on the first cut's mixer, and the deck has not been run since on the
-current design. The figures of the two samples are listed below, I then
-Q. The drift is the residual at
-ss_hot less the residual at ss_cold, with its sign.
+The run was made on the present design: the receiver's configuration,
+with the drawn LNA extracted and merged, the mixer with R_S of 150 ohm
+and the other blocks from their schematics, 30 samples of mismatch draw
+7, five runs side by side (about 9 CPU minutes a sample). Every sample
+met both rows. The summary of ``scripts/samples.tcl`` is given in the
+table below, with the sample sigma (n - 1).
 
 .. list-table::
    :header-rows: 1
 
-   * - Sample
-     - Offset before trim (ss_cold)
-     - Codes
-     - Residual at ss_cold
-     - Residual at ss_hot
-     - Drift
-   * - 1
-     - 3.66, 1.31 mV
-     - 15, 16
-     - 0.50, 1.33 mV
-     - 0.49, 1.56 mV
-     - -0.01, +0.23 mV
-   * - 2
-     - 1.52, -1.04 mV
-     - 15, 16
-     - 1.85, 1.04 mV
-     - 2.54, 0.26 mV
-     - -0.69, +1.30 mV
-
-The largest residual at ss_hot, 2.54 mV, is within a third of the 8 mV
-limit. The trim step grows from 3.06 mV at ss_cold to 4.64 mV at ss_hot
-(bench dac_transfer, no mismatch), so a residual that tracks I R_L grows
-about 1.5 times.
-
-5 Calibration spread at ss_hot
-==============================
-
-Run: ``make spread``, the calib bench at ss_hot with 30 mismatch samples
-(``SPREAD_SAMPLES``), then ``scripts/samples.tcl``, which prints the
-residual, offset before trim and final codes of every sample, and the
-mean and sample sigma (n - 1) of each figure over the samples. The
-offset before trim is read at code 10000 with search low, from 60 ns to
-reset release at 90 ns.
-
-The target was proved on two samples (``make spread JOBS=2
-SPREAD_SAMPLES=2``, 8.4 minutes on two cores, about 8.3 CPU-minutes a
-sample). The full run of 30 samples has not been made: a start on the
-linearized mixer was stopped after 27 CPU minutes, before its first three
-samples ended, to leave the cores to the CI run. The two samples below
-ran on the first cut's mixer, I then Q.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Sample
-     - Offset before trim
-     - Codes
-     - Residual
-     - Cycles
-   * - 1
-     - 2.63, 2.03 mV
-     - 15, 16
-     - 1.60, 2.04 mV
+   * - Figure
+     - Mean
+     - Sigma
+     - Largest magnitude
+   * - Residual after trim, I and Q (60 values)
+     - 1.07 mV
+     - 0.80 mV
+     - 2.91 mV (sample 19, I)
+   * - Offset before trim, I
+     - 0.50 mV
+     - 3.79 mV
+     - 8.75 mV (sample 24)
+   * - Offset before trim, Q
+     - 2.71 mV
+     - 3.00 mV
+     - 8.33 mV (sample 3)
+   * - Calibration cycles
      - 7
-   * - 2
-     - -0.81, -0.77 mV
-     - 16, 16
-     - 0.78, 0.76 mV
+     - 0
      - 7
 
-Two samples give no useful sigma. The 30-sample run is needed for the
-mean and sigma of the offset before trim.
+The final codes ran from 14 to 18 on both channels. The largest residual
+is 2.91 mV against the 8 mV row, and 70% of the ss_hot step of 4.17 mV
+(bench dac_transfer): the search ends within one step, as a residual
+that includes the comparator's offset must. The mean offset before trim
+on Q, 2.7 mV, is the systematic offset of the mixer at ss_hot that
+the runs without mismatch show (2.08 mV).
 
 6 LNA two-tone intercept
 ========================

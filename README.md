@@ -29,7 +29,7 @@ The datasheet (doc/datasheet.rst) gives the functions, the trim procedure and th
 | Supply power | at most 23 mW | 17.58 mW | (tt only) | receive, signoff sim at tt |
 | LNA stability margin | at least 45 deg | 55.4 deg (2.8 nH) | 54.9 deg (ff_cold, 2.8 nH) | extracted LNA, lna_loop, signoff sim |
 | Bias start-up | at most 5 us | 1.14 us (1 us ramp) | 2.2 us (ff_cold, 100 us ramp) | startup, signoff sim |
-| Residual offset after trim | at most 8 mV | 1.87 mV | 2.09 mV (ss_hot) | extracted LNA, calib at tt and ss_hot without mismatch, signoff sim; SPREAD_ROW |
+| Residual offset after trim | at most 8 mV | 1.87 mV | 2.09 mV (ss_hot) | extracted LNA, calib at tt and ss_hot without mismatch, signoff sim; 2.91 mV at most over 30 mismatch samples at ss_hot (make spread, Fatrix recorded runs, section 5) |
 | Calibration cycles | at most 8 | 7 | 7 in every run | calib, as above |
 | Chain IIP3 (model) | at least -12 dBm | no figure: the model bench stops at its mixer fit | every corner | model, signoff sim at four corners; not met (signoff/pending) |
 | Model agreement | at most 1 dB | no figure, as above | every corner | model; in a one-off run at tt the transistor chain read 20.87 and 19.55 dB at -40 and -20 dBm |
@@ -61,7 +61,7 @@ The CI run (`bash .ci/run`) builds both cells, runs the measurement tests, then 
 | calib_tone, calib_span_high, calib_span_low | 1, 2, 2 | about 9 min each |
 | chain_gain (receiver, mixer's schematic) | 4 | 4.3 min at tt |
 | chain_gain (mixer's configuration, extracted mixer) | 4 | not timed on the present layout; over 28 min in the CI run of the previous layout |
-| model | 4 | about 12 min up to its mixer fit, where it stops (30 min with the LNA run first, 37 min with the chain run if the fit held) |
+| model | 4 | 14.4 min at tt up to its mixer fit, where it stops (about 37 min with the LNA and chain runs if the fit held) |
 | chain_noise | 4 | 1.2 to 1.3 min |
 | dac_transfer | 4, and 5 mismatch samples | 0.6 min |
 | startup | 4 | about 1 min |
