@@ -647,3 +647,28 @@ tone at the rf pin (-26 dBm), unless a row says otherwise.
      - The degeneration, 1 + gm R_S/2 of 2.3 at ss_hot, takes 7 dB of
        the pair's gain.
      - R_S of 360 ohm: 17.2 dB at ss_hot.
+   * - mixer
+     - With R_S of 150 ohm, set for the extracted mixer's gain, the chain's
+       two-tone run gave -15.8 to -8.6 dBm at single levels, and the
+       product grew 11.1 dB (ss_cold) and 24.4 dB (ff_cold) for 6 dB
+       (make chain-iip3, Fatrix recorded runs, section 8).
+     - Lower degeneration leaves the pair's and the quad's higher-order
+       products unmasked, so the mixer is no cubic over any 6 dB step.
+     - Not fixed. The plan is more pair current with a larger R_S, which
+       keeps the gain and raises the overdrive and the degeneration's loop
+       gain within the supply limit; it needs the mixer redrawn.
+   * - model
+     - The model bench stopped at the mixer fit at every corner (bench
+       model, four corners): no 6 dB step grew 18 +/- 0.5 dB, and at tt
+       the mixer expanded below -29 dBm and compressed at -26 dBm.
+     - The same mixer as the row above.
+     - Not fixed. The bench now runs the mixer first, so it fails after
+       14 instead of 30 CPU minutes a corner.
+   * - chain_noise
+     - The estimate of the chain noise figure read 22.1 to 25.0 dB
+       against 6 dB (bench chain_noise, four corners).
+     - The mixer's baseband noise with the LO frozen, 82 to 109 nV a root
+       hertz, 87% of it from the 20 kohm gate feed resistors, whose 4 MHz
+       noise the running LO moves to f_LO +/- 4 MHz.
+     - Not fixed. The estimate follows its definition; a run with the LO
+       running (a periodic noise analysis) would not carry that part.
