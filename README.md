@@ -29,7 +29,7 @@ The datasheet (doc/datasheet.rst) gives the functions, the trim procedure and th
 | Supply power | at most 23 mW | 17.58 mW | (tt only) | receive, signoff sim at tt |
 | LNA stability margin | at least 45 deg | 55.4 deg (2.8 nH) | 54.9 deg (ff_cold, 2.8 nH) | extracted LNA, lna_loop, signoff sim |
 | Bias start-up | at most 5 us | 1.14 us (1 us ramp) | 2.2 us (ff_cold, 100 us ramp) | startup, signoff sim |
-| Residual offset after trim | at most 8 mV | 1.87 mV | 2.09 mV (ss_hot) | extracted LNA, calib at tt and ss_hot without mismatch, signoff sim; 2.91 mV at most over 30 mismatch samples at ss_hot (make spread, Fatrix recorded runs, section 5) |
+| Residual offset after trim | at most 8 mV | 1.87 mV without mismatch | 2.73 mV (ss_hot sample 2 of five a corner, CI run of 9ed10ad) | extracted LNA, calib, signoff sim and the CI run; 2.91 mV at most over 30 mismatch samples at ss_hot (make spread, Fatrix recorded runs, section 5) |
 | Calibration cycles | at most 8 | 7 | 7 in every run | calib, as above |
 | Chain IIP3 (model) | at least -12 dBm | no figure: the model bench stops at its mixer fit | every corner | model, signoff sim at four corners; not met (signoff/pending) |
 | Model agreement | at most 1 dB | no figure, as above | every corner | model; in a one-off run at tt the transistor chain read 20.87 and 19.55 dB at -40 and -20 dBm |
@@ -40,8 +40,8 @@ The datasheet (doc/datasheet.rst) gives the functions, the trim procedure and th
 | Chain noise figure (stretch) | at most 6 dB | 23.9 dB | 25.0 dB (ss_hot) | chain_noise estimate from block runs, signoff sim; not met (signoff/pending) |
 | LNA mute attenuation (review case) | at least 30 dB | 38.4 dB | 35.7 dB (ff_cold) | extracted LNA, lna_mute, signoff sim |
 | Trim step (review case) | 3.6 to 4.4 mV | 3.72 mV | (tt only; 2.84 to 4.17 mV over the corners) | dac_transfer, signoff sim |
-| Smallest and largest step over the mean | 0.8 to 1.2 | 0.997 and 1.001 without mismatch | | dac_transfer, signoff sim; with five mismatch samples in the CI run |
-| Span cases, +50 and -50 mV (review case) | within 8 mV in 7 cycles | 0.84 mV in 7 cycles, from +51.9 and -48.4 mV | 1.69 mV at ss_hot with an earlier 8 kohm bench resistor | calib_span_high, calib_span_low, an earlier run before the mixer's R_S change; run again in every CI run |
+| Smallest and largest step over the mean, with mismatch | 0.8 to 1.2 | 0.90 and 1.18 | (tt, five samples) | dac_transfer, CI run of 9ed10ad |
+| Span cases, +50 and -50 mV (review case) | within 8 mV in 7 cycles | 0.88 mV in 7 cycles, from +52.0 and -48.5 mV | 1.39 mV in 7 cycles at ss_hot, from +48.9 and -44.9 mV | calib_span_high, calib_span_low, CI run of 9ed10ad |
 | Mixer pair margin above saturation | at least 0.05 V | 0.20 V | 0.11 V (ss_hot) | mixer_bias, signoff sim |
 | Mixer switch current a side | at least 170 uA | 233 uA | 198 uA (ss_cold) | mixer_bias, signoff sim |
 | Mixer common-mode loop margin | at least 45 deg | 52.8 deg | 50.4 deg (ff_cold) | mixer_cm_loop, signoff sim |
@@ -52,7 +52,7 @@ The chain's linearity is not met. The mixer's R_S was lowered from 360 to 150 oh
 
 The conversion gain keeps 0.30 dB above its lower limit at ss_hot on the extracted mixer, short of the 1 dB margin that the linearized mixer was to keep. These, and every other open item, are listed in signoff/pending with their reasons.
 
-The CI run (`bash .ci/run`) builds both cells, runs the measurement tests, then `signoff run` on the three configurations side by side. CI_TIME The CPU time of each bench's run is listed below, from the runs named in the table above, each on one core of a machine with 5 to 9 runs on 8 cores.
+The CI run (`bash .ci/run`) builds both cells, runs the measurement tests, then `signoff run` on the three configurations side by side. The CI run of this design on a clean clone (commit 9ed10ad, `bash .ci/run`, 8 cores) passed in 81 minutes (4879 s): SIGNOFF PASS for the LNA and the mixer, and SIGNOFF OPEN for the receiver, whose only failing rows, chain_iip3 and model_agreement, are in signoff/pending. Its figures agree with the table above, and add the mismatch samples: the residual after trim reached 2.73 mV (ss_hot sample 2) over the 20 calibration samples, the trim steps 0.90 to 1.18 of the mean step over five samples, and the extracted mixer 16.31 to 18.58 dB. The CPU time of each bench's run is listed below, from the runs named in the table above, each on one core of a machine with 5 to 9 runs on 8 cores.
 
 | Bench | Runs in CI | CPU time a run |
 |---|---|---|
@@ -60,7 +60,7 @@ The CI run (`bash .ci/run`) builds both cells, runs the measurement tests, then 
 | calib | 20 (five mismatch samples a corner) | 8.2 min at tt, 8.9 min at ss_hot |
 | calib_tone, calib_span_high, calib_span_low | 1, 2, 2 | about 9 min each |
 | chain_gain (receiver, mixer's schematic) | 4 | 4.3 min at tt |
-| chain_gain (mixer's configuration, extracted mixer) | 4 | not timed on the present layout; over 28 min in the CI run of the previous layout |
+| chain_gain (mixer's configuration, extracted mixer) | 4 | about 46 min (CI run of 9ed10ad, with up to 13 runs on 8 cores) |
 | model | 4 | 14.4 min at tt up to its mixer fit, where it stops (about 37 min with the LNA and chain runs if the fit held) |
 | chain_noise | 4 | 1.2 to 1.3 min |
 | dac_transfer | 4, and 5 mismatch samples | 0.6 min |
