@@ -16,7 +16,7 @@ Vlo_n    lo_n 0  0
 Xbias    ib_lna ib_mix ib_mix_q ib_dac ib_dac_q ib_cmp ib_cmp_q vdd 0  bias
 Xmix     vdd lo_p lo_n bb_p bb_n ib_mix vdd 0  mixer
 Xdac     vdd 0 0 0 0 0 bb_p bb_n ib_dac vdd 0  trim_dac
-Xcmp     bb_p bb_n 0 decide ib_cmp vdd 0  comparator
+Xcmp     bb_p bb_n 0 0 decide ib_cmp vdd 0  comparator
 Xload    bb_p bb_n 0  channel_load
 
 XMl_lna   ib_lna   ib_lna   0 0 sg13_lv_nmos w=2u l=0.5u

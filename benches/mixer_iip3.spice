@@ -31,7 +31,7 @@ Xtone2  mid  vdd  rf_source  amp={tone} freq=2.186e9
 Xbias  ib_lna ib_mix ib_mix_q ib_dac ib_dac_q ib_cmp ib_cmp_q vdd 0  bias
 Xmix   rf lo_ip lo_in bb_p bb_n ib_mix vdd 0  mixer
 Xdac   vdd 0 0 0 0 0 bb_p bb_n ib_dac vdd 0  trim_dac
-Xcmp   bb_p bb_n 0 decide ib_cmp vdd 0  comparator
+Xcmp   bb_p bb_n 0 0 decide ib_cmp vdd 0  comparator
 Xload  bb_p bb_n 0  channel_load
 
 * The unused bias outputs sink into diodes, as their blocks would.

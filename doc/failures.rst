@@ -657,6 +657,16 @@ tone at the rf pin (-26 dBm), unless a row says otherwise.
      - Not fixed. The plan is more pair current with a larger R_S, which
        keeps the gain and raises the overdrive and the degeneration's loop
        gain within the supply limit; it needs the mixer redrawn.
+   * - comparator
+     - The output's IM3 at tt was -49.1 dBc at -26 dBm a tone at the rf
+       pin and -39.5 dBc at -23 dBm, against -54.1 and -47.9 dBc with the
+       comparator removed (one-off runs of one mixer, Fatrix recorded
+       runs, section 11).
+     - The comparator's preamp was biased while the receiver received.
+       Its 240 um2 input pair left its linear range at the baseband swing,
+       and its input current carried the products into the mixer output.
+     - The preamp's tail is switched by search, so the comparator is
+       biased only during the search, while the LNA is muted.
    * - model
      - The model bench stopped at the mixer fit at every corner (bench
        model, four corners): no 6 dB step grew 18 +/- 0.5 dB, and at tt

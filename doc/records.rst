@@ -977,3 +977,97 @@ The mixer slip (R_S drawn 100 times wide, about 1.5 ohm,
 tests/faults/mixer_degeneration_shorted.patch) raised the mixer's gain by
 3.9 dB and its IM3 at -35 dBm from -67 to -62 dBc at tt, and its fit
 failed too (22.8 and 26.2 dB a 6 dB step).
+
+11 Mixer IM3 at the output
+==========================
+
+The runs of this section looked for the source of the mixer's uneven
+product growth. They are one-off decks of one mixer, not kept as benches:
+the mixer with its bias, its trim DAC at code 10000 and the channel load,
+at tt, LO at 2.172 GHz, tones at 2.184 and 2.188 GHz, 200 ns of settling
+and a 0.5 us window at a step of T_LO/64 and reltol 1e-5 (run through
+``signoff sim`` on the schematic). Each row gives the larger IM3 product
+at 8 or 20 MHz against the 12 MHz tone, in the gm pair's differential
+drain current at RF, in the switching quad's output current and in the
+output voltage. The table below holds the figures of the mixer as drawn
+(R_S 150 ohm, bleed on the switching nodes).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Circuit
+     - P_in a tone at the rf pin
+     - Pair
+     - Quad
+     - Output
+   * - As drawn, comparator biased
+     - -32.2 dBm
+     - -80.2 dBc
+     - -63.8 dBc
+     - -64.5 dBc
+   * - As drawn, comparator biased
+     - -26.2 dBm
+     - -69.0 dBc
+     - -55.1 dBc
+     - -49.1 dBc
+   * - As drawn, comparator biased
+     - -23.2 dBm
+     - -63.3 dBc
+     - -49.7 dBc
+     - -39.5 dBc
+   * - As drawn, no comparator
+     - -26.2 dBm
+     - -68.7 dBc
+     - -54.2 dBc
+     - -54.1 dBc
+   * - As drawn, no comparator
+     - -23.2 dBm
+     - -62.6 dBc
+     - -48.0 dBc
+     - -47.9 dBc
+
+The biased comparator adds up to 8 dB to the output's IM3, and more the
+higher the level. Its 240 um2 input pair leaves its linear range at these
+swings. On a variant with the bleed on the outputs (bleed units of
+2 x 0.5 um), 20 kohm in series with each comparator input gave -60.2 and
+-54.2 dBc at -26 and -23 dBm, and no comparator -59.7 and -53.7 dBc, so
+the product enters through the comparator's input. The comparator's
+preamp is therefore biased only while search is high, and the receiver
+runs with it off (Fatrix design failures, section 6).
+
+The quad adds 14 to 16 dB to the pair's product, and its product grows
+unevenly. One-off variants of the mixer's schematic, not drawn, gave the
+figures below at -32.1, -26.1 and -23.1 dBm, none with a comparator.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Variant
+     - Pair
+     - Quad
+     - Output
+   * - Bleed on the outputs instead of the switching nodes
+     - -77.2, -65.2, -59.3 dBc
+     - -79.6, -62.5, -56.2 dBc
+     - -70.2, -59.5, -53.4 dBc
+   * - As above, R_S 200 ohm, tails of 80 units
+     - -75.8, -64.8 dBc (two levels)
+     - -72.5, -58.7 dBc
+     - -69.3, -57.8 dBc
+   * - Bleed on the outputs through an ideal cascode
+     - -75.8, -64.7 dBc (two levels)
+     - -79.9, -61.1 dBc
+     - -71.5, -60.1 dBc
+
+With the switches carrying the whole pair current, the quad's product
+falls by 8 to 9 dB, but the output then reads 3 to 10 dB above the quad's
+current, and the source was not found: neither an ideal cascode on the
+bleed nor 100 pF on the bleed's gate, which holds the common-mode loop
+still at the baseband, changed the output's product by more than 1.3 dB.
+More pair current with a larger R_S did not lower the pair's own product.
+In no variant does the output's product grow 18 +/- 0.5 dB from -32 to
+-26 dBm: it grows 21.4 dB as drawn with the comparator biased and 16.6 dB
+with the bleed on the outputs. The numerical settings were checked at
+ss_cold and -29 dBm on the bleed-on-the-outputs variant: a step of
+T_LO/128, the trapezoidal method, reltol 1e-6 and ngspice's own step
+control each moved the products by less than 1 dB.

@@ -2,16 +2,31 @@
 * comparator.spice   Preamp, clocked latch and SR output latch
 * ------------------------------------------------------------------------
 
-.subckt comparator in_p in_n clk out ib vdd vss
+.subckt comparator in_p in_n clk en out ib vdd vss
 
 * ------------------------------------------------------------------------
 * Bias
 * ------------------------------------------------------------------------
 
 XMnb    ib     ib     vss   vss  sg13_lv_nmos  w=4u   l=1u    m=2    $ 25 uA per unit
-XMtail  tail   ib     vss   vss  sg13_lv_nmos  w=4u   l=1u    m=6    $ 150 uA preamp tail
+XMtail  tail   tg     vss   vss  sg13_lv_nmos  w=4u   l=1u    m=6    $ 150 uA preamp tail
 XMnp    vbp    ib     vss   vss  sg13_lv_nmos  w=4u   l=1u    m=1    $ 25 uA into the PMOS diode
 XMpb    vbp    vbp    vdd   vdd  sg13_lv_pmos  w=4u   l=1u    m=3    $ 8.3 uA per unit
+
+* ------------------------------------------------------------------------
+* Enable
+* ------------------------------------------------------------------------
+* The preamp runs only while en (search) is high. While the receiver
+* received, the running preamp loaded the mixer output nonlinearly: in
+* a two-tone run of one mixer at tt (-26 dBm a tone at its rf pin) the
+* output's IM3 was -49 dBc with it and -54 dBc without it. Off, the
+* tail's gate is held at vss. The pass device carries no DC current, so
+* the mirror is exact while en is high.
+
+XMgon   tg     en     ib    vss  sg13_lv_nmos  w=1u   l=0.13u        $ passes the mirror gate while en is high
+XMgoff  tg     en_b   vss   vss  sg13_lv_nmos  w=1u   l=0.13u        $ holds the tail off while en is low
+XMenp   en_b   en     vdd   vdd  sg13_lv_pmos  w=1u   l=0.13u
+XMenn   en_b   en     vss   vss  sg13_lv_nmos  w=0.5u l=0.13u
 
 * ------------------------------------------------------------------------
 * Preamplifier

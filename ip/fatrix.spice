@@ -35,8 +35,8 @@ Xmix_q   tank lo_qp lo_qn bb_qp bb_qn ib_mix_q vdd vss  mixer
 Xdac_i   trim_i4 trim_i3 trim_i2 trim_i1 trim_i0 half_i bb_ip bb_in ib_dac_i vdd vss  trim_dac
 Xdac_q   trim_q4 trim_q3 trim_q2 trim_q1 trim_q0 half_q bb_qp bb_qn ib_dac_q vdd vss  trim_dac
 
-Xcmp_i   bb_ip bb_in strobe decide_i ib_cmp_i vdd vss   comparator
-Xcmp_q   bb_qp bb_qn strobe decide_q ib_cmp_q vdd vss   comparator
+Xcmp_i   bb_ip bb_in strobe half_i decide_i ib_cmp_i vdd vss   comparator
+Xcmp_q   bb_qp bb_qn strobe half_q decide_q ib_cmp_q vdd vss   comparator
 
 * ------------------------------------------------------------------------
 * Logic interface, kit standard cells
