@@ -313,37 +313,21 @@ proc fit::windows {values} {
     return $starts
 }
 
-proc fit::read_params {path} {
-    set table [measure::read_table $path]
-    set values {}
-    dict for {name column} $table {
-        dict set values $name [lindex $column 0]
-    }
-    return $values
-}
-
-proc fit::param {values name} {
-    if {![dict exists $values $name]} {
-        error "the run's parameters have no '$name'"
-    }
-    return [dict get $values $name]
-}
-
 # LNA: source EMF to tank, read at RF. The model's input is half the EMF,
 # and P_in is the available power of one tone.
 proc fit::lna_levels {folder} {
-    set values [read_params [file join $folder lna_fit_params.dat]]
+    set values [measure::read_params [file join $folder lna_fit_params.dat]]
     set table [measure::read_table [file join $folder lna_fit.dat]]
     set times [measure::column $table time]
     set emf [measure::column $table vemf]
     set tank [measure::column $table vtank]
-    set span [param $values t_window]
+    set span [measure::param $values t_window]
     set levels {}
     foreach from [windows $values] {
         if {$from + $span > [lindex $times end] * (1.0 + 1e-9)} {
             error "the LNA run ends at [lindex $times end] s, before its window at $from s is complete"
         }
-        set spectrum [spectrum $times $emf $tank 0.0 [param $values f_one] [param $values f_two] $from $span]
+        set spectrum [spectrum $times $emf $tank 0.0 [measure::param $values f_one] [measure::param $values f_two] $from $span]
         set inputs [lmap phasor [dict get $spectrum inputs] {expr {[measure::cabs $phasor] / 2.0}}]
         lappend levels [dict create pin_dbm [measure::dbm [lindex $inputs 0]] amplitude [lindex $inputs 0] \
                             inputs $inputs tones [dict get $spectrum tones] products [dict get $spectrum products] \
@@ -356,18 +340,18 @@ proc fit::lna_levels {folder} {
 # from the two IF tones of the lowest level, and its response is divided
 # out of the tones and products before the fit.
 proc fit::mixer_levels {folder} {
-    set values [read_params [file join $folder mixer_fit_params.dat]]
+    set values [measure::read_params [file join $folder mixer_fit_params.dat]]
     set table [measure::read_table [file join $folder mixer_fit.dat]]
     set times [measure::column $table time]
     set rf [measure::column $table vrf]
     set bb [measure::column $table vbb]
-    set span [param $values t_window]
+    set span [measure::param $values t_window]
     set levels {}
     foreach from [windows $values] {
         if {$from + $span > [lindex $times end] * (1.0 + 1e-9)} {
             error "the mixer run ends at [lindex $times end] s, before its window at $from s is complete"
         }
-        set spectrum [spectrum $times $rf $bb [param $values f_lo] [param $values f_one] [param $values f_two] $from $span]
+        set spectrum [spectrum $times $rf $bb [measure::param $values f_lo] [measure::param $values f_one] [measure::param $values f_two] $from $span]
         set inputs [lmap phasor [dict get $spectrum inputs] {measure::cabs $phasor}]
         lappend levels [dict create pin_dbm [measure::dbm [lindex $inputs 0]] amplitude [lindex $inputs 0] \
                             inputs $inputs tones [dict get $spectrum tones] products [dict get $spectrum products] \
@@ -397,10 +381,10 @@ proc fit::mixer {levels} {
 # receiver benches hold in both windows.
 
 proc fit::chain {folder operating vdd} {
-    set values [read_params [file join $folder chain_params.dat]]
+    set values [measure::read_params [file join $folder chain_params.dat]]
     set run [measure::read_table [file join $folder chain.dat]]
     set times [measure::column $run time]
-    set frequency [param $values f_bb]
+    set frequency [measure::param $values f_bb]
     set outputs {bb_ip bb_in bb_qp bb_qn}
     set differences {}
     foreach channel {i q} {
@@ -409,7 +393,7 @@ proc fit::chain {folder operating vdd} {
 
     set gains {}
     foreach level {low high} {
-        set from [param $values t_${level}_from]
+        set from [measure::param $values t_${level}_from]
         set to [expr {$from + 2.0 / $frequency}]
         if {$to > [lindex $times end] * (1.0 + 1e-9)} {
             error "the chain run ends at [lindex $times end] s, before its $level window is complete"
@@ -421,21 +405,21 @@ proc fit::chain {folder operating vdd} {
             dict set running $name [measure::mean $times [measure::column $run $name] $from $to]
         }
         measure::check_currents $running $operating
-        set reference [expr {[param $values emf_$level] / 2.0}]
+        set reference [expr {[measure::param $values emf_$level] / 2.0}]
         foreach channel {i q} {
             set amplitude [measure::tone_amplitude $times [dict get $differences $channel] $frequency $from 2]
             dict lappend gains $level [expr {20.0 * log10($amplitude / $reference)}]
         }
     }
 
-    set from [param $values t_low_from]
+    set from [measure::param $values t_low_from]
     set offsets {}
     foreach channel {i q} {
         lappend offsets [measure::settled_mean $times [dict get $differences $channel] $from \
                              [expr {$from + 2.0 / $frequency}] [expr {1.0 / $frequency}] 0.2e-3]
     }
     return [dict create gains $gains offsets $offsets \
-                emf [list [param $values emf_low] [param $values emf_high]]]
+                emf [list [measure::param $values emf_low] [measure::param $values emf_high]]]
 }
 
 # ------------------------------------------------------------------------

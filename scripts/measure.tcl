@@ -83,6 +83,23 @@ proc measure::column {table name} {
     return [dict get $table $name]
 }
 
+# Scalars that a deck writes with its run, one column each, as a dict of
+# their first values.
+proc measure::read_params {path} {
+    set values {}
+    dict for {name column} [read_table $path] {
+        dict set values $name [lindex $column 0]
+    }
+    return $values
+}
+
+proc measure::param {values name} {
+    if {![dict exists $values $name]} {
+        error "the run's parameters have no '$name'"
+    }
+    return [dict get $values $name]
+}
+
 # ------------------------------------------------------------------------
 # Complex helpers
 # ------------------------------------------------------------------------

@@ -52,21 +52,8 @@ proc post::table {folder name} {
     return [measure::read_table [file join $folder $name]]
 }
 
-# Scalars that a deck writes to params.dat, one column each.
 proc post::params {folder} {
-    set table [table $folder params.dat]
-    set values {}
-    dict for {name column} $table {
-        dict set values $name [lindex $column 0]
-    }
-    return $values
-}
-
-proc post::param {values name} {
-    if {![dict exists $values $name]} {
-        error "params.dat has no '$name'"
-    }
-    return [dict get $values $name]
+    return [measure::read_params [file join $folder params.dat]]
 }
 
 proc post::supply {} {
@@ -105,8 +92,8 @@ proc post::lna_noise {folder} {
 # the chain's test tone lies.
 proc post::chain_noise {folder} {
     set values [params $folder]
-    set f_lo [param $values f_lo]
-    set f_bb [param $values f_bb]
+    set f_lo [measure::param $values f_lo]
+    set f_bb [measure::param $values f_bb]
 
     set tank [table $folder tank_noise.dat]
     set wanted [list [expr {$f_lo - $f_bb}] [expr {$f_lo + $f_bb}]]
@@ -123,13 +110,13 @@ proc post::chain_noise {folder} {
 
     set run [table $folder gain.dat]
     set times [measure::column $run time]
-    set from [param $values t_tone_from]
+    set from [measure::param $values t_tone_from]
     set to [expr {$from + 1.0 / $f_bb}]
     set outputs {bb_p bb_n}
     set levels [lmap name $outputs {measure::mean $times [measure::column $run $name] $from $to}]
     measure::check_outputs $outputs $levels [supply]
     set amplitude [measure::tone_amplitude $times [differential $run bb_p bb_n] $f_bb $from 1]
-    set cg [expr {$amplitude / [param $values tone]}]
+    set cg [expr {$amplitude / [measure::param $values tone]}]
 
     set tank_densities [measure::column $tank s_tank]
     set input_densities [measure::column $tank s_input]
@@ -166,7 +153,7 @@ proc post::two_tone_window {folder file} {
     set values [params $folder]
     set table [table $folder $file]
     set times [measure::column $table time]
-    set span [param $values t_window]
+    set span [measure::param $values t_window]
     set from [expr {[lindex $times end] - $span}]
     if {$from < [lindex $times 0]} {
         error "$file holds less than the $span s window"
@@ -177,9 +164,9 @@ proc post::two_tone_window {folder file} {
 proc post::spectrum {window input output {f_lo {}}} {
     dict with window {}
     if {$f_lo eq {}} {
-        set f_lo [param $values f_lo]
+        set f_lo [measure::param $values f_lo]
     }
-    return [measure::two_tone $times $input $output $f_lo [param $values f_one] [param $values f_two] $from $span]
+    return [measure::two_tone $times $input $output $f_lo [measure::param $values f_one] [measure::param $values f_two] $from $span]
 }
 
 # Figures of one two-tone spectrum; pin_dbm is given in dBm.
@@ -341,7 +328,7 @@ proc post::mixer_diagnosis {folder} {
     figure switch_mean_ua [expr {[tcl::mathfunc::min {*}$means] * 1e6}]
     figure switch_min_ua [expr {[tcl::mathfunc::min {*}$minima] * 1e6}]
 
-    set spacing [expr {abs([param $values f_two] - [param $values f_one])}]
+    set spacing [expr {abs([measure::param $values f_two] - [measure::param $values f_one])}]
     set envelopes {}
     foreach node {v_sw_p v_sw_n} {
         lappend envelopes [measure::bin_amplitude $times [measure::column $table $node] $spacing $from $span]
@@ -492,10 +479,10 @@ proc post::dac_transfer {folder} {
     set values [params $folder]
     set times [measure::column $run time]
     set difference [differential $run bb_p bb_n]
-    set period [expr {1.0 / [param $values f_lo]}]
+    set period [expr {1.0 / [measure::param $values f_lo]}]
     set tolerance [expr {$settled_mv * 1e-3}]
-    set low [measure::settled_mean $times $difference [param $values t_low_from] [param $values t_low_to] $period $tolerance]
-    set high [measure::settled_mean $times $difference [param $values t_high_from] [param $values t_high_to] $period $tolerance]
+    set low [measure::settled_mean $times $difference [measure::param $values t_low_from] [measure::param $values t_low_to] $period $tolerance]
+    set high [measure::settled_mean $times $difference [measure::param $values t_high_from] [measure::param $values t_high_to] $period $tolerance]
     set running [measure::running_transfer [dict get $static 0] $low $high]
     set scale [dict get $running scale]
 
@@ -538,13 +525,13 @@ proc post::receiver {folder} {
 
     # The window after done holds whole LO periods, or whole periods of
     # f_window where a deck gives it (a tone on the RF input).
-    set period [expr {1.0 / [param $values f_lo]}]
+    set period [expr {1.0 / [measure::param $values f_lo]}]
     set window_period $period
     if {[dict exists $values f_window]} {
-        set window_period [expr {1.0 / [param $values f_window]}]
+        set window_period [expr {1.0 / [measure::param $values f_window]}]
     }
-    set start [expr {$done + [param $values t_quiet]}]
-    lassign [measure::whole_periods $start [param $values t_trim_end] $window_period] from to
+    set start [expr {$done + [measure::param $values t_quiet]}]
+    lassign [measure::whole_periods $start [measure::param $values t_trim_end] $window_period] from to
 
     set outputs {bb_ip bb_in bb_qp bb_qn}
     set levels {}
@@ -577,7 +564,7 @@ proc post::differential {run positive negative} {
 proc post::offsets {state} {
     variable settled_mv
     dict with state {}
-    set before_from [param $values t_before_from]
+    set before_from [measure::param $values t_before_from]
     set after_offsets {}
     foreach channel {i q} {
         set difference [differential $run bb_${channel}p bb_${channel}n]
@@ -656,8 +643,8 @@ proc post::calib_drift {folder} {
 
     set warm [table $folder hot.dat]
     set warm_times [measure::column $warm time]
-    set warm_from [param $values t_hot_from]
-    set warm_to [param $values t_hot_to]
+    set warm_from [measure::param $values t_hot_from]
+    set warm_to [measure::param $values t_hot_to]
     set outputs {bb_ip bb_in bb_qp bb_qn}
     set levels {}
     foreach name $outputs {
@@ -677,7 +664,7 @@ proc post::calib_drift {folder} {
 
     figure settle_cycles [measure::settle_cycles $edges $release $done]
     set trimmed [offsets $state]
-    figure temp_hot_c [param $values temp_hot]
+    figure temp_hot_c [measure::param $values temp_hot]
     foreach offset $trimmed hot $warm_offsets {
         figure residual_cold_mv [expr {abs($offset) * 1e3}]
         figure residual_hot_mv [expr {abs($hot) * 1e3}]
@@ -694,9 +681,9 @@ proc post::receive {folder} {
     set supply_current [measure::mean $times [measure::column $run i_supply] $from $to]
     figure pdc_mw [expr {$supply_current * $vdd * 1e3}]
 
-    set frequency [param $values f_bb]
-    set reference [expr {[param $values emf] / 2.0}]
-    set tone_from [param $values t_tone_from]
+    set frequency [measure::param $values f_bb]
+    set reference [expr {[measure::param $values emf] / 2.0}]
+    set tone_from [measure::param $values t_tone_from]
     foreach channel {i q} {
         set difference [differential $run bb_${channel}p bb_${channel}n]
         set amplitude [measure::tone_amplitude $times $difference $frequency $tone_from 2]
@@ -717,8 +704,8 @@ proc post::chain_gain {folder} {
     set values [params $folder]
     set times [measure::column $run time]
     set vdd [supply]
-    set frequency [param $values f_bb]
-    set from [param $values t_tone_from]
+    set frequency [measure::param $values f_bb]
+    set from [measure::param $values t_tone_from]
     set to [expr {$from + 2.0 / $frequency}]
 
     set outputs {bb_ip bb_in bb_qp bb_qn}
@@ -730,7 +717,7 @@ proc post::chain_gain {folder} {
     }
     measure::check_currents $running [operating_currents $folder]
 
-    set reference [expr {[param $values emf] / 2.0}]
+    set reference [expr {[measure::param $values emf] / 2.0}]
     foreach channel {i q} {
         set difference [differential $run bb_${channel}p bb_${channel}n]
         set amplitude [measure::tone_amplitude $times $difference $frequency $from 2]
