@@ -3,6 +3,8 @@
 # run.tcl   Stock flow and two-corner timing of calib_fsm
 # ------------------------------------------------------------------------
 
+source [file join [file dirname [info script]] .. scripts measure.tcl]
+
 namespace eval flow {
     variable work    build/flow
     variable config  flow/config.mk
@@ -142,32 +144,22 @@ proc flow::route_violations {text} {
 # Figures
 # ------------------------------------------------------------------------
 
-proc flow::read_file {path} {
-    if {![file readable $path]} {
-        error "missing file $path"
-    }
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
-    return $text
-}
-
 # Figures of the bench
 proc flow::figures {route_log timing_files} {
     set reports {}
     dict for {corner path} $timing_files {
-        dict set reports $corner [read_file $path]
+        dict set reports $corner [measure::read_text $path]
     }
     set worst [worst_slack $reports]
     return [dict create \
-        route_violations [route_violations [read_file $route_log]] \
+        route_violations [route_violations [measure::read_text $route_log]] \
         setup_slack_ns   [dict get $worst setup] \
         hold_slack_ns    [dict get $worst hold]]
 }
 
 # Cell count, area and utilisation
 proc flow::summary {report_log} {
-    set text [read_file $report_log]
+    set text [measure::read_text $report_log]
     if {![regexp -line {^\s*Total\s+(\d+)\s} $text -> total]
             || ![regexp -line {^\s*Fill cell\s+(\d+)\s} $text -> fill]
             || ![regexp -line {^Design area (\S+) um\^2 (\S+)% utilization} $text -> area utilisation]} {
@@ -198,7 +190,7 @@ proc flow::setting {name} {
     variable work
     set log $work/setting.log
     orfs $log print-$name
-    set text [read_file $log]
+    set text [measure::read_text $log]
     if {![regexp -line "^$name: (.*)$" $text -> value]} {
         error "the flow did not print $name"
     }

@@ -511,14 +511,8 @@ proc fit::write_params {path parameters} {
 }
 
 proc fit::read_parameters {path} {
-    if {![file readable $path]} {
-        error "parameter file $path is missing"
-    }
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
     set parameters {}
-    foreach line [split $text "\n"] {
+    foreach line [split [measure::read_text $path] "\n"] {
         if {[string trim $line] eq ""} {
             continue
         }

@@ -35,16 +35,6 @@ proc bench::env {name} {
 # The corner's parameters are repeated at the end, so they win over a
 # bench's defaults, as in signoff's own decks.
 
-proc bench::read_text {path} {
-    if {![file readable $path]} {
-        error "$path is missing"
-    }
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
-    return $text
-}
-
 proc bench::preamble {title} {
     set cells [file join [env PDK_ROOT] ihp-sg13g2 libs.ref sg13g2_stdcell spice sg13g2_stdcell.spice]
     if {![file readable $cells]} {
@@ -54,15 +44,15 @@ proc bench::preamble {title} {
 }
 
 proc bench::corner_params {} {
-    return [lsearch -all -inline -regexp [split [read_text [env SIGNOFF_HEADER]] "\n"] {^\.param\s}]
+    return [lsearch -all -inline -regexp [split [measure::read_text [env SIGNOFF_HEADER]] "\n"] {^\.param\s}]
 }
 
 # A deck of the project's own benches: the kit's and the cells' includes
 # give way to the netlist, and relative paths are made absolute.
 proc bench::from_bench {source target} {
-    set cells [regexp -all -inline -line {^\.subckt\s+(\S+)} [read_text [env SIGNOFF_NETLIST]]]
+    set cells [regexp -all -inline -line {^\.subckt\s+(\S+)} [measure::read_text [env SIGNOFF_NETLIST]]]
     set cells [lmap {line name} $cells {string tolower $name}]
-    set lines [split [read_text $source] "\n"]
+    set lines [split [measure::read_text $source] "\n"]
     set deck [preamble [lindex $lines 0]]
     foreach line [lrange $lines 1 end] {
         if {[regexp -nocase {^\.include\s+(\S+)} $line -> path]} {
@@ -105,7 +95,7 @@ proc bench::timed {part folder log command} {
     if {![file readable $times]} {
         error "$part: no CPU time was recorded ($message)"
     }
-    lassign [regexp -all -inline {[0-9.]+} [lindex [split [string trim [read_text $times]] "\n"] end]] user system
+    lassign [regexp -all -inline {[0-9.]+} [lindex [split [string trim [measure::read_text $times]] "\n"] end]] user system
     dict set cpu $part [expr {$user + $system}]
     if {$status} {
         error "$part failed: $message (log $log)"
@@ -122,7 +112,7 @@ proc bench::simulate {part deck} {
     if {$status} {
         error $message
     }
-    foreach line [split [read_text $log] "\n"] {
+    foreach line [split [measure::read_text $log] "\n"] {
         if {[regexp -nocase {^\s*error|simulation interrupted|timestep too small|aborted|no such vector} $line]} {
             error "$part: ngspice reports '[string trim $line]' (log $log)"
         }

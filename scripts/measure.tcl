@@ -21,6 +21,17 @@ proc measure::circuit_failed {message} {
 # ------------------------------------------------------------------------
 # Data files
 # ------------------------------------------------------------------------
+
+proc measure::read_text {path} {
+    if {![file readable $path]} {
+        error "missing file $path"
+    }
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    return $text
+}
+
 # Files come from wrdata with wr_singlescale and wr_vecnames set. A complex
 # vector fills two columns under one name, read back as {re im} pairs.
 

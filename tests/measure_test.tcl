@@ -908,10 +908,10 @@ fails params.missing {fit::read_parameters $scratch/none.params} missing
 # then 0 violations.
 
 set cases [file join $here cases]
-set slow [flow::read_file $cases/logic_flow_slow.rpt]
-set fast [flow::read_file $cases/logic_flow_fast.rpt]
-set violated [flow::read_file $cases/logic_flow_violated.rpt]
-set route [flow::read_file $cases/logic_flow_route.log]
+set slow [measure::read_text $cases/logic_flow_slow.rpt]
+set fast [measure::read_text $cases/logic_flow_fast.rpt]
+set violated [measure::read_text $cases/logic_flow_violated.rpt]
+set route [measure::read_text $cases/logic_flow_route.log]
 
 near flow.slow_setup {dict get [flow::corner_slack $slow slow] setup} 8.876 0
 near flow.slow_hold {dict get [flow::corner_slack $slow slow] hold} 0.346 0
