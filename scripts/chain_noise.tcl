@@ -22,9 +22,7 @@ proc chain_noise::assemble {source header netlist} {
     if {![file readable $source]} {
         error "deck $source is missing"
     }
-    set handle [open $source]
-    set lines [split [read $handle] "\n"]
-    close $handle
+    set lines [split [measure::read_text $source] "\n"]
     set folder [file dirname [file normalize $source]]
     set text [lindex $lines 0]\n
     append text ".include \"$header\"\n.include \"$netlist\"\n"
@@ -52,10 +50,7 @@ proc chain_noise::simulate {source folder header netlist} {
     cd $folder
     set failed [catch {exec ngspice -b $deck >& $log}]
     cd $here
-    set handle [open $log]
-    set text [read $handle]
-    close $handle
-    set errors [regexp -all -inline -line -nocase {^.*(?:\merror\M|timestep too small|aborted).*$} $text]
+    set errors [regexp -all -inline -line -nocase {^.*(?:\merror\M|timestep too small|aborted).*$} [measure::read_text $log]]
     if {$failed || [llength $errors]} {
         error "ngspice failed on $name ([join [lrange $errors 0 2] {; }]), see $log"
     }

@@ -39,11 +39,7 @@ proc measure::read_table {path} {
     if {![file readable $path]} {
         error "data file $path is missing"
     }
-    set handle [open $path r]
-    set text [read $handle]
-    close $handle
-
-    set lines [lsearch -all -inline -not -regexp [split $text "\n"] {^\s*$}]
+    set lines [lsearch -all -inline -not -regexp [split [read_text $path] "\n"] {^\s*$}]
     if {[llength $lines] < 2} {
         error "data file $path holds no data rows"
     }
@@ -750,11 +746,8 @@ proc measure::read_figures {path} {
     if {![file readable $path]} {
         error "figure file $path is missing"
     }
-    set handle [open $path r]
-    set text [read $handle]
-    close $handle
     set figures {}
-    foreach line [split $text "\n"] {
+    foreach line [split [read_text $path] "\n"] {
         if {[string trim $line] eq ""} {
             continue
         }

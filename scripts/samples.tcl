@@ -28,9 +28,7 @@ proc samples::codes {folder} {
     if {![file readable $path]} {
         return {- -}
     }
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
+    set text [measure::read_text $path]
     set codes {}
     foreach channel {i q} {
         if {[regexp -line "^code_$channel = (\\S+)\$" $text -> code]} {
@@ -65,10 +63,7 @@ proc samples::main {arguments} {
             lappend broken "$sample: no figures ($path is missing)"
             continue
         }
-        set handle [open $path]
-        set text [read $handle]
-        close $handle
-        if {[regexp -line {^\w+ = failed$} $text]} {
+        if {[regexp -line {^\w+ = failed$} [measure::read_text $path]]} {
             lappend broken "$sample: the circuit failed"
             continue
         }
