@@ -199,20 +199,13 @@ proc bench::main {} {
             set mixer_levels [fit::mixer_levels [file join $dir mixer_fit]]
             level_figures mixer $mixer_levels
             set mixer [fit::mixer $mixer_levels]
-            figure mixer_gain_db [expr {20.0 * log10([dict get $mixer gain])}]
-            figure mixer_a3 [dict get $mixer a3]
-            figure mixer_iip3_dbm [measure::dbm [dict get $mixer iip3_v]]
-            figure mixer_pole_mhz [expr {[dict get $mixer pole_hz] * 1e-6}]
-            figure mixer_fit_level_dbm [dict get $mixer level_dbm]
+            fit_figures mixer $mixer
         }
     }
     set lna_levels [fit::lna_levels [file join $dir lna_fit]]
     level_figures lna $lna_levels
     set lna [fit::cubic $lna_levels]
-    figure lna_gain_db [expr {20.0 * log10([dict get $lna gain])}]
-    figure lna_a3 [dict get $lna a3]
-    figure lna_iip3_dbm [measure::dbm [dict get $lna iip3_v]]
-    figure lna_fit_level_dbm [dict get $lna level_dbm]
+    fit_figures lna $lna
 
     # Transistor chain
     file mkdir [file join $dir chain]
@@ -274,6 +267,16 @@ proc bench::level_figures {block levels} {
             figure ${block}_level_$name $value
         }
     }
+}
+
+proc bench::fit_figures {block result} {
+    figure ${block}_gain_db [expr {20.0 * log10([dict get $result gain])}]
+    figure ${block}_a3 [dict get $result a3]
+    figure ${block}_iip3_dbm [measure::dbm [dict get $result iip3_v]]
+    if {[dict exists $result pole_hz]} {
+        figure ${block}_pole_mhz [expr {[dict get $result pole_hz] * 1e-6}]
+    }
+    figure ${block}_fit_level_dbm [dict get $result level_dbm]
 }
 
 proc bench::report_cpu {} {
