@@ -313,27 +313,33 @@ proc fit::windows {values} {
     return $starts
 }
 
-# LNA: source EMF to tank, read at RF. The model's input is half the EMF,
-# and P_in is the available power of one tone.
-proc fit::lna_levels {folder} {
-    set values [measure::read_params [file join $folder lna_fit_params.dat]]
-    set table [measure::read_table [file join $folder lna_fit.dat]]
+# Levels of a stepped run, one a window, from the input and output traces
+# named in columns. The input tones are divided by divisor to give the
+# model's input amplitude.
+proc fit::stepped_levels {block path columns values f_lo divisor} {
+    set table [measure::read_table $path]
     set times [measure::column $table time]
-    set emf [measure::column $table vemf]
-    set tank [measure::column $table vtank]
+    lassign [lmap name $columns {measure::column $table $name}] input output
     set span [measure::param $values t_window]
     set levels {}
     foreach from [windows $values] {
         if {$from + $span > [lindex $times end] * (1.0 + 1e-9)} {
-            error "the LNA run ends at [lindex $times end] s, before its window at $from s is complete"
+            error "the $block run ends at [lindex $times end] s, before its window at $from s is complete"
         }
-        set spectrum [spectrum $times $emf $tank 0.0 [measure::param $values f_one] [measure::param $values f_two] $from $span]
-        set inputs [lmap phasor [dict get $spectrum inputs] {expr {[measure::cabs $phasor] / 2.0}}]
+        set spectrum [spectrum $times $input $output $f_lo [measure::param $values f_one] [measure::param $values f_two] $from $span]
+        set inputs [lmap phasor [dict get $spectrum inputs] {expr {[measure::cabs $phasor] / $divisor}}]
         lappend levels [dict create pin_dbm [measure::dbm [lindex $inputs 0]] amplitude [lindex $inputs 0] \
                             inputs $inputs tones [dict get $spectrum tones] products [dict get $spectrum products] \
-                            floor [dict get $spectrum floor]]
+                            floor [dict get $spectrum floor] frequencies [dict get $spectrum frequencies]]
     }
     return $levels
+}
+
+# LNA: source EMF to tank, read at RF. The model's input is half the EMF,
+# and P_in is the available power of one tone.
+proc fit::lna_levels {folder} {
+    set values [measure::read_params [file join $folder lna_fit_params.dat]]
+    return [stepped_levels LNA [file join $folder lna_fit.dat] {vemf vtank} $values 0.0 2.0]
 }
 
 # Mixer: voltage at the rf pin to the differential output. The pole comes
@@ -341,23 +347,7 @@ proc fit::lna_levels {folder} {
 # out of the tones and products before the fit.
 proc fit::mixer_levels {folder} {
     set values [measure::read_params [file join $folder mixer_fit_params.dat]]
-    set table [measure::read_table [file join $folder mixer_fit.dat]]
-    set times [measure::column $table time]
-    set rf [measure::column $table vrf]
-    set bb [measure::column $table vbb]
-    set span [measure::param $values t_window]
-    set levels {}
-    foreach from [windows $values] {
-        if {$from + $span > [lindex $times end] * (1.0 + 1e-9)} {
-            error "the mixer run ends at [lindex $times end] s, before its window at $from s is complete"
-        }
-        set spectrum [spectrum $times $rf $bb [measure::param $values f_lo] [measure::param $values f_one] [measure::param $values f_two] $from $span]
-        set inputs [lmap phasor [dict get $spectrum inputs] {measure::cabs $phasor}]
-        lappend levels [dict create pin_dbm [measure::dbm [lindex $inputs 0]] amplitude [lindex $inputs 0] \
-                            inputs $inputs tones [dict get $spectrum tones] products [dict get $spectrum products] \
-                            floor [dict get $spectrum floor] frequencies [dict get $spectrum frequencies]]
-    }
-    return $levels
+    return [stepped_levels mixer [file join $folder mixer_fit.dat] {vrf vbb} $values [measure::param $values f_lo] 1.0]
 }
 
 proc fit::mixer {levels} {
