@@ -21,6 +21,17 @@ proc measure::circuit_failed {message} {
 # ------------------------------------------------------------------------
 # Data files
 # ------------------------------------------------------------------------
+
+proc measure::read_text {path} {
+    if {![file readable $path]} {
+        error "missing file $path"
+    }
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    return $text
+}
+
 # Files come from wrdata with wr_singlescale and wr_vecnames set. A complex
 # vector fills two columns under one name, read back as {re im} pairs.
 
@@ -28,11 +39,7 @@ proc measure::read_table {path} {
     if {![file readable $path]} {
         error "data file $path is missing"
     }
-    set handle [open $path r]
-    set text [read $handle]
-    close $handle
-
-    set lines [lsearch -all -inline -not -regexp [split $text "\n"] {^\s*$}]
+    set lines [lsearch -all -inline -not -regexp [split [read_text $path] "\n"] {^\s*$}]
     if {[llength $lines] < 2} {
         error "data file $path holds no data rows"
     }
@@ -81,6 +88,23 @@ proc measure::column {table name} {
         error "no column '$name' among: [dict keys $table]"
     }
     return [dict get $table $name]
+}
+
+# Scalars that a deck writes with its run, one column each, as a dict of
+# their first values.
+proc measure::read_params {path} {
+    set values {}
+    dict for {name column} [read_table $path] {
+        dict set values $name [lindex $column 0]
+    }
+    return $values
+}
+
+proc measure::param {values name} {
+    if {![dict exists $values $name]} {
+        error "the run's parameters have no '$name'"
+    }
+    return [dict get $values $name]
 }
 
 # ------------------------------------------------------------------------
@@ -722,11 +746,8 @@ proc measure::read_figures {path} {
     if {![file readable $path]} {
         error "figure file $path is missing"
     }
-    set handle [open $path r]
-    set text [read $handle]
-    close $handle
     set figures {}
-    foreach line [split $text "\n"] {
+    foreach line [split [read_text $path] "\n"] {
         if {[string trim $line] eq ""} {
             continue
         }
