@@ -227,8 +227,10 @@ each.
        mixer_iip3_budget); make lna_iip3 (section 6): +2.66 dBm at
        ss_cold and more elsewhere; make chain-iip3 (section 8): -15.8 to
        -8.6 dBm at single levels, no level pair meets the definition, so
-       the -10 dBm is not shown; chain_iip3 from the model has no figure
-       (signoff/pending)
+       the -10 dBm is not shown; with the comparators' preamps off while
+       receiving (section 11), the model bench gives -9.66 to -12.42 dBm
+       and the mixer fit -0.24 to +2.00 dBm, so chain_iip3 misses at
+       ff_cold (section 10, signoff/pending)
    * - 10
      - The offset before trim was read from 15 to 40 ns after the
        operating point, while the outputs still settle from about

@@ -919,64 +919,69 @@ Reading of the run:
 ==============
 
 Run: ``make model``, the command bench model at the four corners
-(model/model_bench.tcl). Each corner runs the mute and trim step from
-their own benches, the mixer's and the LNA's two-tone runs at reltol 1e-5
-(four levels 3 dB apart in one transient, 0.5 us windows, a step held at
-T_LO/64), the fits of model/fit.tcl, the transistor chain at -40 and then
--20 dBm in one run, and the fitted model (model/fatrix_model.sv) in
-Icarus. The runs below were made with the LNA's run first, on the
-extracted LNA and the mixer's schematic (R_S 150 ohm). The bench now runs
-the mixer first, because its fit is the one that fails.
+(model/model_bench.tcl), side by side with the four runs of section 8 on
+8 cores. Each corner runs the mute and trim step from their own benches,
+the mixer's and the LNA's two-tone runs at reltol 1e-5 (four levels 3 dB
+apart in one transient, 0.5 us windows, a step held at T_LO/64), the fits
+of model/fit.tcl, the transistor chain at -40 and then -20 dBm in one
+run, and the fitted model (model/fatrix_model.sv) in Icarus. The LNA is
+the extraction and the mixer its schematic (R_S 150 ohm), with the
+comparators' preamps off while receiving. The figures are listed in the
+table below.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
      - LNA gain, IIP3 at its input
-     - Mixer gain; single-level IIP3 at the rf pin, -35 to -26 dBm
-     - Product growth over the two 6 dB steps
-     - CPU to the mixer fit
+     - Mixer gain, IIP3 at the rf pin (fit)
+     - Chain IIP3 (model)
+     - Gain error at -40 and -20 dBm
+     - CPU
    * - tt
      - 12.20 dB, +5.97 dBm
-     - 7.32 dB; -1.9 to +2.1 dBm
-     - 9.5 and 21.4 dB
-     - 30.2 min
+     - 8.87 dB, +1.02 dBm
+     - -11.36 dBm
+     - 0.08, 0.13 dB
+     - 40.5 min
    * - ss_cold
      - 11.47 dB, +7.13 dBm
-     - 6.94 dB; -4.5 to +3.8 dBm
-     - 8.6 and 5.3 dB
-     - 25.4 min
+     - 8.85 dB, +2.00 dBm
+     - -9.66 dBm
+     - 0.07, 0.04 dB
+     - 40.9 min
    * - ss_hot
      - 12.16 dB, +4.50 dBm
-     - 5.67 dB; -1.4 to +2.6 dBm
-     - 18.5 (19.9 dB above the floor) and 23.8 dB
-     - 25.2 min
+     - 7.41 dB, +1.26 dBm
+     - -11.12 dBm
+     - 0.08, 0.04 dB
+     - 40.6 min
    * - ff_cold
      - 12.02 dB, +7.07 dBm
-     - 8.37 dB; -4.4 to -0.2 dBm
-     - 9.5 and 19.8 dB
-     - 30.0 min
+     - 9.72 dB, -0.24 dBm
+     - -12.42 dBm
+     - 0.07, 0.05 dB
+     - 40.8 min
 
-The LNA's fit holds at every corner and meets its 0 dBm budget. The
-mixer's fails at every corner: no 6 dB step grows 18 +/- 0.5 dB, and at tt
-the phase of the product shows an expanding mixer up to -29 dBm and a
-compressive one at -26 dBm. The bench therefore stops before the chain
-run and prints neither model.iip3_dbm nor model.cg_error_db.
+The mixer's product grows 18.0 to 18.1 dB for each 6 dB at every corner
+and lies 41 to 64 dB above the floor, and the LNA's fit holds too. The
+chain IIP3 meets -12 dBm at three corners and misses it by 0.42 dB at
+ff_cold, where the mixer is weakest. The model agrees with the transistor
+chain within 0.13 dB. The bench takes four times its budget of 10 CPU
+minutes a corner: the mixer run 12.0 to 12.1 minutes, the LNA run 13.9
+to 14.1 and the chain run 13.6 to 13.7.
 
-Two one-off runs at tt, not kept as benches, are recorded for the next
-try. The chain run alone read 20.87 dB at -40 dBm and 19.55 dB at
--20 dBm (11.6 CPU minutes, 16% over the bench's budget of 10 minutes a
-corner). With the mixer's a3 taken from its -26 dBm level, which is no
-valid fit, the model read 20.88 and 18.07 dB (1.47 dB apart at -20 dBm)
-and a chain IIP3 of -14.7 dBm, against -15.8 to -8.6 dBm at single levels
-in the transistor chain run of section 8. A mixer run with the tones
-2 MHz apart and 1 us windows was compressive at both levels, but its
-larger product grew 14.8 dB for 6 dB.
+Before the comparators' preamps were switched, the mixer's fit failed
+at every corner: no 6 dB step grew 18 +/- 0.5 dB (9.5 and 21.4 dB at tt),
+and the bench stopped before the chain run.
 
 The mixer slip (R_S drawn 100 times wide, about 1.5 ohm,
-tests/faults/mixer_degeneration_shorted.patch) raised the mixer's gain by
-3.9 dB and its IM3 at -35 dBm from -67 to -62 dBc at tt, and its fit
-failed too (22.8 and 26.2 dB a 6 dB step).
+tests/faults/mixer_degeneration_shorted.patch) was run on a patched copy
+at tt. The mixer's gain rose by 3.9 dB, its IM3 at -35 dBm rose from -72
+to -66 dBc and its fit fell from +1.02 to -2.13 dBm at the rf pin. The
+LNA's fit fell from +5.97 to +2.39 dBm, because the unloaded pair changes
+the tank's load, and the chain IIP3 fell from -11.36 to -14.56 dBm, so
+the slip fails chain_iip3 at tt (40.6 CPU minutes).
 
 11 Mixer IM3 at the output
 ==========================
@@ -1065,9 +1070,10 @@ current, and the source was not found: neither an ideal cascode on the
 bleed nor 100 pF on the bleed's gate, which holds the common-mode loop
 still at the baseband, changed the output's product by more than 1.3 dB.
 More pair current with a larger R_S did not lower the pair's own product.
-In no variant does the output's product grow 18 +/- 0.5 dB from -32 to
--26 dBm: it grows 21.4 dB as drawn with the comparator biased and 16.6 dB
-with the bleed on the outputs. The numerical settings were checked at
+From -32 to -26 dBm the output's product grows 21.4 dB as drawn with the
+comparator biased and 16.6 dB with the bleed on the outputs, against
+18 dB. The mixer as drawn, with the comparator off, grows 18.0 to 18.1 dB
+for each 6 dB at every corner (section 10), so it stays as drawn. The numerical settings were checked at
 ss_cold and -29 dBm on the bleed-on-the-outputs variant: a step of
 T_LO/128, the trapezoidal method, reltol 1e-6 and ngspice's own step
 control each moved the products by less than 1 dB.

@@ -23,16 +23,16 @@ The datasheet (doc/datasheet.rst) gives the functions, the trim procedure and th
 | Row | Limit | tt | Worst over corners | Source, run |
 |---|---|---|---|---|
 | Conversion gain, extracted mixer | 16 to 22 dB | 17.94 dB | 16.30 dB (ss_hot) to 18.57 dB (ff_cold) | extracted mixer, chain_gain, signoff sim on signoff/mixer.toml |
-| Conversion gain, I and Q | 16 to 22 dB | 20.87, 20.87 dB | 19.35 dB (ss_hot) to 21.56 dB (ff_cold) | extracted LNA, receive at tt and chain_gain at four corners, signoff sim |
+| Conversion gain, I and Q | 16 to 22 dB | 20.94, 20.94 dB | 19.42 dB (ss_hot) to 21.62 dB (ff_cold) | extracted LNA, receive at tt and chain_gain at ss_hot and ff_cold, signoff sim |
 | LNA noise figure | at most 3.5 dB | 2.52 dB (1.8 nH) | 3.05 dB (ss_hot, 1.8 nH) | extracted LNA, lna_noise, signoff sim |
 | S11 with package | at most -10 dB | -15.1 dB (1.8 nH) | -12.1 dB (ss_cold, 1.8 nH) | extracted LNA, input_match, signoff sim (signoff/lna.toml on signoff's own netlist) |
-| Supply power | at most 23 mW | 17.58 mW | (tt only) | receive, signoff sim at tt |
+| Supply power | at most 23 mW | 17.22 mW | (tt only) | receive, signoff sim at tt |
 | LNA stability margin | at least 45 deg | 55.4 deg (2.8 nH) | 54.9 deg (ff_cold, 2.8 nH) | extracted LNA, lna_loop, signoff sim |
 | Bias start-up | at most 5 us | 1.14 us (1 us ramp) | 2.2 us (ff_cold, 100 us ramp) | startup, signoff sim |
 | Residual offset after trim | at most 8 mV | 1.87 mV without mismatch | 2.73 mV (ss_hot sample 2 of five a corner, CI run of 9ed10ad) | extracted LNA, calib, signoff sim and the CI run; 2.91 mV at most over 30 mismatch samples at ss_hot (make spread, Fatrix recorded runs, section 5) |
 | Calibration cycles | at most 8 | 7 | 7 in every run | calib, as above |
-| Chain IIP3 (model) | at least -12 dBm | no figure: the model bench stops at its mixer fit | every corner | model, signoff sim at four corners; not met (signoff/pending) |
-| Model agreement | at most 1 dB | no figure, as above | every corner | model; in a one-off run at tt the transistor chain read 20.87 and 19.55 dB at -40 and -20 dBm |
+| Chain IIP3 (model) | at least -12 dBm | -11.36 dBm | -12.42 dBm (ff_cold); -9.66 dBm at ss_cold | model, make model at four corners (schematic mixer, extracted LNA); not met at ff_cold (signoff/pending) |
+| Model agreement | at most 1 dB | 0.13 dB | 0.13 dB (tt); 0.07 to 0.08 dB elsewhere | model, make model at four corners |
 | Logic bench (calib_fsm around the model) | 0 failures | 0 | (no corner) | logic_sim, 59 runs of 58 cases in Icarus, signoff sim |
 | Outputs unknown after reset | 0 | 0 | (no corner) | logic_sim, Icarus, signoff sim |
 | Routing violations | 0 | 0 | (no corner) | logic_flow, stock OpenROAD flow on sg13g2_stdcell, signoff sim |
@@ -48,7 +48,7 @@ The datasheet (doc/datasheet.rst) gives the functions, the trim procedure and th
 
 The receiver's benches read the mixer from its schematic, which holds no estimate of the about 160 fF of wiring and device coupling on each switching node of the drawn mixer, so they read 3 to 3.6 dB more conversion gain than the extracted mixer (Fatrix design failures, section 5). With both cells extracted, the whole-receiver benches ran more than three times as long, which the CI run cannot afford (signoff/pending, mixer_in_receiver_benches).
 
-The chain's linearity is not met. The mixer's R_S was lowered from 360 to 150 ohm to bring the extracted mixer's gain into its row, and the mixer then reaches only about -1.7 dBm at its rf pin at tt, against its +5 dBm budget. The chain's two-tone run on transistors at ss_cold and ff_cold gives -15.8 to -8.6 dBm at single levels, with products that grow 2 and 4 dB per dB, so no level pair meets the IIP3 definition (Fatrix recorded runs, section 8). The model bench therefore finds no level pair from which to fit the mixer's third-order term, and it stops before it can print the model's IIP3 or its agreement with the transistors. The way out is more pair current with a larger R_S, which keeps the gain and raises the overdrive and the loop gain of the degeneration, within the 23 mW supply limit (17.58 mW now); it needs the mixer redrawn.
+The chain's linearity misses its row at one corner. The model bench reads a chain IIP3 of -11.36 dBm at tt, -9.66 dBm at ss_cold, -11.12 dBm at ss_hot and -12.42 dBm at ff_cold, against -12 dBm, and the model agrees with the transistor chain within 0.13 dB at -40 and -20 dBm (Fatrix recorded runs, section 10). Its mixer fits hold at every corner since the comparators' preamps are biased only during the search: a biased preamp loaded the mixer outputs nonlinearly, and the mixer's products then grew unevenly (section 11). The mixer reaches -0.24 to +2.00 dBm at its rf pin, against its +5 dBm budget, and the switching quad sets that figure. Moving the bleed from the switching nodes to the outputs gave about 2.8 dB more at tt in one-off schematic runs, a change that needs the mixer redrawn and extracted again.
 
 The conversion gain keeps 0.30 dB above its lower limit at ss_hot on the extracted mixer, short of the 1 dB margin that the linearized mixer was to keep. These, and every other open item, are listed in signoff/pending with their reasons.
 
@@ -61,7 +61,7 @@ The CI run (`bash .ci/run`) builds both cells, runs the measurement tests, then 
 | calib_tone, calib_span_high, calib_span_low | 1, 2, 2 | about 9 min each |
 | chain_gain (receiver, mixer's schematic) | 4 | 4.3 min at tt |
 | chain_gain (mixer's configuration, extracted mixer) | 4 | about 46 min (CI run of 9ed10ad, with up to 13 runs on 8 cores) |
-| model | 4 | 14.4 min at tt up to its mixer fit, where it stops (about 37 min with the LNA and chain runs if the fit held) |
+| model | 4 | 40.5 min at tt (mixer run 12.1, LNA run 13.9, chain run 13.6), make model with eight runs on 8 cores |
 | chain_noise | 4 | 1.2 to 1.3 min |
 | dac_transfer | 4, and 5 mismatch samples | 0.6 min |
 | startup | 4 | about 1 min |
