@@ -225,9 +225,9 @@ each.
        at -32 and -26 dBm a tone, with no pair of levels that meets the
        IIP3 definition, so the mixer budget is not met (signoff/pending,
        mixer_iip3_budget); make lna_iip3 (section 6): +2.66 dBm at
-       ss_cold and more elsewhere; make chain-iip3 (section 8): -15.8 to
-       -8.6 dBm at single levels, no level pair meets the definition, so
-       the -10 dBm is not shown; with the comparators' preamps off while
+       ss_cold and more elsewhere; make chain-iip3 (section 8): -9.08 dBm
+       at ss_cold and -12.24 dBm at ff_cold, so the -10 dBm is missed at
+       ff_cold; with the comparators' preamps off while
        receiving (section 11), the model bench gives -9.66 to -12.42 dBm
        and the mixer fit -0.24 to +2.00 dBm, so chain_iip3 misses at
        ff_cold (section 10, signoff/pending)

@@ -652,11 +652,11 @@ tone at the rf pin (-26 dBm), unless a row says otherwise.
        two-tone run gave -15.8 to -8.6 dBm at single levels, and the
        product grew 11.1 dB (ss_cold) and 24.4 dB (ff_cold) for 6 dB
        (make chain-iip3, Fatrix recorded runs, section 8).
-     - Lower degeneration leaves the pair's and the quad's higher-order
-       products unmasked, so the mixer is no cubic over any 6 dB step.
-     - Not fixed. The plan is more pair current with a larger R_S, which
-       keeps the gain and raises the overdrive and the degeneration's loop
-       gain within the supply limit; it needs the mixer redrawn.
+     - The comparator's biased preamp on the mixer outputs (next row),
+       found by the runs of Fatrix recorded runs, section 11.
+     - With the preamp off while receiving, the same run gives -9.08 dBm
+       at ss_cold and -12.24 dBm at ff_cold, and the product grows 18.3
+       and 18.2 dB for 6 dB (section 8).
    * - comparator
      - The output's IM3 at tt was -49.1 dBc at -26 dBm a tone at the rf
        pin and -39.5 dBc at -23 dBm, against -54.1 and -47.9 dBc with the
@@ -671,9 +671,9 @@ tone at the rf pin (-26 dBm), unless a row says otherwise.
      - The model bench stopped at the mixer fit at every corner (bench
        model, four corners): no 6 dB step grew 18 +/- 0.5 dB, and at tt
        the mixer expanded below -29 dBm and compressed at -26 dBm.
-     - The same mixer as the row above.
-     - Not fixed. The bench now runs the mixer first, so it fails after
-       14 instead of 30 CPU minutes a corner.
+     - The comparator's biased preamp, as in the row above.
+     - With the preamp off while receiving, the fit holds at every
+       corner (Fatrix recorded runs, section 10).
    * - chain_noise
      - The estimate of the chain noise figure read 22.1 to 25.0 dB
        against 6 dB (bench chain_noise, four corners).

@@ -771,18 +771,16 @@ Reading of the runs:
 
 Run: ``make chain-iip3``, bench chain_iip3 at ss_cold and ff_cold, 4 and
 8 mV of EMF a tone (-44 and -38 dBm available a tone,
-``CHAIN_LEVELS``). The whole chain on transistors, from the schematic of
-every block (benches/records.toml): the QFN package, the LNA with its
-tank, both mixers with R_S of 150 ohm and 2 pF of input coupling, the
-trim DACs at mid-scale and the comparators, with no logic. Tones at 2.184
-and 2.186 GHz, LO at 2.178 GHz, 300 ns of settling and a 1 us window at a
-maximum step of T_LO/64 and reltol 1e-5.
-
-An earlier try of the four runs, side by side with up to 14 other runs
-on 8 cores, stopped at the bench's time-out of 180 minutes after 85 CPU
-minutes each. The run recorded here had a core for each run, and each
-took about 50 CPU minutes. Its figures are listed in the table below,
-I channel.
+``CHAIN_LEVELS``). The whole chain on transistors (benches/records.toml):
+the QFN package, the LNA with its tank, both mixers with R_S of 150 ohm
+and 2 pF of input coupling, the trim DACs at mid-scale and the
+comparators with their preamps off, with no logic. The LNA is simulated
+from its schematic in this run. Tones at 2.184 and 2.186 GHz, LO at
+2.178 GHz, 300 ns of settling and a 1 us window at a maximum step of
+T_LO/64 and reltol 1e-5. The four runs took about 60 CPU minutes each,
+side by side with the model bench of section 10. The figures of the I
+channel are listed in the table below, and the Q channel's IIP3 figures differ by at
+most 0.04 dB.
 
 .. list-table::
    :header-rows: 1
@@ -795,43 +793,39 @@ I channel.
      - IIP3 at this level
    * - ss_cold
      - -43.98 dBm
-     - 19.43 dB
-     - -63.8 dBc
-     - 42.8 dB
-     - -12.08 dBm
+     - 19.73 dB
+     - -69.8 dBc
+     - 36.0 dB
+     - -9.08 dBm
    * - ss_cold
      - -37.96 dBm
-     - 19.42 dB
-     - -58.7 dBc
-     - 47.6 dB
-     - -8.62 dBm
+     - 19.70 dB
+     - -57.5 dBc
+     - 44.7 dB
+     - -9.20 dBm
    * - ff_cold
      - -43.98 dBm
-     - 21.08 dB
-     - -62.8 dBc
-     - 49.4 dB
-     - -12.58 dBm
+     - 21.31 dB
+     - -63.5 dBc
+     - 47.6 dB
+     - -12.24 dBm
    * - ff_cold
      - -37.96 dBm
-     - 21.01 dB
-     - -44.3 dBc
-     - 64.1 dB
-     - -15.79 dBm
+     - 21.25 dB
+     - -51.3 dBc
+     - 56.5 dB
+     - -12.30 dBm
 
-The run fails. No pair of levels meets the IIP3 definition: over the
-6 dB step the larger product grows 11.1 dB at ss_cold and 24.4 dB at
-ff_cold, against 18 dB. The single-level figures lie between -15.8 and
--8.6 dBm, under the -10 dBm that the chain must reach at both corners
-except at the upper level at ss_cold. The product's growth of 4 dB per dB
-at ff_cold matches the higher-order products that the diagnosis found in
-the switching quad (section 7), which the lower R_S of 150 ohm, chosen
-for the extracted mixer's gain, leaves less masked.
+Over the 6 dB step the product grows 18.3 dB at ss_cold and 18.2 dB at
+ff_cold, so both pairs of levels meet the IIP3 definition: -9.08 dBm at
+ss_cold and -12.24 dBm at ff_cold. The chain reaches the -10 dBm asked at
+ss_cold and misses it by 2.2 dB at ff_cold. The model of section 10 gives
+-9.66 dBm at ss_cold and -12.42 dBm at ff_cold, 0.58 and 0.18 dB under
+these runs.
 
-The model bench's block fits of the same mixer (bench model, tt) found
-the same growth: its levels of -35 to -29 dBm and -32 to -26 dBm at the
-mixer's rf pin gave 9.3 and 21.5 dB for 6 dB, so the mixer's own IIP3
-has no figure by the definition either. At -35 dBm it read -1.7 dBm
-at the rf pin, against the +5 dBm budget.
+The earlier run, with the comparators' preamps biased, gave -12.1 and
+-8.6 dBm at ss_cold and -12.6 and -15.8 dBm at ff_cold at single levels,
+with products that grew 11.1 and 24.4 dB over the step.
 
 9 Crossings
 ===========

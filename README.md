@@ -48,7 +48,7 @@ The datasheet (doc/datasheet.rst) gives the functions, the trim procedure and th
 
 The receiver's benches read the mixer from its schematic, which holds no estimate of the about 160 fF of wiring and device coupling on each switching node of the drawn mixer, so they read 3 to 3.6 dB more conversion gain than the extracted mixer (Fatrix design failures, section 5). With both cells extracted, the whole-receiver benches ran more than three times as long, which the CI run cannot afford (signoff/pending, mixer_in_receiver_benches).
 
-The chain's linearity misses its row at one corner. The model bench reads a chain IIP3 of -11.36 dBm at tt, -9.66 dBm at ss_cold, -11.12 dBm at ss_hot and -12.42 dBm at ff_cold, against -12 dBm, and the model agrees with the transistor chain within 0.13 dB at -40 and -20 dBm (Fatrix recorded runs, section 10). Its mixer fits hold at every corner since the comparators' preamps are biased only during the search: a biased preamp loaded the mixer outputs nonlinearly, and the mixer's products then grew unevenly (section 11). The mixer reaches -0.24 to +2.00 dBm at its rf pin, against its +5 dBm budget, and the switching quad sets that figure. Moving the bleed from the switching nodes to the outputs gave about 2.8 dB more at tt in one-off schematic runs, a change that needs the mixer redrawn and extracted again.
+The chain's linearity misses its row at one corner. The model bench reads a chain IIP3 of -11.36 dBm at tt, -9.66 dBm at ss_cold, -11.12 dBm at ss_hot and -12.42 dBm at ff_cold, against -12 dBm, and the model agrees with the transistor chain within 0.13 dB at -40 and -20 dBm (Fatrix recorded runs, section 10). The chain's two-tone run on transistors meets the IIP3 definition at -9.08 dBm at ss_cold and -12.24 dBm at ff_cold (section 8), within 0.6 dB of the model. Its mixer fits hold at every corner since the comparators' preamps are biased only during the search: a biased preamp loaded the mixer outputs nonlinearly, and the mixer's products then grew unevenly (section 11). The mixer reaches -0.24 to +2.00 dBm at its rf pin, against its +5 dBm budget, and the switching quad sets that figure. Moving the bleed from the switching nodes to the outputs gave about 2.8 dB more at tt in one-off schematic runs, a change that needs the mixer redrawn and extracted again.
 
 The conversion gain keeps 0.30 dB above its lower limit at ss_hot on the extracted mixer, short of the 1 dB margin that the linearized mixer was to keep. These, and every other open item, are listed in signoff/pending with their reasons.
 
