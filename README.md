@@ -22,14 +22,14 @@ The datasheet (doc/datasheet.rst) gives the functions, the trim procedure and th
 
 | Row | Limit | tt | Worst over corners | Source, run |
 |---|---|---|---|---|
-| Conversion gain, extracted mixer | 16 to 22 dB | 17.94 dB | 16.30 dB (ss_hot) to 18.57 dB (ff_cold) | extracted mixer, chain_gain, signoff sim on signoff/mixer.toml |
-| Conversion gain, I and Q | 16 to 22 dB | 20.94, 20.94 dB | 19.42 dB (ss_hot) to 21.62 dB (ff_cold) | extracted LNA, receive at tt and chain_gain at ss_hot and ff_cold, signoff sim |
+| Conversion gain, extracted mixer | 16 to 22 dB | 17.99 dB | 16.35 dB (ss_hot) to 18.61 dB (ff_cold) | extracted mixer, chain_gain, CI run of ce9d8bb (signoff/mixer.toml) |
+| Conversion gain, I and Q | 16 to 22 dB | 20.94, 20.94 dB | 19.42 dB (ss_hot) to 21.62 dB (ff_cold) | extracted LNA, receive at four corners, CI run of ce9d8bb |
 | LNA noise figure | at most 3.5 dB | 2.52 dB (1.8 nH) | 3.05 dB (ss_hot, 1.8 nH) | extracted LNA, lna_noise, signoff sim |
 | S11 with package | at most -10 dB | -15.1 dB (1.8 nH) | -12.1 dB (ss_cold, 1.8 nH) | extracted LNA, input_match, signoff sim (signoff/lna.toml on signoff's own netlist) |
 | Supply power | at most 23 mW | 17.22 mW | (tt only) | receive, signoff sim at tt |
 | LNA stability margin | at least 45 deg | 55.4 deg (2.8 nH) | 54.9 deg (ff_cold, 2.8 nH) | extracted LNA, lna_loop, signoff sim |
 | Bias start-up | at most 5 us | 1.14 us (1 us ramp) | 2.2 us (ff_cold, 100 us ramp) | startup, signoff sim |
-| Residual offset after trim | at most 8 mV | 1.87 mV without mismatch | 2.73 mV (ss_hot sample 2 of five a corner, CI run of 9ed10ad) | extracted LNA, calib, signoff sim and the CI run; 2.91 mV at most over 30 mismatch samples at ss_hot (make spread, Fatrix recorded runs, section 5) |
+| Residual offset after trim | at most 8 mV | 1.87 mV without mismatch | 2.41 mV (ff_cold sample 1 of five a corner, CI run of ce9d8bb) | extracted LNA, calib, signoff sim and the CI run; 2.91 mV at most over 30 mismatch samples at ss_hot (make spread, Fatrix recorded runs, section 5) |
 | Calibration cycles | at most 8 | 7 | 7 in every run | calib, as above |
 | Chain IIP3 (model) | at least -12 dBm | -11.36 dBm | -12.42 dBm (ff_cold); -9.66 dBm at ss_cold | model, make model at four corners (schematic mixer, extracted LNA); not met at ff_cold (signoff/pending) |
 | Model agreement | at most 1 dB | 0.13 dB | 0.13 dB (tt); 0.07 to 0.08 dB elsewhere | model, make model at four corners |
@@ -41,7 +41,7 @@ The datasheet (doc/datasheet.rst) gives the functions, the trim procedure and th
 | LNA mute attenuation (review case) | at least 30 dB | 38.4 dB | 35.7 dB (ff_cold) | extracted LNA, lna_mute, signoff sim |
 | Trim step (review case) | 3.6 to 4.4 mV | 3.72 mV | (tt only; 2.84 to 4.17 mV over the corners) | dac_transfer, signoff sim |
 | Smallest and largest step over the mean, with mismatch | 0.8 to 1.2 | 0.90 and 1.18 | (tt, five samples) | dac_transfer, CI run of 9ed10ad |
-| Span cases, +50 and -50 mV (review case) | within 8 mV in 7 cycles | 0.88 mV in 7 cycles, from +52.0 and -48.5 mV | 1.39 mV in 7 cycles at ss_hot, from +48.9 and -44.9 mV | calib_span_high, calib_span_low, CI run of 9ed10ad |
+| Span cases, +50 and -50 mV (review case) | within 8 mV in 7 cycles | 0.72 and 0.73 mV in 7 cycles | 1.59 mV in 7 cycles at ss_hot, from +48.9 mV | calib_span_high, calib_span_low, CI run of ce9d8bb |
 | Mixer pair margin above saturation | at least 0.05 V | 0.20 V | 0.11 V (ss_hot) | mixer_bias, signoff sim |
 | Mixer switch current a side | at least 170 uA | 233 uA | 198 uA (ss_cold) | mixer_bias, signoff sim |
 | Mixer common-mode loop margin | at least 45 deg | 52.8 deg | 50.4 deg (ff_cold) | mixer_cm_loop, signoff sim |
@@ -50,9 +50,9 @@ The receiver's benches read the mixer from its schematic, which holds no estimat
 
 The chain's linearity misses its row at one corner. The model bench reads a chain IIP3 of -11.36 dBm at tt, -9.66 dBm at ss_cold, -11.12 dBm at ss_hot and -12.42 dBm at ff_cold, against -12 dBm, and the model agrees with the transistor chain within 0.13 dB at -40 and -20 dBm (Fatrix recorded runs, section 10). The chain's two-tone run on transistors meets the IIP3 definition at -9.08 dBm at ss_cold and -12.24 dBm at ff_cold (section 8), within 0.6 dB of the model. Its mixer fits hold at every corner since the comparators' preamps are biased only during the search: a biased preamp loaded the mixer outputs nonlinearly, and the mixer's products then grew unevenly (section 11). The mixer reaches -0.24 to +2.00 dBm at its rf pin, against its +5 dBm budget, and the switching quad sets that figure. Moving the bleed from the switching nodes to the outputs gave about 2.8 dB more at tt in one-off schematic runs, a change that needs the mixer redrawn and extracted again.
 
-The conversion gain keeps 0.30 dB above its lower limit at ss_hot on the extracted mixer, short of the 1 dB margin that the linearized mixer was to keep. These, and every other open item, are listed in signoff/pending with their reasons.
+The conversion gain keeps 0.35 dB above its lower limit at ss_hot on the extracted mixer, short of the 1 dB margin that the linearized mixer was to keep. These, and every other open item, are listed in signoff/pending with their reasons.
 
-The CI run (`bash .ci/run`) builds both cells, runs the measurement tests, then `signoff run` on the three configurations side by side. The CI run of this design on a clean clone (commit 9ed10ad, `bash .ci/run`, 8 cores) passed in 81 minutes (4879 s): SIGNOFF PASS for the LNA and the mixer, and SIGNOFF OPEN for the receiver, whose only failing rows, chain_iip3 and model_agreement, are in signoff/pending. Its figures agree with the table above, and add the mismatch samples: the residual after trim reached 2.73 mV (ss_hot sample 2) over the 20 calibration samples, the trim steps 0.90 to 1.18 of the mean step over five samples, and the extracted mixer 16.31 to 18.58 dB. The CPU time of each bench's run is listed below, from the runs named in the table above, each on one core of a machine with 5 to 9 runs on 8 cores.
+The CI run (`bash .ci/run`) builds both cells, runs the measurement tests, then `signoff run` on the three configurations side by side. The CI run of this design on a clean clone (commit ce9d8bb, `bash .ci/run`, 8 cores) passed in 95 minutes (5686 s), `310 passed, 0 failed`: SIGNOFF PASS for the LNA and the mixer, and SIGNOFF OPEN for the receiver, whose only failing row, chain_iip3 at ff_cold, is in signoff/pending. Its figures agree with the table above, and add the mismatch samples: the residual after trim reached 2.41 mV (ff_cold sample 1) over the 20 calibration samples, the span cases ended within 1.59 mV, and the extracted mixer read 16.35 to 18.61 dB. The CPU time of each bench's run is listed below, from the runs named in the table above, each on one core of a machine with 5 to 9 runs on 8 cores.
 
 | Bench | Runs in CI | CPU time a run |
 |---|---|---|
