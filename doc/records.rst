@@ -320,8 +320,54 @@ run at ss_hot with the same sample, and each sample's seed is its number
 at every corner. A ``reset`` restores the corner's temperature, so the
 deck uses none after the change.
 
-The run was made on the present design: the receiver's configuration,
-with the drawn LNA extracted and merged, the mixer with R_S of 150 ohm
+The run recorded here was made on the current design
+(``make drift DRIFT_SAMPLES=2``, two of the five samples that
+``DRIFT_SAMPLES`` gives by default, 11.5 minutes on two cores, about 11
+CPU minutes a sample): the drawn LNA extracted and merged, the mixer
+with R_S of 150 ohm and the comparators' preamps switched by search. The
+figures of the two samples are listed below, I then Q. The drift is the
+residual at ss_hot less the residual at ss_cold, with its sign.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Sample
+     - Offset before trim (ss_cold)
+     - Codes
+     - Residual at ss_cold
+     - Residual at ss_hot
+     - Drift
+   * - 1
+     - 7.56, 3.07 mV
+     - 14, 15
+     - 2.06, 0.35 mV
+     - 0.09, 0.43 mV
+     - -1.98, -0.79 mV
+   * - 2
+     - -6.46, 1.20 mV
+     - 18, 15
+     - 0.83, 1.84 mV
+     - 2.39, 2.74 mV
+     - +3.22, -0.89 mV
+
+The largest residual at ss_hot, 2.74 mV, is a third of the 8 mV limit,
+so both samples meet the drift_residual row. The trim step grows from
+2.84 mV at ss_cold to 4.17 mV at ss_hot (bench dac_transfer, no
+mismatch), so a residual that tracks I R_L grows about 1.5 times.
+
+5 Calibration spread at ss_hot
+==============================
+
+Run: ``make spread``, the calib bench at ss_hot with 30 mismatch samples
+(``SPREAD_SAMPLES``), then ``scripts/samples.tcl``, which prints the
+residual, offset before trim and final codes of every sample, and the
+mean and sample sigma (n - 1) of each figure over the samples. The
+offset before trim is read at code 10000 with search low, from 60 ns to
+reset release at 90 ns.
+
+The run was made before the comparators' preamps were switched by
+search, which leaves them as they were during the search, on the
+receiver's configuration, with the drawn LNA extracted and merged, the mixer with R_S of 150 ohm
 and the other blocks from their schematics, 30 samples of mismatch draw
 7, five runs side by side (about 9 CPU minutes a sample). Every sample
 met both rows. The summary of ``scripts/samples.tcl`` is given in the
