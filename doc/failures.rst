@@ -676,9 +676,10 @@ tone at the rf pin (-26 dBm), unless a row says otherwise.
        corner (Fatrix recorded runs, section 10).
    * - chain_noise
      - The estimate of the chain noise figure read 22.1 to 25.0 dB
-       against 6 dB (bench chain_noise, four corners).
+       against 6 dB (bench chain_noise, four corners), and 22.2 to 25.0 dB
+       in the CI run of ce9d8bb.
      - The mixer's baseband noise with the LO frozen, 82 to 109 nV a root
-       hertz, 87% of it from the 20 kohm gate feed resistors, whose 4 MHz
+       hertz (83 to 110 in the CI run of ce9d8bb), 87% of it from the 20 kohm gate feed resistors, whose 4 MHz
        noise the running LO moves to f_LO +/- 4 MHz.
      - Not fixed. The estimate follows its definition; a run with the LO
        running (a periodic noise analysis) would not carry that part.

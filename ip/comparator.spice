@@ -16,12 +16,8 @@ XMpb    vbp    vbp    vdd   vdd  sg13_lv_pmos  w=4u   l=1u    m=3    $ 8.3 uA pe
 * ------------------------------------------------------------------------
 * Enable
 * ------------------------------------------------------------------------
-* The preamp runs only while en (search) is high. While the receiver
-* received, the running preamp loaded the mixer output nonlinearly: in
-* a two-tone run of one mixer at tt (-26 dBm a tone at its rf pin) the
-* output's IM3 was -49 dBc with it and -54 dBc without it. Off, the
-* tail's gate is held at vss. The pass device carries no DC current, so
-* the mirror is exact while en is high.
+* Biased only while en (search) is high, because a biased preamp loads
+* the mixer output nonlinearly while the receiver receives.
 
 XMgon   tg     en     ib    vss  sg13_lv_nmos  w=1u   l=0.13u        $ passes the mirror gate while en is high
 XMgoff  tg     en_b   vss   vss  sg13_lv_nmos  w=1u   l=0.13u        $ holds the tail off while en is low

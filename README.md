@@ -61,7 +61,7 @@ The CI run (`bash .ci/run`) builds both cells, runs the measurement tests, then 
 | calib_tone, calib_span_high, calib_span_low | 1, 2, 2 | about 9 min each |
 | chain_gain (receiver, mixer's schematic) | 4 | 4.3 min at tt |
 | chain_gain (mixer's configuration, extracted mixer) | 4 | about 46 min (CI run of 9ed10ad, with up to 13 runs on 8 cores) |
-| model | 4 | 40.5 min at tt (mixer run 12.1, LNA run 13.9, chain run 13.6), make model with eight runs on 8 cores |
+| model | 4 | 40.5 min at tt (mixer run 12.1, LNA run 13.9, chain run 13.6), make model beside up to seven other runs on 8 cores |
 | chain_noise | 4 | 1.2 to 1.3 min |
 | dac_transfer | 4, and 5 mismatch samples | 0.6 min |
 | startup | 4 | about 1 min |
