@@ -29,7 +29,7 @@ calib: all
 # The chain model at the four corners: block runs, fit, transistor chain
 # at -40 and -20 dBm, and the model's figures
 model: all
-	signoff sim $(CONFIG) model --corner $(CORNERS) -j 3
+	signoff sim $(CONFIG) model --corner $(CORNERS) -j 2
 
 # Mixer two-tone sweep at every corner, levels 6 dB apart, then the IIP3
 # of each corner from the first pair of levels that meets the definition
@@ -102,9 +102,9 @@ logic-flow:
 # PNG files are committed; the runs stay in build/datasheet.
 
 # The linearity plot also reads the chain's two-tone run (make chain-iip3).
-# The model bench stops at its mixer fit on the present mixer (see
-# signoff/pending) after it has printed the mixer's levels, which the plot
-# reads, so its exit status is ignored here.
+# The model bench stops at its LNA fit at ff_cold (see signoff/pending)
+# after it has printed the mixer's levels, which the plot reads, so its
+# exit status is ignored here.
 
 DATASHEET_PLOTS := doc/datasheet_rf.png doc/datasheet_dac.png doc/datasheet_calib.png doc/datasheet_linearity.png
 

@@ -674,6 +674,21 @@ tone at the rf pin (-26 dBm), unless a row says otherwise.
      - The comparator's biased preamp, as in the row above.
      - With the preamp off while receiving, the fit holds at every
        corner (Fatrix recorded runs, section 10).
+   * - mixer
+     - With the whole bleed moved from the switching nodes to the outputs,
+       the pair kept 0.011 V above saturation at ss_hot against 0.05 V,
+       and the trim step at tt fell from 3.72 to 3.28 mV against 3.6 mV
+       (mixer_bias and dac_transfer, signoff sim on the schematic).
+     - The switches then carried the whole pair current, 0.83 mA a side
+       at ss_hot against 0.20 mA, so their V_GS rose and the switching
+       nodes fell by 0.10 V. The bleed's output resistance, about
+       8 kohm a side, lay in parallel with R_L.
+     - Half the bleed on the outputs and half on the switching nodes
+       (0.51 mA a side in the switches at ss_hot), the gate bias
+       replica's source resistor 3.3 kohm in place of 3.7 kohm, which
+       leaves the pair 0.071 V, and the DAC's reference
+       shared by 32 units in place of 34. Switches of 60 units in place
+       of 40 left 0.044 V, and half the bleed alone 0.051 V and 3.49 mV.
    * - chain_noise
      - The estimate of the chain noise figure read 22.1 to 25.0 dB
        against 6 dB (bench chain_noise, four corners), and 22.2 to 25.0 dB

@@ -1035,7 +1035,7 @@ and a 0.5 us window at a step of T_LO/64 and reltol 1e-5 (run through
 at 8 or 20 MHz against the 12 MHz tone, in the gm pair's differential
 drain current at RF, in the switching quad's output current and in the
 output voltage. The table below holds the figures of the mixer as drawn
-(R_S 150 ohm, bleed on the switching nodes).
+(R_S 150 ohm, the whole bleed on the switching nodes).
 
 .. list-table::
    :header-rows: 1
@@ -1112,8 +1112,69 @@ still at the baseband, changed the output's product by more than 1.3 dB.
 More pair current with a larger R_S did not lower the pair's own product.
 From -32 to -26 dBm the output's product grows 21.4 dB as drawn with the
 comparator biased and 16.6 dB with the bleed on the outputs, against
-18 dB. The mixer as drawn, with the comparator off, grows 18.0 to 18.1 dB
-for each 6 dB at every corner (section 10), so it stays as drawn. The numerical settings were checked at
+18 dB. The mixer then drawn, with the comparator off, grew 18.0 to
+18.1 dB for each 6 dB at every corner. Section 12 moves half the bleed
+onto the outputs. The numerical settings were checked at
 ss_cold and -29 dBm on the bleed-on-the-outputs variant: a step of
 T_LO/128, the trapezoidal method, reltol 1e-6 and ngspice's own step
 control each moved the products by less than 1 dB.
+
+12 Split bleed
+==============
+
+Runs: ``signoff sim signoff/fatrix.toml`` of mixer_bias, dac_transfer and
+mixer_cm_loop at the four corners, chain_gain at ss_hot and ff_cold, and
+the model bench's mixer run at ff_cold, each on the mixer's schematic
+with the drawn LNA extracted. The runs looked for a way to give the
+switches more of the pair's current, which the runs of section 11 showed
+to lower the quad's product, without breaking the other rows. The
+variants are listed in the table below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Variant
+     - Pair margin at ss_hot
+     - Switch current, least
+     - Trim step at tt
+     - Mixer IIP3 at ff_cold (fit)
+   * - Whole bleed on the switching nodes (drawn before)
+     - 0.112 V
+     - 198 uA (ss_cold)
+     - 3.72 mV
+     - -0.24 dBm
+   * - Whole bleed on the outputs
+     - 0.011 V
+     - 508 uA (ss_cold)
+     - 3.28 mV
+     - not run
+   * - As above, switches of 60 units
+     - 0.044 V
+     - 509 uA (ss_cold)
+     - not run
+     - not run
+   * - Half the bleed on the outputs
+     - 0.051 V
+     - 349 uA (ss_cold)
+     - 3.49 mV
+     - +2.57 dBm
+   * - As above, replica source resistor 3.3 kohm, DAC reference over
+       32 units (drawn)
+     - 0.071 V
+     - 348 uA (ss_cold)
+     - 3.70 mV
+     - +2.71 dBm
+
+With the whole bleed on the outputs the switches carry the whole pair
+current, so their V_GS rises and the switching nodes fall by 0.10 V at
+ss_hot, and the bleed's output resistance of about 8 kohm a side lies in
+parallel with R_L. Half the bleed on the outputs keeps the switches at
+0.35 to 0.59 mA a side over the corners, against 0.20 to 0.27 mA before.
+The lower replica source resistor takes the pair's sources from 0.12 to
+0.10 V at ss_cold and from 0.18 to 0.16 V at ss_hot, which leaves the
+tails 2 to 4 mV short of saturation at the ss corners; their current is
+held by the replica XMnc, and the switch current did not move. The DAC's
+unit current rises by 6%, which restores the trim step at tt. The
+common-mode loop keeps 51.4 to 55.8 degrees of margin over the corners,
+and the conversion gain on the schematic rises by 0.3 dB, to 19.73 dB at
+ss_hot and 21.94 dB at ff_cold (chain_gain).

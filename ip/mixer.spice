@@ -17,12 +17,12 @@ XMpq     vbq   vbq   vdd   vdd  sg13_lv_pmos  w=1u    l=0.3u  m=4
 * Gate bias
 * ------------------------------------------------------------------------
 * The replica runs at the gm pair's current density, so its source
-* resistor sets the pair's source voltage, 0.12 V at ss_cold and 0.18 V
+* resistor sets the pair's source voltage, 0.10 V at ss_cold and 0.16 V
 * at ss_hot.
 
 XMrepp   vbg   vbq   vdd   vdd  sg13_lv_pmos  w=1u    l=0.3u  m=4    $ 50 uA replica feed
 XMrep    vbg   vbg   shift vss  sg13_lv_nmos  w=1.4u  l=0.25u m=2    $ 2 of the pair's 30 units
-XRshift  shift vss   vss        rppd          w=1u    l=14u   b=0    $ 3.7 kohm
+XRshift  shift vss   vss        rppd          w=1u    l=12.5u b=0    $ 3.3 kohm
 XRbp     vbg   gate_p vss       rhigh         w=0.5u  l=7u    b=0    $ 20 kohm gate feed
 XRbn     vbg   gate_n vss       rhigh         w=0.5u  l=7u    b=0    $ 20 kohm gate feed
 
@@ -31,7 +31,8 @@ XRbn     vbg   gate_n vss       rhigh         w=0.5u  l=7u    b=0    $ 20 kohm g
 * ------------------------------------------------------------------------
 * The tails mirror a unit whose drain XMnc holds at the pair's source
 * voltage, so the tail current does not fall when the tails leave
-* saturation at ss_cold, where they have only 10 mV of margin.
+* saturation. At ss_cold and ss_hot they sit 2 to 4 mV below its edge,
+* the price of the pair's drain margin at ss_hot.
 
 XMpt     ng    vbq   vdd   vdd  sg13_lv_pmos  w=1u    l=0.3u  m=4    $ 50 uA tail reference
 XMnc     ng    vbg   x     vss  sg13_lv_nmos  w=1.4u  l=0.25u m=2    $ pair replica, x at the pair's source voltage
@@ -61,10 +62,12 @@ XMgn     sw_n  gate_n src_n vss  sg13_lv_nmos  w=1.4u  l=0.25u m=30 rfmode=1
 * Output common-mode loop and bleed
 * ------------------------------------------------------------------------
 * The loop sets the bleed so that the outputs sit at 0.6 vdd plus the
-* loop's 20 to 50 mV error, 0.70 to 0.80 V over the corners. The switches
-* then carry what the loads allow, 0.20 mA a side at ss_cold and ss_hot,
-* and not the difference of two large mirrored currents, which fell to
-* 0.07 mA at ss_cold. The sense node's cap is the dominant pole.
+* loop's 20 to 50 mV error, 0.70 to 0.80 V over the corners. Half the
+* bleed feeds the outputs, so the switches carry the pair current less
+* the other half, 0.35 mA a side at ss_cold and 0.51 mA at ss_hot. With
+* the whole bleed on the outputs the switching nodes fall another 0.06 V
+* at ss_hot and the pair keeps only 0.01 V above saturation. The sense
+* node's cap is the dominant pole.
 
 XRcmp    bb_p  cm    vss        rhigh         w=0.5u  l=210u  b=0    $ 570 kohm, 0.1% of the differential load
 XRcmn    bb_n  cm    vss        rhigh         w=0.5u  l=210u  b=0
@@ -76,8 +79,10 @@ XMcm     vbd   cm    otail vss  sg13_lv_nmos  w=4u    l=0.5u  m=2
 XMref    vbp   ref   otail vss  sg13_lv_nmos  w=4u    l=0.5u  m=2
 XMpd     vbd   vbd   vdd   vdd  sg13_lv_pmos  w=1u    l=0.3u  m=4    $ matches XMpb
 XMpb     vbp   vbp   vdd   vdd  sg13_lv_pmos  w=1u    l=0.3u  m=4
-XMbleedp sw_p  vbp   vdd   vdd  sg13_lv_pmos  w=1u    l=0.3u  m=48   $ 0.64 mA at tt
-XMbleedn sw_n  vbp   vdd   vdd  sg13_lv_pmos  w=1u    l=0.3u  m=48
+XMbleedp bb_p  vbp   vdd   vdd  sg13_lv_pmos  w=1u    l=0.3u  m=24   $ 0.32 mA at tt into each output
+XMbleedn bb_n  vbp   vdd   vdd  sg13_lv_pmos  w=1u    l=0.3u  m=24
+XMfeedp  sw_p  vbp   vdd   vdd  sg13_lv_pmos  w=1u    l=0.3u  m=24   $ 0.33 mA at tt into each switching node
+XMfeedn  sw_n  vbp   vdd   vdd  sg13_lv_pmos  w=1u    l=0.3u  m=24
 
 * ------------------------------------------------------------------------
 * Switching quad

@@ -8,7 +8,7 @@
 * Unit current reference
 * ------------------------------------------------------------------------
 
-XMref   ib    ib    vss  vss  sg13_lv_nmos  w=2u    l=6.5u  m=34   $ 50 uA into 34 units, I_u 1.47 uA
+XMref   ib    ib    vss  vss  sg13_lv_nmos  w=2u    l=6.5u  m=32   $ 50 uA into 32 units, I_u 1.56 uA
 
 * ------------------------------------------------------------------------
 * Binary-weighted sources

@@ -454,9 +454,14 @@ set bleed_row {}
 lappend bleed_row [list mpq   $pmos 0.3 4 vbq vbq vdd]
 lappend bleed_row [list mrepp $pmos 0.3 4 vbg vbq vdd]
 lappend bleed_row [list mpt   $pmos 0.3 4 ng  vbq vdd]
+# Each side's cells alternate feed, bleed, bleed, feed, so both halves
+# keep the centroid
 set k 0
+set order {p {} n {}}
 foreach side [pair_pattern p n [expr {$bleed_units / $bleed_cell}]] {
-    lappend bleed_row [list bleed$k $pmos 0.3 $bleed_cell vdd vbp sw_$side]
+    set net [lindex {sw bb bb sw} [llength [dict get $order $side]]]
+    dict lappend order $side $net
+    lappend bleed_row [list bleed$k $pmos 0.3 $bleed_cell vdd vbp ${net}_$side]
     incr k
 }
 lappend bleed_row [list mpd   $pmos 0.3 4 vbd vbd vdd]
@@ -464,16 +469,17 @@ lappend bleed_row [list mpb   $pmos 0.3 4 vbp vbp vdd]
 
 # Buses of each row, nearest first. The switching nodes sw_p and sw_n
 # carry the RF current, so they have no spines: the gm pair's drains rise
-# past the pair's gate buses to the buses below the quad, the bleeds
+# past the pair's gate buses to the buses below the quad, the feeds
 # (drawn with sw as their source) have buses below their row, and risers
-# between the quad's cells join the two. Each row is {cells w tie below
-# above carried}, where CARRIED are the nets whose rising straps end on
-# the next row's buses below.
+# between the quad's cells join the two. The output bleeds' buses lie
+# nearest their row, so the risers stop short of their straps. Each row
+# is {cells w tie below above carried}, where CARRIED are the nets whose
+# rising straps end on the next row's buses below.
 set rows [list \
     [list $tail_row  4.0 vss {otail} {src_p src_n ib vbq x otail vbd vbp ng cm ref} {}] \
     [list $gm_row    1.4 vss {src_p src_n shift x} {vbg ng gate_p gate_n} {sw_p sw_n}] \
     [list $quad_row  1.0 vss {sw_p sw_n} {bb_p bb_n lo_p lo_n} {}] \
-    [list $bleed_row 1.0 vdd {sw_p sw_n} {vdd vbq vbg ng vbd vbp} {}]]
+    [list $bleed_row 1.0 vdd {bb_p bb_n sw_p sw_n} {vdd vbq vbg ng vbd vbp} {}]]
 
 # ------------------------------------------------------------------------
 # Spines
@@ -637,7 +643,7 @@ foreach side [pair_pattern p n $load_bars] {
     lappend resistors [list rl$k rppd 1.0 13.2 1 vdd bb_$side]
     incr k
 }
-lappend resistors [list rshift rppd  1.0 14   1 shift vss]
+lappend resistors [list rshift rppd  1.0 12.5 1 shift vss]
 lappend resistors [list rbn    rhigh 0.5 7    1 vbg   gate_n]
 lappend resistors [list rbot   rhigh 0.5 60   3 ref   vss]
 lappend resistors [list rcmn   rhigh 0.5 210  6 cm    bb_n]

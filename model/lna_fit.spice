@@ -6,18 +6,18 @@
 
 .param f_one    = 2.184e9
 .param f_two    = 2.188e9
-.param t_settle = 150n
-.param t_gap    = 30n
+.param t_settle = 400n
+.param t_gap    = 200n
 .param t_window = 0.5u
 
-* EMF peak of each tone; -33, -36, -39 and -42 dBm available a tone.
-* The levels fall, so the smallest products are read furthest from the
-* .op: with the lowest level first, the settling still held its floor
-* within 12 dB of the products at ff_cold.
-.param level1 = 14.16m
-.param level2 = 10.02m
-.param level3 = 7.10m
-.param level4 = 5.02m
+* EMF peak of each tone; -36 and -42 dBm available a tone. The levels
+* fall, so the smaller products are read furthest from the .op. The
+* products lie only 20 to 25 dB above the floor at ss_cold and ff_cold,
+* so both windows start late: with 150 ns of settling and a 30 ns gap the
+* floor stood within 13 to 18 dB of them, and at -27 dBm and above the
+* products no longer grow 3 dB per dB.
+.param level1 = 10.02m
+.param level2 = 5.02m
 
 VDD     vdd   0  {vdd}
 Vmute   mute  0  dc 0
@@ -30,9 +30,7 @@ Vmute   mute  0  dc 0
 * floor. The level steps 5 ns into each gap.
 
 Venv    env   0     pwl(0 {level1} {t_settle+t_window+5n} {level1}
-+                       {t_settle+t_window+5.1n} {level2} {t_settle+2*t_window+t_gap+5n} {level2}
-+                       {t_settle+2*t_window+t_gap+5.1n} {level3} {t_settle+3*t_window+2*t_gap+5n} {level3}
-+                       {t_settle+3*t_window+2*t_gap+5.1n} {level4})
++                       {t_settle+t_window+5.1n} {level2})
 Btone1  emf1  0     v = v(env) * sin(2*pi*{f_one}*time)
 Btone2  emf   emf1  v = v(env) * sin(2*pi*{f_two}*time)
 Rport   emf   board 50  noisy=0
@@ -67,7 +65,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save emf tank
-tran 7.17p 2.24u 149n 7.17p
+tran 7.17p 1.61u 399n 7.17p
 let vemf = v(emf)
 let vtank = v(tank)
 wrdata lna_fit.dat vemf vtank
@@ -75,9 +73,9 @@ setplot new
 let index    = 0
 let f_one    = 2.184e9
 let f_two    = 2.188e9
-let t_settle = 150n
-let t_gap    = 30n
+let t_settle = 400n
+let t_gap    = 200n
 let t_window = 0.5u
-let levels   = 4
+let levels   = 2
 wrdata lna_fit_params.dat f_one f_two t_settle t_gap t_window levels
 .endc

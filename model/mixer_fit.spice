@@ -11,12 +11,10 @@
 .param t_gap    = 50n
 .param t_window = 0.5u
 
-* EMF peak of each tone at the four levels, 3 dB apart and falling, as
-* in lna_fit
+* EMF peak of each tone at two levels, 6 dB apart and falling, as in
+* lna_fit
 .param level1 = 15.92m
-.param level2 = 11.27m
-.param level3 = 7.98m
-.param level4 = 5.65m
+.param level2 = 7.98m
 
 VDD   vdd  0  {vdd}
 Xlo   lo_ip lo_in lo_qp lo_qn 0 lo_quadrature
@@ -32,9 +30,7 @@ Xlo   lo_ip lo_in lo_qp lo_qn 0 lo_quadrature
 * vdd as the tank does.
 
 Venv    env   0     pwl(0 {level1} {t_settle+t_window+5n} {level1}
-+                       {t_settle+t_window+5.1n} {level2} {t_settle+2*t_window+t_gap+5n} {level2}
-+                       {t_settle+2*t_window+t_gap+5.1n} {level3} {t_settle+3*t_window+2*t_gap+5n} {level3}
-+                       {t_settle+3*t_window+2*t_gap+5.1n} {level4})
++                       {t_settle+t_window+5.1n} {level2})
 Btone1  emf1  vdd   v = v(env) * sin(2*pi*{f_one}*time)
 Btone2  emf   emf1  v = v(env) * sin(2*pi*{f_two}*time)
 Rport   emf   rf    100  noisy=0
@@ -73,7 +69,7 @@ option reltol=1e-3
 op
 option reltol=1e-5
 save rf vdd bb_p bb_n
-tran 7.17p 2.35u 199n 7.17p
+tran 7.17p 1.26u 199n 7.17p
 let vrf = v(rf) - v(vdd)
 let vbb = v(bb_p) - v(bb_n)
 wrdata mixer_fit.dat vrf vbb
@@ -85,6 +81,6 @@ let f_two    = 2.188e9
 let t_settle = 200n
 let t_gap    = 50n
 let t_window = 0.5u
-let levels   = 4
+let levels   = 2
 wrdata mixer_fit_params.dat f_lo f_one f_two t_settle t_gap t_window levels
 .endc

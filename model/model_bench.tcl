@@ -89,28 +89,46 @@ proc bench::write_deck {target lines} {
 # or a missing data file fails the bench.
 
 proc bench::timed {part folder log command} {
-    variable cpu
     set times [file join $folder cpu.txt]
     set status [catch {exec -ignorestderr /usr/bin/time -f "%U %S" -o $times {*}$command >& $log} message]
-    if {![file readable $times]} {
-        error "$part: no CPU time was recorded ($message)"
-    }
-    lassign [regexp -all -inline {[0-9.]+} [lindex [split [string trim [measure::read_text $times]] "\n"] end]] user system
-    dict set cpu $part [expr {$user + $system}]
+    record_cpu $part $times $message
     if {$status} {
         error "$part failed: $message (log $log)"
     }
 }
 
-proc bench::simulate {part deck} {
+proc bench::record_cpu {part times message} {
+    variable cpu
+    if {![file readable $times]} {
+        error "$part: no CPU time was recorded ($message)"
+    }
+    lassign [regexp -all -inline {[0-9.]+} [lindex [split [string trim [measure::read_text $times]] "\n"] end]] user system
+    dict set cpu $part [expr {$user + $system}]
+}
+
+# A run started in the background, so that the block and chain runs go
+# side by side, each on one thread. Its CPU time and exit status are read
+# when it is finished.
+proc bench::start {part deck} {
     set folder [file dirname $deck]
-    set log [file join $folder run.log]
+    file delete [file join $folder cpu.txt]
     set here [pwd]
     cd $folder
-    set status [catch {timed $part $folder $log [list ngspice -b [file tail $deck]]} message]
+    set status [catch {open |[list /usr/bin/time -f "%U %S" -o cpu.txt ngspice -b [file tail $deck] >& run.log] w} channel]
     cd $here
     if {$status} {
-        error $message
+        error "$part: ngspice could not be started ($channel)"
+    }
+    return $channel
+}
+
+proc bench::finish {part deck channel} {
+    set folder [file dirname $deck]
+    set log [file join $folder run.log]
+    set status [catch {close $channel} message]
+    record_cpu $part [file join $folder cpu.txt] $message
+    if {$status} {
+        error "$part failed: $message (log $log)"
     }
     foreach line [split [measure::read_text $log] "\n"] {
         if {[regexp -nocase {^\s*error|simulation interrupted|timestep too small|aborted|no such vector} $line]} {
@@ -177,41 +195,55 @@ proc bench::main {} {
     env SIGNOFF_HEADER
     env SIGNOFF_NETLIST
 
-    # Mute and trim step from their own benches
+    # Decks
+    set decks {}
     foreach bench {lna_mute dac_transfer} {
         file mkdir [file join $dir $bench]
         from_bench [file join $root benches $bench.spice] [file join $dir $bench run.sp]
-        simulate $bench [file join $dir $bench run.sp]
+        dict set decks $bench [file join $dir $bench run.sp]
     }
+    foreach {part title source} {
+        mixer_fit "Fatrix model fit, mixer two-tone level steps"          mixer_fit.spice
+        lna_fit   "Fatrix model fit, LNA two-tone level steps"            lna_fit.spice
+        chain     "Fatrix model check, receiver at -40 then -20 dBm"      chain_steps.spice
+    } {
+        file mkdir [file join $dir $part]
+        from_fragment $title [file join $root model $source] [file join $dir $part run.sp]
+        dict set decks $part [file join $dir $part run.sp]
+    }
+
+    # Runs, the longest first, all side by side
+    set channels {}
+    foreach part {chain lna_fit mixer_fit lna_mute dac_transfer} {
+        dict set channels $part [start $part [dict get $decks $part]]
+    }
+    set failures {}
+    dict for {part channel} $channels {
+        if {[catch {finish $part [dict get $decks $part] $channel} message]} {
+            lappend failures $message
+        }
+    }
+    if {[llength $failures]} {
+        error [join $failures "; "]
+    }
+
+    # Mute and trim step from their own benches
     set mute_db [first [post lna_mute lna_mute [file join $dir lna_mute]] mute_db]
     set step_mv [first [post dac_transfer dac_transfer [file join $dir dac_transfer]] step_mv]
     figure mute_db $mute_db
     figure dac_step_mv $step_mv
 
-    # Block fits, the mixer's first: it is the cheaper run and the one
-    # whose fit fails on the present mixer, so the bench stops early
-    foreach {part title} {mixer_fit "Fatrix model fit, mixer two-tone level steps"
-                          lna_fit "Fatrix model fit, LNA two-tone level steps"} {
-        file mkdir [file join $dir $part]
-        from_fragment $title [file join $root model $part.spice] [file join $dir $part run.sp]
-        simulate $part [file join $dir $part run.sp]
-        if {$part eq "mixer_fit"} {
-            set mixer_levels [fit::mixer_levels [file join $dir mixer_fit]]
-            level_figures mixer $mixer_levels
-            set mixer [fit::mixer $mixer_levels]
-            fit_figures mixer $mixer
-        }
-    }
+    # Block fits
+    set mixer_levels [fit::mixer_levels [file join $dir mixer_fit]]
+    level_figures mixer $mixer_levels
+    set mixer [fit::mixer $mixer_levels]
+    fit_figures mixer $mixer
     set lna_levels [fit::lna_levels [file join $dir lna_fit]]
     level_figures lna $lna_levels
     set lna [fit::cubic $lna_levels]
     fit_figures lna $lna
 
     # Transistor chain
-    file mkdir [file join $dir chain]
-    from_fragment "Fatrix model check, receiver at -40 then -20 dBm" \
-        [file join $root model chain_steps.spice] [file join $dir chain run.sp]
-    simulate chain [file join $dir chain run.sp]
     source [file join $root scripts post.tcl]
     set chain [fit::chain [file join $dir chain] [post::operating_currents [file join $dir chain]] $vdd]
 
