@@ -298,8 +298,11 @@ each.
      - serious
      - The bleed PMOS is controlled by an output common-mode loop
        (rhigh sense resistors, 0.6 pF, reference 0.6 vdd), so the bleed
-       no longer takes the switching current. The gain lost to
-       degeneration was taken back with pair current.
+       no longer takes the switching current. Half the bleed feeds the
+       outputs, so the switches carry 0.35 to 0.59 mA a side over the
+       corners, and the replica's source resistor keeps the pair 0.071 V
+       above saturation at ss_hot. The gain lost to degeneration was
+       taken back with pair current.
      - Rows mixer_pair_margin (pair saturation), mixer_switch_current
        (bench mixer_bias) and mixer_cm_stability (bench mixer_cm_loop)
        at every corner; conversion_gain at every corner; the crossings

@@ -689,6 +689,18 @@ tone at the rf pin (-26 dBm), unless a row says otherwise.
        leaves the pair 0.071 V, and the DAC's reference
        shared by 32 units in place of 34. Switches of 60 units in place
        of 40 left 0.044 V, and half the bleed alone 0.051 V and 3.49 mV.
+   * - model
+     - With half the bleed on the outputs, the model bench's LNA fit
+       failed at ss_cold and ff_cold: the tank's products at -42 and
+       -36 dBm stood 13 to 18 dB above the floor of the run, against 20 dB
+       (bench model, four corners).
+     - The mixer's input now loads the tank more linearly, and the LNA's
+       products at ff_cold fell by about 17 dB, to -116 and -104 dBc. At
+       -27 dBm and above they grew 15 to 22 dB for 6 dB, so higher levels
+       do not serve.
+     - 400 ns of settling and a 200 ns gap before the second window:
+       21.1 dB at ss_cold, and 24.1 and 19.7 dB at ff_cold, where the fit
+       still fails (signoff/pending).
    * - chain_noise
      - The estimate of the chain noise figure read 22.1 to 25.0 dB
        against 6 dB (bench chain_noise, four corners), and 22.2 to 25.0 dB

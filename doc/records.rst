@@ -955,6 +955,19 @@ Reading of the run:
   constant-gm bias raises every current as the bcs resistors fall. The
   supply row holds at tt only.
 
+The mixer's own benches were repeated at the crossings on the mixer
+with half the bleed on the outputs (section 12), with ``signoff sim
+benches/crossings.toml`` of mixer_bias, mixer_cm_loop and dac_transfer.
+The pair keeps only 0.033 V above saturation at ss_bcs_hot_low, against
+0.05 V, because the bcs resistors raise the pair current, and with it
+the switches' V_GS; this crossing misses the row (signoff/pending,
+crossing_pair_margin). Elsewhere the pair keeps 0.065 V (ff_hot_low) or
+more. The switches carry at least 418 uA a side (ff_wcs_cold_low), the
+common-mode loop keeps at least 52.2 degrees (ss_bcs_cold_high), and the
+DAC's steps lie within 0.990 and 1.005 of the mean (ff_hot_low), the
+step spanning 2.86 mV (ff_wcs_cold_low) to 4.70 mV (ss_bcs_hot_high).
+The other benches were not repeated on this mixer.
+
 10 Model bench
 ==============
 
@@ -1178,3 +1191,63 @@ unit current rises by 6%, which restores the trim step at tt. The
 common-mode loop keeps 51.4 to 55.8 degrees of margin over the corners,
 and the conversion gain on the schematic rises by 0.3 dB, to 19.73 dB at
 ss_hot and 21.94 dB at ff_cold (chain_gain).
+
+The model bench was then run at the four corners on this mixer (``signoff
+sim signoff/fatrix.toml model``, mixer levels of -26 and -32 dBm, and
+LNA levels of -36 and -42 dBm with 150 ns of settling). Its figures are
+listed in the table below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Mixer gain, IIP3 at the rf pin (fit)
+     - LNA gain, IIP3 at its input (fit)
+     - Chain IIP3 (model)
+     - Gain error at -40 and -20 dBm
+   * - tt
+     - 9.18 dB, +3.54 dBm
+     - 12.23 dB, +12.88 dBm
+     - -8.79 dBm
+     - 0.15 dB at most
+   * - ss_cold
+     - 9.18 dB, +4.16 dBm
+     - no fit: 18.4 dB above the floor at -42 dBm
+     - not reached
+     - not reached
+   * - ss_hot
+     - 7.66 dB, +3.21 dBm
+     - 12.19 dB, +7.13 dBm
+     - -9.16 dBm
+     - 0.08 dB at most
+   * - ff_cold
+     - 9.98 dB, +2.71 dBm
+     - no fit: 13.1 and 15.4 dB above the floor
+     - not reached
+     - not reached
+
+The mixer's fit rises by 2.0 to 2.9 dB over the mixer with the whole
+bleed on the switching nodes (section 10), and its product grows 18.0 to
+18.3 dB over the 6 dB step. The mixer's input now loads the tank more
+linearly: the LNA's products at the tank fell by about 17 dB at ff_cold,
+to -116 and -104 dBc at -42 and -36 dBm, and so came close to the run's
+floor. One-off runs of the LNA deck on the same netlists looked for
+levels or timing that clear the floor at every corner:
+
+- Levels of -27 and -33 dBm, and pairs 6 dB apart from -24 to -15 dBm:
+  the products grew 15.1 to 22.1 dB over the step, so they are no
+  longer third-order there.
+- The earlier deck, four levels 3 dB apart: at ff_cold the floor of its
+  second window stood above the product at -36 dBm.
+- A step of T_LO/128: products grew 13.6 and 16.9 dB at ff_cold and
+  ss_cold.
+- 400 ns of settling and a 200 ns gap before the second window: 21.1 and
+  31.3 dB above the floor at ss_cold (fit +9.96 dBm), and 24.1 and
+  19.7 dB at ff_cold, where the fit still fails. The model bench uses
+  this timing.
+
+The mixer slip (tests/faults/mixer_degeneration_shorted.patch) was run on
+a patched copy of this design at tt and ff_cold. The mixer's fit fell to
++0.02 dBm at tt and -1.43 dBm at ff_cold, with 13.06 and 14.12 dB of
+gain, and the chain IIP3 to -12.34 and -13.62 dBm, so the slip fails
+chain_iip3 at both corners.

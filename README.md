@@ -39,12 +39,12 @@ The datasheet (doc/datasheet.rst) gives the functions, the trim procedure and th
 | Setup and hold slack, slow and fast, 5% derate | at least 0 ns | 8.876 and 0.086 ns | (worst of both corners) | logic_flow, signoff sim |
 | Chain noise figure (stretch) | at most 6 dB | 23.9 dB | 25.0 dB (ss_hot) | chain_noise estimate from block runs, signoff sim; not met (signoff/pending) |
 | LNA mute attenuation (review case) | at least 30 dB | 38.4 dB | 35.7 dB (ff_cold) | extracted LNA, lna_mute, signoff sim |
-| Trim step (review case) | 3.6 to 4.4 mV | 3.72 mV | (tt only; 2.84 to 4.17 mV over the corners) | dac_transfer, signoff sim |
+| Trim step (review case) | 3.6 to 4.4 mV | 3.70 mV | (tt only; 2.87 to 4.05 mV over the corners) | dac_transfer, signoff sim |
 | Smallest and largest step over the mean, with mismatch | 0.8 to 1.2 | 0.90 and 1.18 | (tt, five samples) | dac_transfer, CI run of 9ed10ad |
 | Span cases, +50 and -50 mV (review case) | within 8 mV in 7 cycles | 0.72 and 0.73 mV in 7 cycles | 1.59 mV in 7 cycles at ss_hot, from +48.9 mV | calib_span_high, calib_span_low, CI run of ce9d8bb |
-| Mixer pair margin above saturation | at least 0.05 V | 0.20 V | 0.11 V (ss_hot) | mixer_bias, signoff sim |
-| Mixer switch current a side | at least 170 uA | 233 uA | 198 uA (ss_cold) | mixer_bias, signoff sim |
-| Mixer common-mode loop margin | at least 45 deg | 52.8 deg | 50.4 deg (ff_cold) | mixer_cm_loop, signoff sim |
+| Mixer pair margin above saturation | at least 0.05 V | 0.17 V | 0.071 V (ss_hot) | mixer_bias, signoff sim |
+| Mixer switch current a side | at least 170 uA | 544 uA | 348 uA (ss_cold) | mixer_bias, signoff sim |
+| Mixer common-mode loop margin | at least 45 deg | 53.8 deg | 51.4 deg (ff_cold) | mixer_cm_loop, signoff sim |
 
 The receiver's benches read the mixer from its schematic, which holds no estimate of the about 160 fF of wiring and device coupling on each switching node of the drawn mixer, so they read 3 to 3.6 dB more conversion gain than the extracted mixer (Fatrix design failures, section 5). With both cells extracted, the whole-receiver benches ran more than three times as long, which the CI run cannot afford (signoff/pending, mixer_in_receiver_benches).
 
@@ -76,7 +76,7 @@ The drawn core is the LNA without its tank inductor, and one mixer cell that bot
 | Cell | Size | Drawn as | Checks (CI run) |
 |---|---|---|---|
 | lna | 239.5 x 252.6 um | Input device and cascode as rows of 80 RF fingers of 5 x 0.13 um, sources on both sides of every drain, gate plates fed straight from the input capacitor. Tank MOS capacitor of 400 two-finger RF units under a TopMetal2 plate, supply port on the tank MIM | DRC 0 errors, LVS match, RF model kept on all 1000 RF fingers |
-| mixer | 170.3 x 133.8 um | Switching quad with the p side's switches mirrored in the left half (1 2 2 1) and the n side's in the right (3 4 4 3), gm pair interdigitated with an RF dummy at each end, tails and bleed interleaved, loads interleaved p n n p; the switching nodes have no spines, and R_S lies under the pair's buses at its centre (11 and 10 ohm of wiring to the pair's sources); about 160 fF of wiring and device coupling on each switching node and 110 to 116 fF on the outputs | DRC 0 errors, LVS match, the broken-wire fault caught by LVS |
+| mixer | 170.3 x 133.8 um | Switching quad with the p side's switches mirrored in the left half (1 2 2 1) and the n side's in the right (3 4 4 3), gm pair interdigitated with an RF dummy at each end, tails interleaved, bleed cells in the order feed, bleed, bleed, feed for each side, loads interleaved p n n p; the switching nodes have no spines, and R_S lies under the pair's buses at its centre (11 and 10 ohm of wiring to the pair's sources); about 160 fF of wiring and device coupling on each switching node and 110 to 116 fF on the outputs | DRC 0 errors, LVS match, the broken-wire fault caught by LVS |
 
 ![LNA layout](doc/lna_layout.png)
 ![Mixer layout](doc/mixer_layout.png)
