@@ -818,60 +818,87 @@ Reading of the runs:
 Run: ``make chain-iip3``, bench chain_iip3 at ss_cold and ff_cold, 4 and
 8 mV of EMF a tone (-44 and -38 dBm available a tone,
 ``CHAIN_LEVELS``). The whole chain on transistors (benches/records.toml):
-the QFN package, the LNA with its tank, both mixers with R_S of 150 ohm
-and 2 pF of input coupling, the trim DACs at mid-scale and the
-comparators with their preamps off, with no logic. The LNA is simulated
-from its schematic in this run. Tones at 2.184 and 2.186 GHz, LO at
-2.178 GHz, 300 ns of settling and a 1 us window at a maximum step of
-T_LO/64 and reltol 1e-5. The four runs took about 60 CPU minutes each,
-side by side with the model bench of section 10. The figures of the I
-channel are listed in the table below, and the Q channel's IIP3 figures differ by at
-most 0.04 dB.
+the QFN package, the LNA with its tank, both mixers with half the bleed
+on the outputs (section 12), R_S of 150 ohm and 2 pF of input coupling,
+the trim DACs at mid-scale and the comparators with their preamps off,
+with no logic. The LNA is simulated from its schematic in this run.
+Tones at 2.184 and 2.186 GHz, LO at 2.178 GHz, 300 ns of settling and a
+1 us window at a maximum step of T_LO/64 and reltol 1e-5. The four runs
+took 78 to 80 CPU minutes each, beside the CI run on 8 cores. The
+figures of both channels are listed in the table below.
 
 .. list-table::
    :header-rows: 1
 
-   * - Corner
+   * - Corner, channel
      - P_in a tone
      - Gain
      - IM3
      - Above the floor
      - IIP3 at this level
-   * - ss_cold
+   * - ss_cold, I
      - -43.98 dBm
-     - 19.73 dB
-     - -69.8 dBc
-     - 36.0 dB
-     - -9.08 dBm
-   * - ss_cold
+     - 20.12 dB
+     - -73.9 dBc
+     - 32.1 dB
+     - -7.03 dBm
+   * - ss_cold, I
      - -37.96 dBm
-     - 19.70 dB
-     - -57.5 dBc
-     - 44.7 dB
-     - -9.20 dBm
-   * - ff_cold
+     - 20.10 dB
+     - -61.2 dBc
+     - 46.3 dB
+     - -7.37 dBm
+   * - ss_cold, Q
      - -43.98 dBm
-     - 21.31 dB
-     - -63.5 dBc
-     - 47.6 dB
-     - -12.24 dBm
-   * - ff_cold
+     - 20.12 dB
+     - -73.5 dBc
+     - 33.2 dB
+     - -7.25 dBm
+   * - ss_cold, Q
      - -37.96 dBm
-     - 21.25 dB
-     - -51.3 dBc
-     - 56.5 dB
-     - -12.30 dBm
+     - 20.10 dB
+     - -61.2 dBc
+     - 48.9 dB
+     - -7.36 dBm
+   * - ff_cold, I
+     - -43.98 dBm
+     - 21.64 dB
+     - -69.5 dBc
+     - 38.2 dB
+     - -9.23 dBm
+   * - ff_cold, I
+     - -37.96 dBm
+     - 21.61 dB
+     - -57.2 dBc
+     - 55.5 dB
+     - -9.34 dBm
+   * - ff_cold, Q
+     - -43.98 dBm
+     - 21.64 dB
+     - -69.4 dBc
+     - 38.7 dB
+     - -9.27 dBm
+   * - ff_cold, Q
+     - -37.96 dBm
+     - 21.61 dB
+     - -57.2 dBc
+     - 56.1 dB
+     - -9.35 dBm
 
-Over the 6 dB step the product grows 18.3 dB at ss_cold and 18.2 dB at
-ff_cold, so both pairs of levels meet the IIP3 definition: -9.08 dBm at
-ss_cold and -12.24 dBm at ff_cold. The chain reaches the -10 dBm asked at
-ss_cold and misses it by 2.2 dB at ff_cold. The model of section 10 gives
--9.66 dBm at ss_cold and -12.42 dBm at ff_cold, 0.58 and 0.18 dB under
-these runs.
+At ff_cold the product grows 18.3 dB over the 6 dB step in both
+channels, so the run meets the IIP3 definition at -9.27 dBm, against the
+-10 dBm asked. At ss_cold the Q channel's product grows 18.3 dB and gives
+-7.25 dBm, but the I channel's grows 18.72 dB for 6.02 dB, 0.2 dB
+outside the definition, so ``scripts/post.tcl iip3_sweep`` gives no
+figure for ss_cold (signoff/pending, chain_two_tone_record). Its single
+levels read -7.03 to -7.37 dBm.
 
-The earlier run, with the comparators' preamps biased, gave -12.1 and
--8.6 dBm at ss_cold and -12.6 and -15.8 dBm at ff_cold at single levels,
-with products that grew 11.1 and 24.4 dB over the step.
+On the mixer with the whole bleed on the switching nodes the same run
+gave -9.08 dBm at ss_cold and -12.24 dBm at ff_cold, products growing
+18.3 and 18.2 dB, about 0.6 and 0.2 dB above the model. With the
+comparators' preamps biased it gave -12.1 and -8.6 dBm at ss_cold and
+-12.6 and -15.8 dBm at ff_cold at single levels, with products that
+grew 11.1 and 24.4 dB over the step.
 
 9 Crossings
 ===========

@@ -22,9 +22,9 @@ plot points("ss_cold", "gain_db") using 1:2 with linespoints title "gain, ss_col
      points("ff_cold", "gain_db") using 1:2 with linespoints title "gain, ff_cold", \
      points("ss_cold", "im3_dbc") using 1:2 with linespoints title "IM3, ss_cold", \
      points("ff_cold", "im3_dbc") using 1:2 with linespoints title "IM3, ff_cold", \
-     -63.5 + 2*(x + 43.98) with lines dashtype 2 linecolor rgb "gray" title "2 dB/dB reference"
+     -69.5 + 2*(x + 43.98) with lines dashtype 2 linecolor rgb "gray" title "2 dB/dB reference"
 
-# Mixer alone, four levels a run from the model bench's mixer fit
+# Mixer alone, two levels a run from the model bench's mixer fit
 mixer(corner) = sprintf("< awk -F' = ' '$1 == \"mixer_level_pin_dbm\" { p = $2 } $1 == \"mixer_level_im3_dbc\" { print p, $2 }' %s/%s/command.log", blocks, corner)
 
 set title "Mixer alone, IM3 at the rf pin, tones 4 MHz apart"
@@ -34,6 +34,6 @@ set xrange [-37:-24]
 set yrange [-80:-45]
 set key top left
 plot for [corner in "tt ss_cold ss_hot ff_cold"] mixer(corner) using 1:2 with linespoints title corner, \
-     -72 + 2*(x + 35.2) with lines dashtype 2 linecolor rgb "gray" title "2 dB/dB reference"
+     -71.1 + 2*(x + 32.13) with lines dashtype 2 linecolor rgb "gray" title "2 dB/dB reference"
 
 unset multiplot

@@ -22,17 +22,17 @@ The datasheet (doc/datasheet.rst) gives the functions, the trim procedure and th
 
 | Row | Limit | tt | Worst over corners | Source, run |
 |---|---|---|---|---|
-| Conversion gain, extracted mixer | 16 to 22 dB | 17.99 dB | 16.35 dB (ss_hot) to 18.61 dB (ff_cold) | extracted mixer, chain_gain, CI run of ce9d8bb (signoff/mixer.toml) |
-| Conversion gain, I and Q | 16 to 22 dB | 20.94, 20.94 dB | 19.42 dB (ss_hot) to 21.62 dB (ff_cold) | extracted LNA, receive at four corners, CI run of ce9d8bb |
+| Conversion gain, extracted mixer | 16 to 22 dB | 19.06 dB | 17.37 dB (ss_hot) to 19.61 dB (ff_cold) | extracted mixer, chain_gain, CI run of 50cca0c (signoff/mixer.toml) |
+| Conversion gain, I and Q | 16 to 22 dB | 21.31, 21.31 dB | 19.73 dB (ss_hot) to 21.94 dB (ff_cold) | extracted LNA, receive at four corners, CI run of 50cca0c |
 | LNA noise figure | at most 3.5 dB | 2.52 dB (1.8 nH) | 3.05 dB (ss_hot, 1.8 nH) | extracted LNA, lna_noise, signoff sim |
 | S11 with package | at most -10 dB | -15.1 dB (1.8 nH) | -12.1 dB (ss_cold, 1.8 nH) | extracted LNA, input_match, signoff sim (signoff/lna.toml on signoff's own netlist) |
-| Supply power | at most 23 mW | 17.22 mW | (tt only) | receive, signoff sim at tt |
+| Supply power | at most 23 mW | 17.21 mW | (tt only) | receive, CI run of 50cca0c |
 | LNA stability margin | at least 45 deg | 55.4 deg (2.8 nH) | 54.9 deg (ff_cold, 2.8 nH) | extracted LNA, lna_loop, signoff sim |
 | Bias start-up | at most 5 us | 1.14 us (1 us ramp) | 2.2 us (ff_cold, 100 us ramp) | startup, signoff sim |
 | Residual offset after trim | at most 8 mV | 1.87 mV without mismatch | 2.41 mV (ff_cold sample 1 of five a corner, CI run of ce9d8bb) | extracted LNA, calib, signoff sim and the CI run; 2.91 mV at most over 30 mismatch samples at ss_hot (make spread, Fatrix recorded runs, section 5) |
 | Calibration cycles | at most 8 | 7 | 7 in every run | calib, as above |
-| Chain IIP3 (model) | at least -12 dBm | -11.36 dBm | -12.42 dBm (ff_cold); -9.66 dBm at ss_cold | model, make model at four corners (schematic mixer, extracted LNA); not met at ff_cold (signoff/pending) |
-| Model agreement | at most 1 dB | 0.13 dB | 0.13 dB (tt); 0.07 to 0.08 dB elsewhere | model, make model at four corners |
+| Chain IIP3 (model) | at least -12 dBm | -8.79 dBm | -9.16 dBm (ss_hot); -7.49 dBm at ss_cold; no LNA fit at ff_cold | model, CI run of 50cca0c (schematic mixer, extracted LNA); open at ff_cold (signoff/pending) |
+| Model agreement | at most 1 dB | 0.15 dB | 0.15 dB (tt); not measured at ff_cold | model, CI run of 50cca0c |
 | Logic bench (calib_fsm around the model) | 0 failures | 0 | (no corner) | logic_sim, 59 runs of 58 cases in Icarus, signoff sim |
 | Outputs unknown after reset | 0 | 0 | (no corner) | logic_sim, Icarus, signoff sim |
 | Routing violations | 0 | 0 | (no corner) | logic_flow, stock OpenROAD flow on sg13g2_stdcell, signoff sim |
@@ -48,11 +48,11 @@ The datasheet (doc/datasheet.rst) gives the functions, the trim procedure and th
 
 The receiver's benches read the mixer from its schematic, which holds no estimate of the about 160 fF of wiring and device coupling on each switching node of the drawn mixer, so they read 3 to 3.6 dB more conversion gain than the extracted mixer (Fatrix design failures, section 5). With both cells extracted, the whole-receiver benches ran more than three times as long, which the CI run cannot afford (signoff/pending, mixer_in_receiver_benches).
 
-The chain's linearity misses its row at one corner. The model bench reads a chain IIP3 of -11.36 dBm at tt, -9.66 dBm at ss_cold, -11.12 dBm at ss_hot and -12.42 dBm at ff_cold, against -12 dBm, and the model agrees with the transistor chain within 0.13 dB at -40 and -20 dBm (Fatrix recorded runs, section 10). The chain's two-tone run on transistors meets the IIP3 definition at -9.08 dBm at ss_cold and -12.24 dBm at ff_cold (section 8), within 0.6 dB of the model. Its mixer fits hold at every corner since the comparators' preamps are biased only during the search: a biased preamp loaded the mixer outputs nonlinearly, and the mixer's products then grew unevenly (section 11). The mixer reaches -0.24 to +2.00 dBm at its rf pin, against its +5 dBm budget, and the switching quad sets that figure. Moving the bleed from the switching nodes to the outputs gave about 2.8 dB more at tt in one-off schematic runs, a change that needs the mixer redrawn and extracted again.
+The chain's linearity row stays open at one corner, for want of a fit there. Half the mixer's bleed now feeds its outputs, so the switches carry more of the pair's current (Fatrix recorded runs, section 12). The mixer's fit reads +2.71 to +4.16 dBm at its rf pin, 2.0 to 2.9 dB over the earlier mixer and still short of its +5 dBm budget. The model bench reads a chain IIP3 of -8.79 dBm at tt, -7.49 dBm at ss_cold and -9.16 dBm at ss_hot, against -12 dBm, and the model agrees with the transistor chain within 0.15 dB (section 10). At ff_cold it stops at the LNA's fit. The mixer's input now loads the tank so linearly that the tank's products lie within 20 dB of the run's floor at every level where they still grow 3 dB per dB. The chain's two-tone run on transistors meets the IIP3 definition at -9.27 dBm at ff_cold (section 8), and from the mixer's fit there and the LNA's gain the chain estimate is about -9.4 dBm. The earlier mixer read -12.42 dBm at ff_cold. At one crossing (ss_bcs_hot_low) the pair keeps only 0.033 V above saturation, against 0.05 V (section 9).
 
-The conversion gain keeps 0.35 dB above its lower limit at ss_hot on the extracted mixer, short of the 1 dB margin that the linearized mixer was to keep. These, and every other open item, are listed in signoff/pending with their reasons.
+The extracted mixer keeps 1.37 dB above the lower gain limit at ss_hot, but the receiver's benches, on the mixer's schematic, read 21.94 dB at ff_cold, 0.06 dB under the upper limit. These, and every other open item, are listed in signoff/pending with their reasons.
 
-The CI run (`bash .ci/run`) builds both cells, runs the measurement tests, then `signoff run` on the three configurations side by side. The CI run of this design on a clean clone (commit ce9d8bb, `bash .ci/run`, 8 cores) passed in 95 minutes (5686 s), `310 passed, 0 failed`: SIGNOFF PASS for the LNA and the mixer, and SIGNOFF OPEN for the receiver, whose only failing row, chain_iip3 at ff_cold, is in signoff/pending. Its figures agree with the table above, and add the mismatch samples: the residual after trim reached 2.41 mV (ff_cold sample 1) over the 20 calibration samples, the span cases ended within 1.59 mV, and the extracted mixer read 16.35 to 18.61 dB. The CPU time of each bench's run is listed below, from the runs named in the table above, each on one core of a machine with 5 to 9 runs on 8 cores.
+The CI run (`bash .ci/run`) builds both cells, runs the measurement tests, then `signoff run` on the three configurations side by side. The CI run of this design on a clean clone (commit 50cca0c, `bash .ci/run`, 8 cores, beside four chain two-tone runs) passed in 118 minutes (7106 s), `310 passed, 0 failed`: SIGNOFF PASS for the LNA and the mixer, and SIGNOFF OPEN for the receiver, whose failing rows, chain_iip3 and model_agreement at ff_cold, are in signoff/pending. The extracted mixer read 17.37 to 19.61 dB. The CPU time of each bench's run is listed below, from the runs named in the table above, each on one core of a machine with 5 to 9 runs on 8 cores.
 
 | Bench | Runs in CI | CPU time a run |
 |---|---|---|
