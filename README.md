@@ -37,7 +37,7 @@ The datasheet (doc/datasheet.rst) gives the functions, the trim procedure and th
 | Outputs unknown after reset | 0 | 0 | (no corner) | logic_sim, Icarus, signoff sim |
 | Routing violations | 0 | 0 | (no corner) | logic_flow, stock OpenROAD flow on sg13g2_stdcell, signoff sim |
 | Setup and hold slack, slow and fast, 5% derate | at least 0 ns | 8.876 and 0.086 ns | (worst of both corners) | logic_flow, signoff sim |
-| Chain noise figure (stretch) | at most 6 dB | 23.9 dB | 25.0 dB (ss_hot) | chain_noise estimate from block runs, signoff sim; not met (signoff/pending) |
+| Chain noise figure (stretch) | at most 6 dB | 23.1 dB | 24.1 dB (ss_hot) | chain_noise estimate from block runs, CI run of 50cca0c; not met (signoff/pending) |
 | LNA mute attenuation (review case) | at least 30 dB | 38.4 dB | 35.7 dB (ff_cold) | extracted LNA, lna_mute, signoff sim |
 | Trim step (review case) | 3.6 to 4.4 mV | 3.70 mV | (tt only; 2.87 to 4.05 mV over the corners) | dac_transfer, signoff sim |
 | Smallest and largest step over the mean, with mismatch | 0.8 to 1.2 | 0.90 and 1.18 | (tt, five samples) | dac_transfer, CI run of 9ed10ad |
