@@ -38,10 +38,11 @@ iip3: all
 	signoff sim benches/records.toml mixer_iip3 --corner $(CORNERS) --at tone=$(IIP3_LEVELS) -j 3 --out build/records/iip3
 	tclsh scripts/post.tcl iip3_sweep build/records/iip3/spec/mixer_iip3
 
-# Two-tone run of the whole chain at the cold corners, two levels
-CHAIN_LEVELS ?= 0.004,0.008
+# Two-tone run of the whole chain at the cold corners, three levels 6 dB
+# apart; the IIP3 comes from the highest pair that meets the definition
+CHAIN_LEVELS ?= 0.004,0.008,0.016
 chain-iip3: all
-	signoff sim benches/records.toml chain_iip3 --corner ss_cold,ff_cold --at tone=$(CHAIN_LEVELS) -j 3 --out build/records/chain_iip3
+	signoff sim benches/records.toml chain_iip3 --corner ss_cold,ff_cold --at tone=$(CHAIN_LEVELS) -j 6 --out build/records/chain_iip3
 	tclsh scripts/post.tcl iip3_sweep build/records/chain_iip3/spec/chain_iip3
 
 # Where the mixer's IM3 arises, at ss_cold and two levels
@@ -102,9 +103,6 @@ logic-flow:
 # PNG files are committed; the runs stay in build/datasheet.
 
 # The linearity plot also reads the chain's two-tone run (make chain-iip3).
-# The model bench stops at its LNA fit at ff_cold (see signoff/pending)
-# after it has printed the mixer's levels, which the plot reads, so its
-# exit status is ignored here.
 
 DATASHEET_PLOTS := doc/datasheet_rf.png doc/datasheet_dac.png doc/datasheet_calib.png doc/datasheet_linearity.png
 
@@ -112,7 +110,7 @@ datasheet: all
 	signoff sim benches/datasheet.toml datasheet_rf --corner tt --at lbond=1.8e-9,2.3e-9,2.8e-9 --out build/datasheet/rf
 	signoff sim signoff/fatrix.toml dac_transfer --corner $(CORNERS) --samples 0 -j 4 --out build/datasheet/dac
 	signoff sim signoff/fatrix.toml calib --corner tt --samples 0 --out build/datasheet/calib
-	-signoff sim signoff/fatrix.toml model --corner $(CORNERS) -j 2 --out build/datasheet/model
+	signoff sim signoff/fatrix.toml model --corner $(CORNERS) -j 2 --out build/datasheet/model
 	gnuplot -e "runs='build/datasheet/rf/spec/datasheet_rf'" doc/plots/rf.gp
 	gnuplot -e "runs='build/datasheet/dac/spec/dac_transfer'" doc/plots/dac.gp
 	gnuplot -e "run='build/datasheet/calib/spec/calib/tt'" doc/plots/calib.gp

@@ -76,6 +76,9 @@ Xload_q  bb_qp bb_qn 0                    channel_load
 * is restored.
 .options xtrtol=7
 
+* KLU solver
+.options klu
+
 .control
 set num_threads=1
 set wr_singlescale

@@ -23,6 +23,9 @@ Xsrc     board 0  rf_source amp=6.325m freq={f_rf} delay=0
 * is restored.
 .options xtrtol=7
 
+* KLU solver
+.options klu
+
 .control
 set num_threads=1
 set wr_singlescale
@@ -70,6 +73,9 @@ let t_quiet       = 50n
 let t_trim_end    = 1.01u
 let f_window      = 4e6
 wrdata params.dat f_lo t_quiet t_trim_end f_window
+
+* CPU time of the run
+shell sh $ROOT/scripts/cpu_seconds.sh cpu_seconds.txt
 .endc
 
 .end

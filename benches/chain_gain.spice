@@ -37,6 +37,10 @@ Xdut     pad lo_ip lo_in lo_qp lo_qn bb_ip bb_in bb_qp bb_qn clk
 Xload_i  bb_ip bb_in 0  channel_load
 Xload_q  bb_qp bb_qn 0  channel_load
 
+
+* KLU solver
+.options klu
+
 .control
 set num_threads=1
 set wr_singlescale
@@ -77,6 +81,9 @@ let t_tone_from = 0.2u
 let f_bb        = 4e6
 let emf         = 6.325m
 wrdata params.dat t_tone_from f_bb emf
+
+* CPU time of the run
+shell sh $ROOT/scripts/cpu_seconds.sh cpu_seconds.txt
 .endc
 
 .end

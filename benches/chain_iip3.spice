@@ -42,6 +42,9 @@ Xload_q  bb_qp bb_qn 0  channel_load
 
 .options method=gear reltol=1e-5
 
+* KLU solver
+.options klu
+
 * ------------------------------------------------------------------------
 * Analysis
 * ------------------------------------------------------------------------

@@ -42,6 +42,10 @@ XMl_cmp_q ib_cmp_q ib_cmp_q 0 0 sg13_lv_nmos w=2u l=0.5u
 * 4 MHz. At tt the gain read from 50 ns on differs by 0.02% from the
 * gain read from 200 ns.
 
+
+* KLU solver
+.options klu
+
 .control
 set num_threads=1
 set wr_singlescale

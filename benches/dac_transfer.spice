@@ -66,6 +66,10 @@ Xbufh    half   search  vdd 0  sg13g2_buf_1
 * Every .op makes a new current plot, so the sweep's vectors are created
 * in const before the first one and named with their plot after it.
 
+
+* KLU solver
+.options klu
+
 .control
 set num_threads=1
 set wr_singlescale

@@ -60,6 +60,9 @@ XMcmp_q ib_cmp_q  ib_cmp_q  0  0  sg13_lv_nmos  w=2u  l=0.5u
 * -30 dBm, and within 0.45 dB at -42 dBm.
 .options method=gear reltol=1e-5 trtol=200
 
+* KLU solver
+.options klu
+
 * ------------------------------------------------------------------------
 * Analysis
 * ------------------------------------------------------------------------

@@ -37,6 +37,9 @@ XMl_cmp_q ib_cmp_q ib_cmp_q 0 0 sg13_lv_nmos w=2u l=0.5u
 
 .options method=gear reltol=1e-5
 
+* KLU solver
+.options klu
+
 * ------------------------------------------------------------------------
 * Analysis
 * ------------------------------------------------------------------------

@@ -23,6 +23,9 @@ Xsrc     board 0  rf_source amp=6.325m freq={f_rf} delay={t_tone}
 * is restored.
 .options xtrtol=7
 
+* KLU solver
+.options klu
+
 .control
 set num_threads=1
 set wr_singlescale
@@ -73,6 +76,9 @@ let t_tone_from   = 0.80u
 let f_bb          = 4e6
 let emf           = 6.325m
 wrdata params.dat f_lo t_before_from t_quiet t_trim_end t_tone_from f_bb emf
+
+* CPU time of the run
+shell sh $ROOT/scripts/cpu_seconds.sh cpu_seconds.txt
 .endc
 
 .end

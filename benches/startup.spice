@@ -33,6 +33,10 @@ XMload_cmp_q  load_cmp_q  load_cmp_q  0  0  sg13_lv_nmos  w=2u  l=1u
 * values are the started currents even if the start-up circuit fails.
 .nodeset v(xbias.nbias)=0.37 v(xbias.pbias)=0.63
 
+
+* KLU solver
+.options klu
+
 .control
 set num_threads=1
 set wr_singlescale
@@ -131,5 +135,8 @@ let settle_peek_100us = (t_outside - t_supply)*1e6
 let settle_peek_100us = (settle_peek_100us + abs(settle_peek_100us))/2
 let error_end_100us = e[length(e)-1]
 print settle_peek_100us error_end_100us
+
+* CPU time of the run
+shell sh $ROOT/scripts/cpu_seconds.sh cpu_seconds.txt
 .endc
 .end

@@ -25,6 +25,9 @@ Xsrc     board 0  rf_source amp=0
 * is restored.
 .options xtrtol=7
 
+* KLU solver
+.options klu
+
 .control
 set num_threads=1
 set wr_singlescale

@@ -17,7 +17,8 @@ simulation was run for the review itself. The plan was then changed, and
 no limit was eased. A second reading of the plan added the cases of
 section 3. The findings of section 4 come from a reading of the first
 cut and of its runs, one of which was repeated with the kit's RF model on
-the tank capacitor.
+the tank capacitor, and those of section 5 from a reading of the drawn
+core, the model and a CI run.
 
 2 Findings of the first reading
 ===============================
@@ -43,7 +44,7 @@ test or run that covers it.
      - serious
      - Gain 13 dB with R_F about 275 ohm, gm about 90 mS and R_T about
        65 ohm (0.5 nH at Q 10 with 10 pF), LNA current up to 10 mA. The
-       hand calculation is in section 5.
+       hand calculation is in section 6.
      - lna_noise_figure at every corner and bond wire (bench lna_noise)
    * - 2
      - Chain IIP3 drops below -12 dBm at -40 C. With 7 dB of mixer gain and
@@ -351,7 +352,105 @@ each.
        receiver's benches on the mixer's schematic read high
        (signoff/pending, mixer_in_receiver_benches)
 
-5 LNA hand calculation
+5 Findings on the drawn core
+============================
+
+The drawn core, the model and a clean clone's CI run were read again,
+with one short calib run on both drawn cells. The findings are listed
+below in this review's numbering, with the change made and the test or
+run that covers each. Three more findings of that reading, on the
+mixer's switching nodes, its linearity budget and the chain noise
+estimate, are not answered yet (signoff/pending: mixer_iip3_budget,
+conversion_gain_margin, chain_noise_figure_stretch).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 20
+     - The CI run took 107 minutes on 8 cores (798 CPU minutes), 89% of
+       the time in which a run must end, with chain_gain on the
+       extracted mixer at about 46 CPU minutes a corner and the model
+       bench at about 33.
+     - serious
+     - KLU in every transient bench (none in a noise bench), the
+       extractions' fingers merged and their wire networks reduced, the
+       trim runs at T_LO/20, the span cases in one bench, chain_gain
+       only in the mixer's configuration, and each bench's CPU time
+       printed by its run.
+     - The CI run's time and each bench's CPU minutes in the README;
+       signoff/pending, ci_time, while the run exceeds 45 minutes
+   * - 21
+     - The receiver's rows were signed on the mixer's schematic, which
+       read 19.73 to 21.94 dB of conversion gain where the drawn mixer
+       read 17.37 to 19.61 dB.
+     - serious
+     - The receiver's configuration names both drawn cells, so every
+       bench simulates the reduced extraction of the LNA and of the
+       mixer. The reduction moved S11 by at most 0.011 dB and the
+       conversion gain by at most 0.020 dB against the merged netlists.
+     - Every bench of signoff/fatrix.toml (the run's netlists list the
+       extracted cells); conversion_gain at every corner (bench
+       receive)
+   * - 22
+     - The model's LNA fit stood on a fixed pair of levels 19.96 dB above
+       the floor at ff_cold, against 20 dB, so chain_iip3 and
+       model_agreement gave no value there.
+     - serious
+     - One stepped run from -36 to -27 dBm, 3 dB apart, and the fit takes
+       the highest pair 6 dB apart that meets the IIP3 definition with 3
+       dB above the 20 dB floor margin; a product in quadrature is
+       fitted by its size (Fatrix design failures, section 7).
+     - Tests fit.pair_* and fit.lna_quadrature (measurement tests);
+       chain_iip3 and model_agreement at every corner (bench model)
+   * - 23
+     - The solver alone cannot bring the CI run to 45 minutes: on both
+       drawn cells with KLU a calib sample was estimated at about 25 CPU
+       minutes.
+     - serious
+     - Each long bench was measured on both drawn cells before the
+       budget was written, and the extracted netlists were reduced; a
+       calib sample then took 7.6 CPU minutes on average in the CI run
+       of 6cfb7d3.
+     - The budget table in the README, with the CPU minutes of one CI
+       run
+   * - 24
+     - The model bench's budget of 10 CPU minutes a corner rested on one
+       run, and a stepped fit adds levels.
+     - serious
+     - Windows of one 4 MHz period, the LNA's run capped at four levels,
+       and the CPU seconds of each of the bench's runs printed as
+       figures. A coarser step in the LNA's and the mixer's runs was
+       tried and dropped (Fatrix design failures, section 7).
+     - The bench's cpu figures at every corner; signoff/pending,
+       model_bench_time, while it exceeds 10 minutes
+   * - 25
+     - With the drawn mixer in every bench, the conversion gain may fall
+       under 16 dB at a crossing: ff_wcs_hot_high read 17.56 dB on the
+       schematic.
+     - serious
+     - receive at ss_hot and chain_gain at ff_wcs_hot_high were run on
+       both drawn cells: 17.64 dB (CI run of 6cfb7d3) and 16.24 dB
+       (Fatrix recorded runs, section 9), so the crossing keeps 0.24 dB
+       to the limit. The mixer is not resized here.
+     - conversion_gain at every corner (bench receive);
+       signoff/pending, conversion_gain_margin
+   * - 26
+     - The mixer slip was no longer seen once the mixer was drawn: the
+       patch edited only the schematic, while the benches read the
+       extraction of layout/mixer.tcl.
+     - serious
+     - The patch enters R_S 48 um wide in the schematic and in the layout
+       script, and its build remakes the reduced extraction.
+     - The fault mixer_degeneration_shorted of signoff/fatrix.toml,
+       which must fail chain_iip3 (check faults)
+
+6 LNA hand calculation
 ======================
 
 With R_s = 50 ohm and the matched gain A = R_F/R_s - 1, 13 dB (A = 4.5)

@@ -710,3 +710,84 @@ tone at the rf pin (-26 dBm), unless a row says otherwise.
        noise the running LO moves to f_LO +/- 4 MHz.
      - Not fixed. The estimate follows its definition; a run with the LO
        running (a periodic noise analysis) would not carry that part.
+
+7 Receiver on the drawn core
+============================
+
+The failures met when the receiver's configuration took both drawn
+cells, from their reduced extractions, into every bench. Each was seen
+in the run named in its row.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 36 26 26
+
+   * - Part
+     - Failure
+     - Cause
+     - Fix
+   * - trim_dac
+     - The trim step with the LO running fell to 3.42 mV at tt against
+       3.6 mV (bench dac_transfer, signoff sim, both cells extracted).
+     - The DAC's current reaches the outputs through the extracted
+       mixer's loads and wiring, which the schematic does not hold; no
+       run separated the parts of the 9% fall.
+     - The DAC's reference is shared by 29 units in place of 32, so
+       each unit carries 1.72 uA in place of 1.56 uA. The step reads
+       3.75 mV at tt (bench dac_transfer, CI run of 6cfb7d3). The mixer is not
+       resized.
+   * - mixer_bias
+     - The bench found no vector for the pair's and the switches'
+       currents once the mixer was extracted (signoff sim mixer_bias).
+     - Its probes named the schematic's devices, which the extraction
+       splits and renames.
+     - The bench drives replica devices from the mixer's own nets
+       (gates, sources and drains as extracted) and reads their
+       currents and saturation margins.
+   * - receive, calib
+     - On both extracted cells the whole-receiver runs took several
+       times their budget: a 0.12 us calib run at tt took 436 s with
+       Sparse 1.3, and signoff's own netlists of 1024 fingers did not end
+       receive at tt in 40 minutes.
+     - Every finger a device of its own, thousands of wire resistors,
+       and ngspice's default solver.
+     - KLU in every transient bench, the fingers of each row merged and
+       the wire network reduced (layout/reduce_wires.py), and the trim
+       runs at T_LO/20 with trtol 14 (same codes as T_LO/40 at tt,
+       ss_hot and ff_cold, offsets within 0.13 mV, 41% less CPU). A
+       calib sample at tt takes 8.3 CPU minutes (signoff sim calib,
+       this design, beside seven other runs on 8 cores).
+   * - model
+     - The LNA's fit at ff_cold stopped: "the fit at -33.0 dBm is not
+       compressive (a3 = 0.8555)" (signoff sim model at ff_cold, LNA
+       stepped from -39 to -27 dBm), though its products grew 18.1 to
+       18.3 dB for 6 dB and stood 28 to 34 dB above the floor from -36
+       dBm up.
+     - The products lay 78 to 87 degrees from the phase of a cubic's,
+       in quadrature, from the tank and device capacitances' nonlinearity,
+       so the sign of their small in-phase part decided the test.
+     - A product more than 45 degrees from the expansive phase is fitted
+       by its size as compressive, which in the model adds in phase to
+       the mixer's compressive product and so gives the lower chain
+       IIP3; a product within 45 degrees of the expansive phase still
+       fails (tests fit.lna_quadrature and fit.lna_near_expansive). The
+       bench prints each LNA level's phase.
+   * - model
+     - With the LNA's step at T_LO/32 (14.34 ps) in place of T_LO/64,
+       its products at -30 and -27 dBm rose by about 40 dB and the pairs
+       grew 53 to 56 dB for 6 dB (one-off run at ff_cold, not kept).
+     - The solver cut the step in the upper levels' windows (up to 23%
+       more points a window), and a step that follows the envelope puts
+       false products on the IM3 bins.
+     - The step stays at T_LO/64. The lowest level, -39 dBm, which stood
+       15.5 dB above the floor at ff_cold and 19.9 dB at tt and so never
+       served, is dropped: the run holds -36 to -27 dBm and is 19%
+       shorter.
+   * - model
+     - With the mixer's step at T_LO/40 (11.46 ps), its products stood
+       20.5 dB above the floor against 43.3 dB at T_LO/64, and the run
+       took 637 against 682 CPU seconds (one-off run at ff_cold, not
+       kept).
+     - The switching sets most of the steps, so the cap saves little,
+       and the coarser step raises the floor.
+     - The step stays at T_LO/64.

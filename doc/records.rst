@@ -815,17 +815,19 @@ Reading of the runs:
 8 Chain two-tone run
 ====================
 
-Run: ``make chain-iip3``, bench chain_iip3 at ss_cold and ff_cold, 4 and
-8 mV of EMF a tone (-44 and -38 dBm available a tone,
-``CHAIN_LEVELS``). The whole chain on transistors (benches/records.toml):
-the QFN package, the LNA with its tank, both mixers with half the bleed
-on the outputs (section 12), R_S of 150 ohm and 2 pF of input coupling,
-the trim DACs at mid-scale and the comparators with their preamps off,
-with no logic. The LNA is simulated from its schematic in this run.
-Tones at 2.184 and 2.186 GHz, LO at 2.178 GHz, 300 ns of settling and a
-1 us window at a maximum step of T_LO/64 and reltol 1e-5. The four runs
-took 78 to 80 CPU minutes each, beside the CI run on 8 cores. The
-figures of both channels are listed in the table below.
+Run: ``make chain-iip3``, bench chain_iip3 at ss_cold and ff_cold, 4, 8
+and 16 mV of EMF a tone (-44, -38 and -32 dBm available a tone,
+``CHAIN_LEVELS``), then ``scripts/post.tcl iip3_sweep``, which takes at
+each corner the worse channel of the first pair of levels 6 dB apart
+that meets the IIP3 definition. The whole chain on transistors
+(benches/records.toml): the QFN package, the drawn LNA and both drawn
+mixers from their reduced extractions, as in the receiver's
+configuration, the trim DACs at mid-scale and the comparators with their
+preamps off, with no logic. Tones at 2.184 and 2.186 GHz, LO at 2.178
+GHz, 300 ns of settling and a 1 us window at a maximum step of T_LO/64
+and reltol 1e-5. The six runs went side by side on 8 cores with up to
+two model benches, and took 103 CPU minutes each on average (621 in
+all). The figures of both channels are listed in the table below.
 
 .. list-table::
    :header-rows: 1
@@ -838,60 +840,87 @@ figures of both channels are listed in the table below.
      - IIP3 at this level
    * - ss_cold, I
      - -43.98 dBm
-     - 20.12 dB
-     - -73.9 dBc
-     - 32.1 dB
-     - -7.03 dBm
+     - 18.60 dB
+     - -72.8 dBc
+     - 34.8 dB
+     - -7.58 dBm
    * - ss_cold, I
      - -37.96 dBm
-     - 20.10 dB
-     - -61.2 dBc
-     - 46.3 dB
-     - -7.37 dBm
+     - 18.59 dB
+     - -60.7 dBc
+     - 51.6 dB
+     - -7.62 dBm
+   * - ss_cold, I
+     - -31.94 dBm
+     - 18.51 dB
+     - -48.4 dBc
+     - 61.8 dB
+     - -7.72 dBm
    * - ss_cold, Q
      - -43.98 dBm
-     - 20.12 dB
-     - -73.5 dBc
-     - 33.2 dB
-     - -7.25 dBm
+     - 18.60 dB
+     - -72.7 dBc
+     - 37.6 dB
+     - -7.62 dBm
    * - ss_cold, Q
      - -37.96 dBm
-     - 20.10 dB
-     - -61.2 dBc
-     - 48.9 dB
-     - -7.36 dBm
+     - 18.59 dB
+     - -60.5 dBc
+     - 47.0 dB
+     - -7.70 dBm
+   * - ss_cold, Q
+     - -31.94 dBm
+     - 18.51 dB
+     - -48.5 dBc
+     - 61.9 dB
+     - -7.69 dBm
    * - ff_cold, I
      - -43.98 dBm
-     - 21.64 dB
-     - -69.5 dBc
-     - 38.2 dB
-     - -9.23 dBm
+     - 19.85 dB
+     - -67.0 dBc
+     - 41.6 dB
+     - -10.50 dBm
    * - ff_cold, I
      - -37.96 dBm
-     - 21.61 dB
-     - -57.2 dBc
-     - 55.5 dB
-     - -9.34 dBm
+     - 19.82 dB
+     - -54.6 dBc
+     - 66.0 dB
+     - -10.64 dBm
+   * - ff_cold, I
+     - -31.94 dBm
+     - 19.68 dB
+     - -42.6 dBc
+     - 71.4 dB
+     - -10.65 dBm
    * - ff_cold, Q
      - -43.98 dBm
-     - 21.64 dB
-     - -69.4 dBc
-     - 38.7 dB
-     - -9.27 dBm
+     - 19.85 dB
+     - -66.5 dBc
+     - 48.2 dB
+     - -10.74 dBm
    * - ff_cold, Q
      - -37.96 dBm
-     - 21.61 dB
-     - -57.2 dBc
-     - 56.1 dB
-     - -9.35 dBm
+     - 19.82 dB
+     - -54.6 dBc
+     - 61.8 dB
+     - -10.64 dBm
+   * - ff_cold, Q
+     - -31.94 dBm
+     - 19.68 dB
+     - -42.7 dBc
+     - 67.9 dB
+     - -10.59 dBm
 
-At ff_cold the product grows 18.3 dB over the 6 dB step in both
-channels, so the run meets the IIP3 definition at -9.27 dBm, against the
--10 dBm asked. At ss_cold the Q channel's product grows 18.3 dB and gives
--7.25 dBm, but the I channel's grows 18.72 dB for 6.02 dB, 0.2 dB
-outside the definition, so ``scripts/post.tcl iip3_sweep`` gives no
-figure for ss_cold (signoff/pending, chain_two_tone_record). Its single
-levels read -7.03 to -7.37 dBm.
+The run meets the IIP3 definition at both corners: -7.62 dBm at ss_cold
+and -10.74 dBm at ff_cold. At ff_cold that misses the -10 dBm that the
+chain's record asks, by 0.74 dB (signoff/pending, chain_two_tone_record).
+The model bench on the same cells reads -10.56 dBm at ff_cold (section
+10), 0.18 dB above this run.
+
+On the mixer's schematic, with the LNA from its schematic, the run at
+-44 and -38 dBm gave -9.27 dBm at ff_cold, and at ss_cold the I channel's
+product grew 18.72 dB for 6.02 dB, 0.2 dB outside the definition, so it
+gave no figure there (single levels -7.03 to -7.37 dBm).
 
 On the mixer with the whole bleed on the switching nodes the same run
 gave -9.08 dBm at ss_cold and -12.24 dBm at ff_cold, products growing
@@ -995,73 +1024,105 @@ DAC's steps lie within 0.990 and 1.005 of the mean (ff_hot_low), the
 step spanning 2.86 mV (ff_wcs_cold_low) to 4.70 mV (ss_bcs_hot_high).
 The other benches were not repeated on this mixer.
 
+With both cells drawn, from their reduced extractions as in the
+receiver's configuration, chain_gain was run at ff_wcs_hot_high, the
+crossing with the least gain on the schematic (``signoff sim
+benches/crossings.toml chain_gain --corner ff_wcs_hot_high``, with the
+trim DAC's reference over 29 units): 16.24 dB, 0.24 dB above the lower
+limit against the 1 dB margin asked (signoff/pending,
+conversion_gain_margin). The other crossings were not run on the drawn
+mixer.
+
 10 Model bench
 ==============
 
-Run: ``make model``, the command bench model at the four corners
-(model/model_bench.tcl), side by side with the four runs of section 8 on
-8 cores. Each corner runs the mute and trim step from their own benches,
-the mixer's and the LNA's two-tone runs at reltol 1e-5 (four levels 3 dB
-apart in one transient, 0.5 us windows, a step held at T_LO/64), the fits
-of model/fit.tcl, the transistor chain at -40 and then -20 dBm in one
-run, and the fitted model (model/fatrix_model.sv) in Icarus. The LNA is
-the extraction and the mixer its schematic (R_S 150 ohm), with the
-comparators' preamps off while receiving. The figures are listed in the
-table below.
+Run: the command bench model (model/model_bench.tcl) at the four corners
+in the CI run of 6cfb7d3, both cells simulated from their reduced
+extractions. Each corner runs the mute and trim step from their own
+benches, the mixer's two-tone run (two levels 6 dB apart, 0.5 us
+windows), the LNA's stepped run (-36 to -27 dBm available a tone, 3 dB
+apart, 0.25 us windows), both at reltol 1e-5 and a step held at
+T_LO/64, the fits of model/fit.tcl, the transistor chain at -40 and then
+-20 dBm in one run at T_LO/40, and the fitted model
+(model/fatrix_model.sv) in Icarus. The figures are listed in the table
+below; the CPU time is that of all the bench's runs, which go side by
+side on one thread each.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
-     - LNA gain, IIP3 at its input
-     - Mixer gain, IIP3 at the rf pin (fit)
+     - LNA gain, IIP3 at its input (pair)
+     - Mixer gain, IIP3 at the rf pin
      - Chain IIP3 (model)
-     - Gain error at -40 and -20 dBm
+     - Gain error
      - CPU
    * - tt
-     - 12.20 dB, +5.97 dBm
-     - 8.87 dB, +1.02 dBm
-     - -11.36 dBm
-     - 0.08, 0.13 dB
-     - 40.5 min
+     - 12.14 dB, +11.84 dBm (-33 to -27 dBm)
+     - 7.31 dB, +2.77 dBm
+     - -9.47 dBm
+     - 0.076 dB
+     - 40.1 min
    * - ss_cold
-     - 11.47 dB, +7.13 dBm
-     - 8.85 dB, +2.00 dBm
-     - -9.66 dBm
-     - 0.07, 0.04 dB
-     - 40.9 min
+     - 11.32 dB, +7.78 dBm (-36 to -30 dBm)
+     - 7.55 dB, +3.94 dBm
+     - -7.58 dBm
+     - 0.060 dB
+     - 39.9 min
    * - ss_hot
-     - 12.16 dB, +4.50 dBm
-     - 7.41 dB, +1.26 dBm
-     - -11.12 dBm
-     - 0.08, 0.04 dB
-     - 40.6 min
+     - 12.07 dB, +7.37 dBm (-33 to -27 dBm)
+     - 5.68 dB, +2.78 dBm
+     - -9.46 dBm
+     - 0.063 dB
+     - 39.6 min
    * - ff_cold
-     - 12.02 dB, +7.07 dBm
-     - 9.72 dB, -0.24 dBm
-     - -12.42 dBm
-     - 0.07, 0.05 dB
-     - 40.8 min
+     - 11.97 dB, +11.85 dBm (-33 to -27 dBm)
+     - 8.07 dB, +1.53 dBm
+     - -10.54 dBm
+     - 0.053 dB
+     - 39.2 min
 
-The mixer's product grows 18.0 to 18.1 dB for each 6 dB at every corner
-and lies 41 to 64 dB above the floor, and the LNA's fit holds too. The
-chain IIP3 meets -12 dBm at three corners and misses it by 0.42 dB at
-ff_cold, where the mixer is weakest. The model agrees with the transistor
-chain within 0.13 dB. The bench takes four times its budget of 10 CPU
-minutes a corner: the mixer run 12.0 to 12.1 minutes, the LNA run 13.9
-to 14.1 and the chain run 13.6 to 13.7.
+The chain IIP3 meets -12 dBm at every corner, by 1.46 dB at ff_cold, and
+the model agrees with the transistor chain within 0.08 dB. At ss_cold
+the pair from -33 to -27 dBm did not meet the definition, and the fit
+took the pair below it. The LNA's products at ff_cold lie 78 to 87
+degrees from the phase of a cubic's, and are fitted by their size as
+compressive (Fatrix design failures, section 7). Each corner's runs took
+39 to 40 CPU minutes (the LNA's run 15.0 to 15.8, the mixer's 12.1 to
+12.3, the chain 10.1 to 10.6) with up to 16 ngspice processes on the 8
+cores.
 
-Before the comparators' preamps were switched, the mixer's fit failed
-at every corner: no 6 dB step grew 18 +/- 0.5 dB (9.5 and 21.4 dB at tt),
-and the bench stopped before the chain run.
+One-off runs of this design or the one before, each through ``signoff
+sim signoff/fatrix.toml model`` alone at one corner, with up to six
+chain two-tone runs on the same 8 cores:
 
-The mixer slip (R_S drawn 100 times wide, about 1.5 ohm,
-tests/faults/mixer_degeneration_shorted.patch) was run on a patched copy
-at tt. The mixer's gain rose by 3.9 dB, its IM3 at -35 dBm rose from -72
-to -66 dBc and its fit fell from +1.02 to -2.13 dBm at the rf pin. The
-LNA's fit fell from +5.97 to +2.39 dBm, because the unloaded pair changes
-the tank's load, and the chain IIP3 fell from -11.36 to -14.56 dBm, so
-the slip fails chain_iip3 at tt (40.6 CPU minutes).
+- ff_cold, the LNA stepped from -39 to -27 dBm (the design before): the
+  products at -39 dBm stood 15.5 dB above the floor and from -36 dBm up
+  28.1 to 34.1 dB; the pairs from -36 and -33 dBm grew 18.25 and 18.12 dB
+  and were valid, but the fit stopped as not compressive (a3 = 0.8555),
+  which led to the phase rule. 39.5 CPU minutes: LNA run 17.3, chain
+  9.3, mixer 11.4.
+- ff_cold, this design: LNA 11.97 dB and +11.85 dBm from the pair -33 to
+  -27 dBm (18.20 dB growth, 32.0 dB above the floor; the pair from -36
+  dBm grew 18.00 dB at 26.2 dB), mixer 8.06 dB and +1.51 dBm, chain IIP3
+  -10.56 dBm, gain error 0.058 dB (model 19.99 and 18.98 dB, chain 19.94
+  and 19.03 dB). 38.8 CPU minutes: LNA run 15.2, chain 10.2, mixer 11.9.
+- The mixer slip (tests/faults/mixer_degeneration_shorted.patch, R_S
+  48 um wide in the schematic and in layout/mixer.tcl, the extraction
+  remade) on a patched copy: the chain IIP3 reads -11.79 dBm at tt and
+  -13.36 dBm at ff_cold, against the clean design's -9.47 dBm and
+  -10.56 dBm. The slip fails chain_iip3 at ff_cold, by 1.36 dB; at tt it
+  stays 0.21 dB above the limit.
+
+The one-off run at ff_cold read -10.56 dBm where the CI run read -10.54
+dBm. Each build extracts the mixer again, and the reduced netlists of
+two builds differed by a few elements (986 and 989 capacitors), which
+moves the figures by about 0.02 dB.
+
+The bench takes more than its budget of 10 CPU minutes a corner
+(signoff/pending, model_bench_time). A step of T_LO/32 in the LNA's run
+and of T_LO/40 in the mixer's were tried and dropped (Fatrix design
+failures, section 7).
 
 11 Mixer IM3 at the output
 ==========================

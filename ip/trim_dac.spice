@@ -8,7 +8,7 @@
 * Unit current reference
 * ------------------------------------------------------------------------
 
-XMref   ib    ib    vss  vss  sg13_lv_nmos  w=2u    l=6.5u  m=32   $ 50 uA into 32 units, I_u 1.56 uA
+XMref   ib    ib    vss  vss  sg13_lv_nmos  w=2u    l=6.5u  m=29   $ 50 uA into 29 units, I_u 1.72 uA
 
 * ------------------------------------------------------------------------
 * Binary-weighted sources

@@ -13,6 +13,7 @@ CORE_CELLS   := lna mixer
 CORE_GDS     := $(CORE_CELLS:%=$(GDS_DIR)/%.gds)
 MERGED_CELLS := lna mixer
 MERGED       := $(MERGED_CELLS:%=$(EXTRACTED_DIR)/%_merged.spice)
+REDUCED      := $(MERGED_CELLS:%=$(EXTRACTED_DIR)/%_reduced.spice)
 
 # ------------------------------------------------------------------------
 # GDS from the Magic scripts
@@ -35,9 +36,9 @@ $(GDS_DIR)/%.gds: $(LAYOUT_DIR)/%.tcl $(LAYOUT_DIR)/common.tcl $(LAYOUT_DIR)/fix
 # ------------------------------------------------------------------------
 # Extraction with merged fingers
 # ------------------------------------------------------------------------
-# The benches simulate this netlist: the extraction with resistance that
-# signoff writes (layout/extract.toml), with the fingers of each row
-# merged. merge_fingers.py reads the node
+# The extraction with resistance that signoff writes
+# (layout/extract.toml), with the fingers of each row merged; its wires
+# are reduced below. merge_fingers.py reads the node
 # positions from Magic's resistance file in signoff's log folder.
 
 # The mixer's fingers each have a gate node of their own in the poly, so
@@ -46,12 +47,30 @@ $(GDS_DIR)/%.gds: $(LAYOUT_DIR)/%.tcl $(LAYOUT_DIR)/common.tcl $(LAYOUT_DIR)/fix
 MERGE_FLAGS_mixer := --gates
 
 .PHONY: merged
-merged: $(MERGED)
+merged: $(MERGED) $(REDUCED)
 
 $(EXTRACTED_DIR)/%_merged.spice: $(GDS_DIR)/%.gds $(LAYOUT_DIR)/merge_fingers.py $(LAYOUT_DIR)/extract.toml ip/%.spice
 	signoff extract $(LAYOUT_DIR)/extract.toml $* --out build/signoff/$*_extract --to $(EXTRACTED_DIR)
 	$(PYTHON_EXE) $(LAYOUT_DIR)/merge_fingers.py $(MERGE_FLAGS_$*) $(EXTRACTED_DIR)/$*.spice \
 	    build/signoff/$*_extract/cells/$*/rc/flat.res.ext $@
+
+# ------------------------------------------------------------------------
+# Wire network reduced
+# ------------------------------------------------------------------------
+# The benches simulate this netlist (signoff/fatrix.toml, signoff/mixer.toml):
+# the merged one with every wire node that is no device terminal, port or
+# bare-named piece eliminated by the star-mesh transform, its capacitance
+# handed to the nearest neighbour, and the meshes that this leaves thinned
+# while no resistance within a net rises by more than 1% and 5 mohm
+# (layout/reduce_wires.py). The resistance between the nodes that stay is
+# kept within that, on every net, supplies included. The mixer's MOS
+# bodies and resistor substrates, which carry no DC current, move to the
+# nearest node too; the LNA's stay, as its input device's body moved S11
+# by 0.2 dB at 2.8 nH.
+REDUCE_FLAGS_mixer := --bodies
+
+$(EXTRACTED_DIR)/%_reduced.spice: $(EXTRACTED_DIR)/%_merged.spice $(LAYOUT_DIR)/reduce_wires.py
+	$(PYTHON_EXE) $(LAYOUT_DIR)/reduce_wires.py $(REDUCE_FLAGS_$*) $< $@
 
 # ------------------------------------------------------------------------
 # Layout plots

@@ -139,11 +139,11 @@ proc fit::spectrum {times input output f_lo f_one f_two from span} {
 # gain of an output pole at the two tones and the two products, which is
 # divided out before the fit; 1 where there is none.
 #
-# A level counts where it is one end of a step of 6 dB (within 0.5 dB) to
-# another level over which its larger product grows three times the step
-# within 0.5 dB, and that product stands 20 dB above the floor at both
-# ends. a3 is that of the counting level with the largest |a3|, the
-# lowest IIP3. G comes from the lowest level, less its compression.
+# The fit takes one pair of levels 6 dB apart (within 0.5 dB), the
+# highest over which the lower level's larger product grows three times
+# the step within 0.5 dB and stands 20 dB above the floor at both ends,
+# with 3 dB to spare. a3 is the larger |a3| of the pair's two levels, the
+# lower IIP3. G comes from the lowest level, less its compression.
 
 proc fit::level_a3 {level responses} {
     set amplitude [dict get $level amplitude]
@@ -160,7 +160,16 @@ proc fit::level_a3 {level responses} {
         set phase [cmul $upper [cmul [conj $tone_two] [cmul [conj $tone_two] $tone_one]]]
     }
     set ratio [expr {[measure::cabs $product] / $tone}]
-    set compressive [expr {[lindex $phase 0] < 0.0}]
+    # The product's phase against the cubic's, 2 phi_1 - phi_2: 180 deg
+    # for a compressive cubic, 0 for an expansive one. A product in
+    # quadrature (the LNA's at ff_cold, 78 to 87 deg) comes from a
+    # reactive nonlinearity, which a real cubic cannot hold; it is fitted
+    # by its size as compressive, so that in the model it adds in phase
+    # to the mixer's compressive product, the lower chain IIP3. Only a
+    # product within 45 deg of the expansive phase fails the fit.
+    lassign $phase in_phase quadrature
+    set compressive [expr {$in_phase < 0.0 || abs($quadrature) > $in_phase}]
+    set phase_deg [expr {atan2($quadrature, $in_phase) * 45.0 / atan(1.0)}]
     if {$compressive} {
         set a3 [expr {-$ratio / ($amplitude * $amplitude * (0.75 + 2.25 * $ratio))}]
     } elseif {$ratio < 1.0 / 3.0} {
@@ -168,13 +177,10 @@ proc fit::level_a3 {level responses} {
     } else {
         set a3 inf
     }
-    return [dict create a3 $a3 tones $tones compressive $compressive]
+    return [dict create a3 $a3 tones $tones compressive $compressive phase_deg $phase_deg]
 }
 
-proc fit::cubic {levels {responses {{1 0} {1 0} {1 0} {1 0}}}} {
-    variable step_db
-    variable tolerance_db
-    variable margin_db
+proc fit::check_levels {levels} {
     if {[llength $levels] < 2} {
         error "a third-order fit needs two levels or more"
     }
@@ -187,8 +193,8 @@ proc fit::cubic {levels {responses {{1 0} {1 0} {1 0} {1 0}}}} {
         if {[llength [dict get $level tones]] != 2 || [llength [dict get $level products]] != 2} {
             error "a level needs two tones and two products"
         }
-        if {[dict get $level amplitude] <= 0.0} {
-            error "amplitude [dict get $level amplitude] is not positive"
+        if {[dict get $level amplitude] <= 0.0 || [dict get $level floor] <= 0.0} {
+            error "a level's amplitude or floor is not positive"
         }
         foreach value [concat [dict get $level tones] [dict get $level products]] {
             if {[measure::cabs $value] <= 0.0} {
@@ -196,16 +202,24 @@ proc fit::cubic {levels {responses {{1 0} {1 0} {1 0} {1 0}}}} {
             }
         }
     }
-    if {[llength $responses] != 4} {
-        error "the responses need the two tones and the two products"
-    }
-    set levels [lsort -real -index 1 [lmap level $levels {list $level [dict get $level pin_dbm]}]]
-    set levels [lmap entry $levels {lindex $entry 0}]
-    set count [llength $levels]
+}
 
-    # Steps of 6 dB between any two levels
-    set counted [lrepeat $count 0]
-    set reasons {}
+proc fit::rising {levels} {
+    return [lmap entry [lsort -real -index 1 [lmap level $levels {list $level [dict get $level pin_dbm]}]] {lindex $entry 0}]
+}
+
+# Every pair of levels 6 dB apart, lowest first. Each is a dict: low and
+# high (indices into the rising levels), from_dbm, to_dbm, growth_db of
+# the lower level's larger product, margin_db (its smaller height above
+# the floor at the two ends) and valid (the IIP3 definition is met).
+proc fit::pairs {levels} {
+    variable step_db
+    variable tolerance_db
+    variable margin_db
+    check_levels $levels
+    set levels [rising $levels]
+    set count [llength $levels]
+    set pairs {}
     for {set low 0} {$low < $count} {incr low} {
         for {set high [expr {$low + 1}]} {$high < $count} {incr high} {
             set lower [lindex $levels $low]
@@ -219,37 +233,59 @@ proc fit::cubic {levels {responses {{1 0} {1 0} {1 0} {1 0}}}} {
             set before [lindex $products $larger]
             set after [measure::cabs [lindex [dict get $upper products] $larger]]
             set growth [expr {20.0 * log10($after / $before)}]
-            set pair [format "%.1f to %.1f dBm" [dict get $lower pin_dbm] [dict get $upper pin_dbm]]
-            if {abs($growth - 3.0 * $step) > $tolerance_db} {
-                lappend reasons [format "%s: the product grows %.2f dB" $pair $growth]
-                continue
-            }
-            set clear [expr {min(20.0 * log10($before / [dict get $lower floor]),
-                                 20.0 * log10($after / [dict get $upper floor]))}]
-            if {$clear < $margin_db} {
-                lappend reasons [format "%s: the product stands %.1f dB above the floor" $pair $clear]
-                continue
-            }
-            lset counted $low 1
-            lset counted $high 1
+            set margin [expr {min(20.0 * log10($before / [dict get $lower floor]),
+                                  20.0 * log10($after / [dict get $upper floor]))}]
+            set valid [expr {abs($growth - 3.0 * $step) <= $tolerance_db && $margin >= $margin_db}]
+            lappend pairs [dict create low $low high $high from_dbm [dict get $lower pin_dbm] \
+                               to_dbm [dict get $upper pin_dbm] growth_db $growth margin_db $margin valid $valid]
         }
     }
-    if {[lsearch $counted 1] < 0} {
-        if {![llength $reasons]} {
-            set reasons [list "no two levels lie $step_db dB apart"]
-        }
-        measure::circuit_failed "no level counts for the fit: [join $reasons {; }]"
+    return $pairs
+}
+
+# The highest valid pair whose product clears the floor by choice_db more
+# than the definition asks. The floor moves by a few dB from run to run
+# and corner to corner, so a pair chosen at the edge of the 20 dB would
+# drop out on a rerun.
+proc fit::choose {pairs {choice_db 3.0}} {
+    variable step_db
+    variable margin_db
+    if {![llength $pairs]} {
+        error [format "no two levels lie %g dB apart" $step_db]
     }
+    set chosen {}
+    set reasons {}
+    foreach pair $pairs {
+        set name [format "%.1f to %.1f dBm" [dict get $pair from_dbm] [dict get $pair to_dbm]]
+        set step [expr {[dict get $pair to_dbm] - [dict get $pair from_dbm]}]
+        if {![dict get $pair valid]} {
+            lappend reasons [format "%s: the product grows %.2f dB for %.2f dB and stands %.1f dB above the floor" \
+                                 $name [dict get $pair growth_db] $step [dict get $pair margin_db]]
+        } elseif {[dict get $pair margin_db] < $margin_db + $choice_db} {
+            lappend reasons [format "%s: the product stands %.1f dB above the floor, short of %.1f dB" \
+                                 $name [dict get $pair margin_db] [expr {$margin_db + $choice_db}]]
+        } elseif {$chosen eq {} || [dict get $pair to_dbm] > [dict get $chosen to_dbm]
+                  || ([dict get $pair to_dbm] == [dict get $chosen to_dbm] && [dict get $pair from_dbm] > [dict get $chosen from_dbm])} {
+            set chosen $pair
+        }
+    }
+    if {$chosen eq {}} {
+        measure::circuit_failed "no pair of levels counts for the fit: [join $reasons {; }]"
+    }
+    return $chosen
+}
+
+proc fit::cubic {levels {responses {{1 0} {1 0} {1 0} {1 0}}}} {
+    if {[llength $responses] != 4} {
+        error "the responses need the two tones and the two products"
+    }
+    set pair [choose [pairs $levels]]
+    set levels [rising $levels]
 
     set a3 {}
-    set chosen {}
-    set results {}
-    foreach level $levels ok $counted {
+    foreach index [list [dict get $pair low] [dict get $pair high]] {
+        set level [lindex $levels $index]
         set found [level_a3 $level $responses]
-        lappend results [dict create pin_dbm [dict get $level pin_dbm] a3 [dict get $found a3] counts $ok]
-        if {!$ok} {
-            continue
-        }
         if {![dict get $found compressive]} {
             measure::circuit_failed [format "the fit at %.1f dBm is not compressive (a3 = %.4g)" \
                                          [dict get $level pin_dbm] [dict get $found a3]]
@@ -266,16 +302,18 @@ proc fit::cubic {levels {responses {{1 0} {1 0} {1 0} {1 0}}}} {
     set inputs [expr {[dict exists $lowest inputs] ? [dict get $lowest inputs] : [list $amplitude $amplitude]}]
     set gains [lmap tone $tones input $inputs {expr {[measure::cabs $tone] / $input}}]
     set gain [expr {([lindex $gains 0] + [lindex $gains 1]) / 2.0 / (1.0 + 2.25 * $a3 * $amplitude * $amplitude)}]
-    return [dict create gain $gain a3 $a3 level_dbm $chosen iip3_v [expr {sqrt(4.0 / (3.0 * abs($a3)))}] levels $results]
+    return [dict create gain $gain a3 $a3 level_dbm $chosen iip3_v [expr {sqrt(4.0 / (3.0 * abs($a3)))}] \
+                from_dbm [dict get $pair from_dbm] to_dbm [dict get $pair to_dbm]]
 }
 
 # Each level as a two-tone run reads it: the gain of the smaller tone, the
-# larger product against it, its height above the floor, and the IIP3 at
-# that level alone, in the level's own dBm.
-proc fit::level_figures {levels} {
+# larger product against it, its height above the floor, the IIP3 at
+# that level alone, in the level's own dBm, and the larger product's
+# phase against the cubic's after responses are divided out (180 deg
+# compressive, 0 expansive).
+proc fit::level_figures {levels {responses {{1 0} {1 0} {1 0} {1 0}}}} {
     set rows {}
-    foreach level [lsort -real -index 1 [lmap level $levels {list $level [dict get $level pin_dbm]}]] {
-        set level [lindex $level 0]
+    foreach level [rising $levels] {
         set tones [lmap tone [dict get $level tones] {measure::cabs $tone}]
         set products [lmap product [dict get $level products] {measure::cabs $product}]
         set tone [tcl::mathfunc::min {*}$tones]
@@ -284,7 +322,8 @@ proc fit::level_figures {levels} {
                           gain_db [expr {20.0 * log10($tone / [dict get $level amplitude])}] \
                           im3_dbc [expr {20.0 * log10($product / $tone)}] \
                           floor_margin_db [expr {20.0 * log10($product / [dict get $level floor])}] \
-                          iip3_dbm [measure::iip3_dbm [dict get $level pin_dbm] $tones $products]]
+                          iip3_dbm [measure::iip3_dbm [dict get $level pin_dbm] $tones $products] \
+                          phase_deg [dict get [level_a3 $level $responses] phase_deg]]
     }
     return $rows
 }
@@ -365,16 +404,57 @@ proc fit::mixer {levels} {
 # Transistor chain at two levels
 # ------------------------------------------------------------------------
 # One run at a fixed mid-scale code with the level stepped. Each window
-# holds two periods of the 4 MHz output. The gain is that of
-# receive.cg_db, I then Q, and the offset at code 10000 is the settled
-# mean of the lower level's window. The dead-circuit guards of the
-# receiver benches hold in both windows.
+# holds whole periods of the 4 MHz output (t_window). The gain is that of
+# receive.cg_db, I then Q, and the offset at code 10000 is the mean of the
+# lower level's window. The dead-circuit guards of the receiver benches
+# hold in both windows.
+
+proc fit::integral {times values} {
+    set sum 0.0
+    foreach t0 [lrange $times 0 end-1] t1 [lrange $times 1 end] v0 [lrange $values 0 end-1] v1 [lrange $values 1 end] {
+        set sum [expr {$sum + 0.5 * ($t1 - $t0) * ($v0 + $v1)}]
+    }
+    return $sum
+}
+
+# Mean of a window of whole periods of a tone, read only where it has
+# settled. A straight line, the tone and the mean are fitted together over
+# the window, and the line may move by at most tolerance from end to end.
+# About the window's centre only the line and the tone's sine are not
+# orthogonal, so a 2 x 2 system gives both.
+proc fit::settled_offset {times values frequency from periods tolerance} {
+    variable pi
+    set span [expr {$periods / double($frequency)}]
+    set centre [expr {$from + $span / 2.0}]
+    lassign [measure::window $times $values $from [expr {$from + $span}]] window_times window_values
+    set omega [expr {2.0 * $pi * $frequency}]
+    set lines [lmap time $window_times {expr {($time - $centre) / $span}}]
+    set sines [lmap time $window_times {expr {sin($omega * ($time - $centre))}}]
+    set line_line [integral $window_times [lmap line $lines {expr {$line * $line}}]]
+    set line_sine [integral $window_times [lmap line $lines sine $sines {expr {$line * $sine}}]]
+    set sine_sine [integral $window_times [lmap sine $sines {expr {$sine * $sine}}]]
+    set line_value [integral $window_times [lmap line $lines value $window_values {expr {$line * $value}}]]
+    set sine_value [integral $window_times [lmap sine $sines value $window_values {expr {$sine * $value}}]]
+    set determinant [expr {$line_line * $sine_sine - $line_sine * $line_sine}]
+    set drift [expr {($line_value * $sine_sine - $sine_value * $line_sine) / $determinant}]
+    if {abs($drift) > $tolerance} {
+        error [format "the waveform still settles from %.4g to %.4g s: it drifts by %.3g against %.3g" \
+                   $from [expr {$from + $span}] $drift $tolerance]
+    }
+    return [measure::mean $times $values $from [expr {$from + $span}]]
+}
 
 proc fit::chain {folder operating vdd} {
     set values [measure::read_params [file join $folder chain_params.dat]]
     set run [measure::read_table [file join $folder chain.dat]]
     set times [measure::column $run time]
     set frequency [measure::param $values f_bb]
+    set periods [expr {[measure::param $values t_window] * $frequency}]
+    if {$periods < 0.5 || abs($periods - round($periods)) > 1e-6} {
+        error "the chain run's window of [measure::param $values t_window] s does not hold whole periods at $frequency Hz"
+    }
+    set periods [expr {int(round($periods))}]
+    set span [expr {$periods / $frequency}]
     set outputs {bb_ip bb_in bb_qp bb_qn}
     set differences {}
     foreach channel {i q} {
@@ -384,9 +464,9 @@ proc fit::chain {folder operating vdd} {
     set gains {}
     foreach level {low high} {
         set from [measure::param $values t_${level}_from]
-        set to [expr {$from + 2.0 / $frequency}]
-        if {$to > [lindex $times end] * (1.0 + 1e-9)} {
-            error "the chain run ends at [lindex $times end] s, before its $level window is complete"
+        set to [expr {$from + $span}]
+        if {$from < [lindex $times 0] || $to > [lindex $times end] * (1.0 + 1e-9)} {
+            error "the chain run holds [lindex $times 0] to [lindex $times end] s, not its $level window"
         }
         set levels [lmap name $outputs {measure::mean $times [measure::column $run $name] $from $to}]
         measure::check_outputs $outputs $levels $vdd
@@ -397,17 +477,13 @@ proc fit::chain {folder operating vdd} {
         measure::check_currents $running $operating
         set reference [expr {[measure::param $values emf_$level] / 2.0}]
         foreach channel {i q} {
-            set amplitude [measure::tone_amplitude $times [dict get $differences $channel] $frequency $from 2]
+            set amplitude [measure::tone_amplitude $times [dict get $differences $channel] $frequency $from $periods]
             dict lappend gains $level [expr {20.0 * log10($amplitude / $reference)}]
         }
     }
 
     set from [measure::param $values t_low_from]
-    set offsets {}
-    foreach channel {i q} {
-        lappend offsets [measure::settled_mean $times [dict get $differences $channel] $from \
-                             [expr {$from + 2.0 / $frequency}] [expr {1.0 / $frequency}] 0.2e-3]
-    }
+    set offsets [lmap channel {i q} {settled_offset $times [dict get $differences $channel] $frequency $from $periods 0.2e-3}]
     return [dict create gains $gains offsets $offsets \
                 emf [list [measure::param $values emf_low] [measure::param $values emf_high]]]
 }

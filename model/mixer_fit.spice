@@ -7,12 +7,14 @@
 .param f_lo     = 2.172e9
 .param f_one    = 2.184e9
 .param f_two    = 2.188e9
-.param t_settle = 200n
+.param t_settle = 150n
 .param t_gap    = 50n
 .param t_window = 0.5u
 
-* EMF peak of each tone at two levels, 6 dB apart and falling, as in
-* lna_fit
+* EMF peak of each tone at two levels, 6 dB apart and falling. After the
+* .op the floor falls slowly (at ss_cold 1.1 uV in a window from 100 ns,
+* 0.37 uV from 150 ns), so the larger products are read first. A step
+* settles within 45 ns.
 .param level1 = 15.92m
 .param level2 = 7.98m
 
@@ -28,6 +30,12 @@ Xlo   lo_ip lo_in lo_qp lo_qn 0 lo_quadrature
 * window the odd 2 MHz bins hold only the floor. The level steps 5 ns
 * into each gap, and the 50 ohm ports sit in series and return to
 * vdd as the tank does.
+*
+* The windows stay at 0.5 us. Tones 8 MHz apart would allow 0.25 us, but
+* only with the IF tones at 24 and 32 MHz, and there the fit read 0.8 dB
+* more IIP3 at tt (+3.61 against +2.81 dBm), as it did with IF tones at
+* 24 and 28 MHz. Part of the product comes from the output swing, which
+* the pole lowers at those frequencies.
 
 Venv    env   0     pwl(0 {level1} {t_settle+t_window+5n} {level1}
 +                       {t_settle+t_window+5.1n} {level2})
@@ -52,8 +60,13 @@ XMl_cmp_q ib_cmp_q ib_cmp_q 0 0 sg13_lv_nmos w=2u l=0.5u
 
 * trtol=200 holds the step at its T_LO/64 maximum. A step that follows
 * the envelope modulates the tones and puts false products on the IM3
-* bins.
+* bins. At T_LO/40 (11.46 ps) the run at ff_cold took only 7% less CPU
+* time, because the switching sets most steps, and the floor rose until
+* the products stood 20.5 dB above it, against 43.3 dB at T_LO/64.
 .options method=gear reltol=1e-5 trtol=200
+
+* KLU solver
+.options klu
 
 * ------------------------------------------------------------------------
 * Analysis
@@ -69,7 +82,7 @@ option reltol=1e-3
 op
 option reltol=1e-5
 save rf vdd bb_p bb_n
-tran 7.17p 1.26u 199n 7.17p
+tran 7.17p 1.2u 149n 7.17p
 let vrf = v(rf) - v(vdd)
 let vbb = v(bb_p) - v(bb_n)
 wrdata mixer_fit.dat vrf vbb
@@ -78,7 +91,7 @@ let index    = 0
 let f_lo     = 2.172e9
 let f_one    = 2.184e9
 let f_two    = 2.188e9
-let t_settle = 200n
+let t_settle = 150n
 let t_gap    = 50n
 let t_window = 0.5u
 let levels   = 2

@@ -214,7 +214,7 @@ proc bench::main {} {
 
     # Runs, the longest first, all side by side
     set channels {}
-    foreach part {chain lna_fit mixer_fit lna_mute dac_transfer} {
+    foreach part {lna_fit chain mixer_fit dac_transfer lna_mute} {
         dict set channels $part [start $part [dict get $decks $part]]
     }
     set failures {}
@@ -234,12 +234,14 @@ proc bench::main {} {
     figure dac_step_mv $step_mv
 
     # Block fits
+    # Both blocks' levels and pairs are printed before either fit, so a
+    # fit that finds no pair still shows every level's figures.
     set mixer_levels [fit::mixer_levels [file join $dir mixer_fit]]
+    set lna_levels [fit::lna_levels [file join $dir lna_fit]]
     level_figures mixer $mixer_levels
+    level_figures lna $lna_levels
     set mixer [fit::mixer $mixer_levels]
     fit_figures mixer $mixer
-    set lna_levels [fit::lna_levels [file join $dir lna_fit]]
-    level_figures lna $lna_levels
     set lna [fit::cubic $lna_levels]
     fit_figures lna $lna
 
@@ -293,10 +295,20 @@ proc bench::main {} {
     report_cpu
 }
 
+# The mixer's phase is left out: its output pole is known only after its
+# fit, which divides the pole out.
 proc bench::level_figures {block levels} {
     foreach row [fit::level_figures $levels] {
+        if {$block eq "mixer"} {
+            dict unset row phase_deg
+        }
         dict for {name value} $row {
             figure ${block}_level_$name $value
+        }
+    }
+    foreach pair [fit::pairs $levels] {
+        foreach name {from_dbm to_dbm growth_db margin_db valid} {
+            figure ${block}_pair_$name [dict get $pair $name]
         }
     }
 }
@@ -308,6 +320,8 @@ proc bench::fit_figures {block result} {
     if {[dict exists $result pole_hz]} {
         figure ${block}_pole_mhz [expr {[dict get $result pole_hz] * 1e-6}]
     }
+    figure ${block}_fit_from_dbm [dict get $result from_dbm]
+    figure ${block}_fit_to_dbm [dict get $result to_dbm]
     figure ${block}_fit_level_dbm [dict get $result level_dbm]
 }
 

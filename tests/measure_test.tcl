@@ -28,8 +28,18 @@ if {[file readable [file join $here misses]]} {
     }
     close $handle
 }
-set scratch [file join [pwd] build tests]
+set scratch [file join [file dirname $here] build tests]
 file mkdir $scratch
+
+# Synthetic bench runs
+# The runs are written afresh on every test, so a case never reads the
+# files of an older generator. A failed generator is reported below.
+set generated [file join $scratch cases]
+file delete -force $generated
+set generator_error ""
+if {[catch {exec [info nameofexecutable] [file join $here cases generate.tcl] $generated} message]} {
+    set generator_error "generate.tcl failed: $message"
+}
 
 # ------------------------------------------------------------------------
 # Harness
@@ -700,24 +710,90 @@ write_file $scratch/merge_ng/cell.res.ext $positions
 fails merge.multi_finger {merged $python $merge $scratch/merge_ng} "not a single finger"
 
 # ------------------------------------------------------------------------
+# Wire reduction of a merged extraction
+# ------------------------------------------------------------------------
+# Wire nodes that are no port, device terminal or bare-named piece go by
+# the star-mesh transform, their capacitance to their nearest neighbour.
+
+set reduce [file join $here .. layout reduce_wires.py]
+
+proc reduced {python reduce folder text args} {
+    write_file $folder/in.spice $text
+    exec $python $reduce {*}$args $folder/in.spice $folder/out.spice
+    set handle [open $folder/out.spice]
+    set lines [split [read $handle] "\n"]
+    close $handle
+    return $lines
+}
+
+# {a b} of the wire between a and b, in either order, or {} if none
+proc wire {lines a b} {
+    foreach line $lines {
+        if {[regexp {^Rw\d+ (\S+) (\S+) (\S+)$} $line -> one two ohms] && [lsort [list $one $two]] eq [lsort [list $a $b]]} {
+            return $ohms
+        }
+    }
+    return {}
+}
+
+proc total {lines letter} {
+    set sum 0.0
+    foreach line [lsearch -all -inline -regexp $lines "^${letter}w"] {
+        set sum [expr {$sum + [lindex $line 3]}]
+    }
+    return $sum
+}
+
+# A series chain from the port a to a device's drain, 1 + 2 + 3 ohm, with
+# 1 and 2 fF on its inner nodes: one wire of 6 ohm and 3 fF.
+set chain "* cell, extracted by Magic\n.subckt cell a b\nX0 a__t9 b b b sg13_lv_nmos w=1u l=0.13u\n"
+append chain "Rw0 a a__n1 1\nRw1 a__n1 a__n2 2\nRw2 a__n2 a__t9 3\nCw0 a__n1 b 1f\nCw1 a__n2 b 2f\n.ends cell\n"
+set lines [reduced $python $reduce $scratch/reduce_chain $chain]
+near reduce.chain_wires {llength [lsearch -all -inline -regexp $lines {^Rw}]} 1 0
+near reduce.chain_ohms {wire $lines a a__t9} 6 1e-9
+near reduce.chain_farads {total $lines C} 3e-15 1e-21
+
+# A star of 1, 2 and 3 ohm between three ports: the mesh of 11/3, 11/2
+# and 11 ohm.
+set star "* cell\n.subckt cell x y z\nRw0 x x__n0 1\nRw1 x__n0 y 2\nRw2 x__n0 z 3\nCw0 x__n0 0 1f\n.ends cell\n"
+set lines [reduced $python $reduce $scratch/reduce_star $star]
+near reduce.star_xy {wire $lines x y} [expr {11.0 / 3}] 1e-5
+near reduce.star_xz {wire $lines x z} 5.5 1e-5
+near reduce.star_yz {wire $lines y z} 11 1e-5
+near reduce.star_centre {llength [lsearch -all -inline -regexp $lines {x__n0}]} 0 0
+
+# A device's terminal and a port within a chain stay; the stub beyond the
+# port and the node between port and terminal go.
+set kept "* cell\n.subckt cell p g\nX0 p__t1 g p__t1 0 sg13_lv_nmos w=1u l=0.13u\n"
+append kept "Rw0 p__n0 p 1\nRw1 p p__n1 1\nRw2 p__n1 p__t1 1\nRw3 p__t1 p__n2 1\nCw0 p__n0 g 1f\nCw1 p__n2 g 1f\n.ends cell\n"
+set lines [reduced $python $reduce $scratch/reduce_kept $kept]
+near reduce.terminal_kept {wire $lines p p__t1} 2 1e-9
+near reduce.port_and_terminal_only {llength [lsearch -all -inline -regexp $lines {^[RC]w.*__n}]} 0 0
+near reduce.device_unchanged {llength [lsearch -all -inline -exact $lines "X0 p__t1 g p__t1 0 sg13_lv_nmos w=1u l=0.13u"]} 1 0
+
+# With --bodies a MOS body alone on its node moves to the nearest node;
+# without, it stays on its own.
+set body "* cell\n.subckt cell d s\nX0 d s s s__b1 sg13_lv_nmos w=1u l=0.13u\nRw0 s s__b1 1\n.ends cell\n"
+set lines [reduced $python $reduce $scratch/reduce_body $body]
+near reduce.body_stays {wire $lines s s__b1} 1 1e-9
+set lines [reduced $python $reduce $scratch/reduce_body $body --bodies]
+near reduce.body_moved {llength [lsearch -all -inline -exact $lines "X0 d s s s sg13_lv_nmos w=1u l=0.13u"]} 1 0
+
+fails reduce.missing_file {exec $python $reduce $scratch/reduce_none/in.spice $scratch/reduce_none/out.spice} "cannot read"
+fails reduce.garbled_value {reduced $python $reduce $scratch/reduce_garbled [string map {"3\nCw0" "3x\nCw0"} $chain]} "cannot read the value '3x'"
+fails reduce.no_subckt {reduced $python $reduce $scratch/reduce_nosub "Rw0 a b 1\n"} "outside the .subckt"
+
+# ------------------------------------------------------------------------
 # Model fit
 # ------------------------------------------------------------------------
 # Block runs are made up from the fit's own equations, scaled down in
-# frequency: four levels 3 dB apart, each 0.5 us window after 100 ns and
-# 30 ns gaps, as the block decks step them. The LNA case reads at RF, the
-# tones at 44 and 48 MHz from one EMF, y = G (x + a3 x^3) with x half the
-# EMF, on a tank at 1.19 V. The mixer case has its LO at 400 MHz, tones at
-# 412 and 416 MHz on its pin, and a 20 MHz pole on its output.
+# frequency: levels 3 dB apart, each 0.5 us window after 100 ns and 30 ns
+# gaps, stepped in the order given. The LNA case reads at RF, the tones at
+# 44 and 48 MHz from one EMF, y = G (x + a3 x^3) with x half the EMF, on
+# a tank at 1.19 V. The mixer case has its LO at 400 MHz, tones at 412
+# and 416 MHz on its pin, and a 20 MHz pole on its output.
 
 source [file join $here .. model fit.tcl]
-
-proc stepped_levels {count} {
-    set starts {}
-    for {set index 0} {$index < $count} {incr index} {
-        lappend starts [expr {100e-9 + $index * 530e-9}]
-    }
-    return $starts
-}
 
 # Amplitude of the level in force at time. The level steps just after
 # the end of a window, as the decks' sources do.
@@ -734,50 +810,63 @@ proc fit_params {path names values} {
     write_table $path [list index {*}$names] [list [list 0 {*}$values]]
 }
 
-# exponent 3 is a cubic; 2 gives products that grow 2 dB per dB.
-proc lna_run {folder gain a3 {exponent 3} {noise 0.0}} {
+# Options: levels (dBm available a tone, in time order), exponent (3 is a
+# cubic, 2 gives products that grow 2 dB per dB), noise (a 46 MHz line on
+# the floor bins) and bend, a level above which the products grow extra
+# dB per dB more.
+proc lna_run {folder gain a3 {options {}}} {
     global pi
-    set emfs {}
-    foreach dbm {-42 -39 -36 -33} {
-        lappend emfs [expr {2.0 * sqrt(2.0 * 50.0 * pow(10.0, $dbm / 10.0) * 1e-3)}]
-    }
+    set options [dict merge {levels {-42 -39 -36 -33} exponent 3 noise 0.0 bend {} extra 0.0 phase 0.0} $options]
+    set emfs [lmap dbm [dict get $options levels] {expr {2.0 * sqrt(2.0 * 50.0 * pow(10.0, $dbm / 10.0) * 1e-3)}}]
+    set exponent [dict get $options exponent]
+    set bend [dict get $options bend]
+    set last [expr {int(round((100e-9 + [llength $emfs] * 530e-9 - 30e-9) / 1e-9)) + 10}]
     set rows {}
-    for {set step 0} {$step <= 2190} {incr step} {
+    for {set step 0} {$step <= $last} {incr step} {
         set time [expr {$step * 1e-9}]
         set emf [level_at $emfs $time]
         set one [expr {2.0 * $pi * 44e6 * $time}]
         set two [expr {2.0 * $pi * 48e6 * $time}]
         set x [expr {0.5 * $emf * (cos($one) + cos($two))}]
         set y [expr {$gain * ($x + $a3 * $x * $x * $x)}]
-        if {$exponent != 3} {
-            # Products of amplitude 3/4 a3 A^exponent in place of the cubic's
+        set shift [expr {[dict get $options phase] * $pi / 180.0}]
+        if {$exponent != 3 || $bend ne {} || $shift != 0.0} {
+            # Products of amplitude 3/4 a3 A^exponent in place of the
+            # cubic's, turned by phase (deg) against it
             set amplitude [expr {0.5 * $emf}]
+            set product [expr {0.75 * $a3 * pow($amplitude, $exponent)}]
+            if {$bend ne {}} {
+                set knee [expr {sqrt(2.0 * 50.0 * pow(10.0, $bend / 10.0) * 1e-3)}]
+                set product [expr {$product * pow(max(1.0, $amplitude / $knee), [dict get $options extra])}]
+            }
             set y [expr {$gain * ($amplitude * (1.0 + 2.25 * $a3 * $amplitude * $amplitude) * (cos($one) + cos($two))
-                                  + 0.75 * $a3 * pow($amplitude, $exponent) * (cos(2 * $one - $two) + cos(2 * $two - $one)))}]
+                                  + $product * (cos(2 * $one - $two + $shift) + cos(2 * $two - $one + $shift)))}]
         }
-        set y [expr {$y + $noise * cos(2.0 * $pi * 46e6 * $time)}]
+        set y [expr {$y + [dict get $options noise] * cos(2.0 * $pi * 46e6 * $time)}]
         lappend rows [list $time [expr {$emf * (cos($one) + cos($two))}] [expr {1.19 + $y}]]
     }
     write_table $folder/lna_fit.dat {time vemf vtank} $rows
-    fit_params $folder/lna_fit_params.dat {f_one f_two t_settle t_gap t_window levels} {44e6 48e6 100e-9 30e-9 500e-9 4}
+    fit_params $folder/lna_fit_params.dat {f_one f_two t_settle t_gap t_window levels} \
+        [list 44e6 48e6 100e-9 30e-9 500e-9 [llength $emfs]]
     return $folder
 }
 
 # The output is made from phasors: the cubic's tones and products, each
-# through the pole, as the model's equations give them at baseband.
-proc mixer_run {folder gain a3 pole} {
+# through the pole, as the model's equations give them at baseband. Above
+# bend (dBm) the products grow extra dB per dB more.
+proc mixer_run {folder gain a3 pole {options {}}} {
     global pi
-    set pins {}
-    foreach dbm {-35 -32 -29 -26} {
-        lappend pins [expr {sqrt(2.0 * 50.0 * pow(10.0, $dbm / 10.0) * 1e-3)}]
-    }
+    set options [dict merge {levels {-35 -32 -29 -26} bend {} extra 0.0} $options]
+    set pins [lmap dbm [dict get $options levels] {expr {sqrt(2.0 * 50.0 * pow(10.0, $dbm / 10.0) * 1e-3)}}]
+    set knee [expr {[dict get $options bend] eq {} ? inf : sqrt(2.0 * 50.0 * pow(10.0, [dict get $options bend] / 10.0) * 1e-3)}]
+    set last [expr {int(round((100e-9 + [llength $pins] * 530e-9 - 30e-9) / 0.1e-9)) + 100}]
     set rows {}
-    for {set step 0} {$step <= 21900} {incr step} {
+    for {set step 0} {$step <= $last} {incr step} {
         set time [expr {$step * 0.1e-9}]
         set amplitude [level_at $pins $time]
         set rf [expr {$amplitude * (cos(2.0 * $pi * 412e6 * $time) + cos(2.0 * $pi * 416e6 * $time))}]
         set tone [expr {$gain * $amplitude * (1.0 + 2.25 * $a3 * $amplitude * $amplitude)}]
-        set product [expr {$gain * 0.75 * $a3 * pow($amplitude, 3)}]
+        set product [expr {$gain * 0.75 * $a3 * pow($amplitude, 3) * pow(max(1.0, $amplitude / $knee), [dict get $options extra])}]
         set bb 0.002
         foreach {frequency size} [list 12e6 $tone 16e6 $tone 8e6 $product 20e6 $product] {
             lassign [fit::pole_response $frequency $pole] re im
@@ -786,7 +875,8 @@ proc mixer_run {folder gain a3 pole} {
         lappend rows [list $time $rf $bb]
     }
     write_table $folder/mixer_fit.dat {time vrf vbb} $rows
-    fit_params $folder/mixer_fit_params.dat {f_lo f_one f_two t_settle t_gap t_window levels} {400e6 412e6 416e6 100e-9 30e-9 500e-9 4}
+    fit_params $folder/mixer_fit_params.dat {f_lo f_one f_two t_settle t_gap t_window levels} \
+        [list 400e6 412e6 416e6 100e-9 30e-9 500e-9 [llength $pins]]
     return $folder
 }
 
@@ -798,18 +888,67 @@ near fit.lna_iip3 {dict get $lna_fit iip3_v} [expr {sqrt(4.0 / 6.0)}] 0.005
 near fit.lna_levels_descending {
     expr {[dict get [fit::cubic [lreverse [fit::lna_levels $lna_folder]]] a3] / -2.0}
 } 1.0 0.01
-set lna_rows [fit::level_figures [fit::lna_levels $lna_folder]]
+set lna_rows_levels [fit::lna_levels $lna_folder]
+set lna_rows [fit::level_figures $lna_rows_levels]
 near fit.level_gain {dict get [lindex $lna_rows 0] gain_db} [expr {20.0 * log10(4.5)}] 0.01
 near fit.level_iip3 {dict get [lindex $lna_rows 0] iip3_dbm} [measure::dbm [expr {sqrt(4.0 / 6.0)}]] 0.01
 near fit.level_order {dict get [lindex [fit::level_figures [lreverse [fit::lna_levels $lna_folder]]] 0] pin_dbm} -42.0 0.01
 circuit_fails fit.lna_expansive {fit::cubic [fit::lna_levels [lna_run $scratch/fit_expansive 4.5 2.0]]} compressive
-circuit_fails fit.lna_slope_two {fit::cubic [fit::lna_levels [lna_run $scratch/fit_slope 4.5 -2.0 2]]} "grows"
-circuit_fails fit.lna_floor {fit::cubic [fit::lna_levels [lna_run $scratch/fit_floor 4.5 -2.0 3 1e-6]]} floor
+circuit_fails fit.lna_slope_two {fit::cubic [fit::lna_levels [lna_run $scratch/fit_slope 4.5 -2.0 {exponent 2}]]} "grows 12."
+# A product in quadrature is fitted by its size as compressive; one
+# within 45 deg of the expansive phase fails, whichever way it turns.
+set quadrature [fit::cubic [fit::lna_levels [lna_run $scratch/fit_quadrature 4.5 -2.0 {phase 95.0}]]]
+near fit.lna_quadrature_a3 {expr {[dict get $quadrature a3] / -2.0}} 1.0 0.01
+near fit.lna_quadrature_phase {dict get [lindex [fit::level_figures [fit::lna_levels $scratch/fit_quadrature]] 0] phase_deg} -85.0 0.1
+near fit.lna_quadrature_other_side {
+    expr {[dict get [fit::cubic [fit::lna_levels [lna_run $scratch/fit_quadrature_other 4.5 -2.0 {phase -95.0}]]] a3] / -2.0}
+} 1.0 0.01
+near fit.lna_compressive_phase {expr {abs([dict get [lindex [fit::level_figures $lna_rows_levels] 0] phase_deg])}} 180.0 0.1
+circuit_fails fit.lna_near_expansive {fit::cubic [fit::lna_levels [lna_run $scratch/fit_near_expansive 4.5 -2.0 {phase 140.0}]]} compressive
+circuit_fails fit.lna_near_expansive_other_side {fit::cubic [fit::lna_levels [lna_run $scratch/fit_near_expansive_other 4.5 -2.0 {phase -140.0}]]} compressive
+circuit_fails fit.lna_floor {fit::cubic [fit::lna_levels [lna_run $scratch/fit_floor 4.5 -2.0 {noise 1e-6}]]} floor
+
+# Pair choice. Nine levels from -45 to -21 dBm: from -30 dBm up the
+# products grow 1 dB per dB more, so the pairs that end at -27 dBm and
+# above grow 21 to 24 dB. A 46 MHz line of 10 nV puts the product at -45
+# dBm (38.0 nV) 11.6 dB above the floor. The pair of -36 and -30 dBm
+# must be chosen, and the lowest pair fails on its floor.
+set stepped {levels {-45 -42 -39 -36 -33 -30 -27 -24 -21} bend -30 extra 1.0 noise 1e-8}
+set rising [fit::lna_levels [lna_run $scratch/fit_pairs 4.5 -2.0 $stepped]]
+set falling [fit::lna_levels [lna_run $scratch/fit_pairs_falling 4.5 -2.0 \
+                                  [dict replace $stepped levels [lreverse [dict get $stepped levels]]]]]
+set pair_fit [fit::cubic $rising]
+near fit.pair_top_dropped {dict get $pair_fit to_dbm} -30.0 0.01
+near fit.pair_top_dropped_from {dict get $pair_fit from_dbm} -36.0 0.01
+near fit.pair_a3 {expr {[dict get $pair_fit a3] / -2.0}} 1.0 0.01
+near fit.pair_growth {dict get [lindex [fit::pairs $rising] 3] growth_db} 18.0 0.01
+near fit.pair_top_growth {dict get [lindex [fit::pairs $rising] end] growth_db} 24.0 0.01
+near fit.pair_top_invalid {dict get [lindex [fit::pairs $rising] end] valid} 0 0
+near fit.pair_floor_margin {dict get [lindex [fit::pairs $rising] 0] margin_db} 11.59 0.02
+near fit.pair_floor_invalid {dict get [lindex [fit::pairs $rising] 0] valid} 0 0
+near fit.pair_falling {dict get [fit::cubic $falling] to_dbm} -30.0 0.01
+near fit.pair_falling_a3 {expr {[dict get [fit::cubic $falling] a3] / [dict get $pair_fit a3]}} 1.0 1e-3
+near fit.pair_reversed_list {dict get [fit::cubic [lreverse $rising]] to_dbm} -30.0 0.01
+
+# A floor line of 75 nV puts the pair of -36 and -30 dBm 21.1 dB clear,
+# valid but short of the 23 dB asked for a choice, and leaves no pair.
+set crowded [fit::lna_levels [lna_run $scratch/fit_crowded 4.5 -2.0 [dict replace $stepped noise 7.5e-8]]]
+near fit.pair_crowded_valid {dict get [lindex [fit::pairs $crowded] 3] valid} 1 0
+circuit_fails fit.pair_crowded {fit::cubic $crowded} "21.1 dB above the floor, short of 23.0"
+circuit_fails fit.pair_none {fit::cubic [fit::lna_levels [lna_run $scratch/fit_bent 4.5 -2.0 {levels {-33 -30 -27 -24} bend -36 extra 2.0}]]} \
+    "no pair of levels counts"
+fails fit.pair_no_step {fit::cubic [lrange $rising 0 1]} "6 dB apart"
 
 set mixer_fit [fit::mixer [fit::mixer_levels [mixer_run $scratch/fit_mixer 2.0 -1.0 20e6]]]
 near fit.mixer_a3 {expr {[dict get $mixer_fit a3] / -1.0}} 1.0 0.01
 near fit.mixer_gain {expr {[dict get $mixer_fit gain] / 2.0}} 1.0 0.01
 near fit.mixer_pole {expr {[dict get $mixer_fit pole_hz] / 20e6}} 1.0 0.01
+
+# The mixer's pair that ends at -26 dBm grows 21 dB, so the fit takes -35
+# and -29 dBm, falling or rising.
+set mixer_bent [mixer_run $scratch/fit_mixer_bent 2.0 -1.0 20e6 {levels {-26 -29 -32 -35} bend -29 extra 1.0}]
+near fit.mixer_pair {dict get [fit::mixer [fit::mixer_levels $mixer_bent]] to_dbm} -29.0 0.01
+near fit.mixer_pair_a3 {expr {[dict get [fit::mixer [fit::mixer_levels $mixer_bent]] a3] / -1.0}} 1.0 0.01
 
 near fit.pole_known {fit::pole_hz 12e6 16e6 [expr {sqrt((1.0 + 0.36) / (1.0 + 0.64))}]} 20e6 1e3
 circuit_fails fit.pole_rising {fit::pole_hz 12e6 16e6 1.01} "no pole"
@@ -825,36 +964,52 @@ write_file $scratch/fit_short/lna_fit.dat "time vemf vtank\n0 1 1.19\n1e-9 1 1.1
 file copy -force $scratch/fit_lna/lna_fit_params.dat $scratch/fit_short/lna_fit_params.dat
 fails fit.short_run {fit::lna_levels $scratch/fit_short} "before its window"
 fails fit.one_level {fit::cubic [lrange [fit::lna_levels [lna_run $scratch/fit_lna 4.5 -2.0]] 0 0]} "two levels"
+file delete $scratch/fit_short/lna_fit_params.dat
+fails fit.missing_params {fit::lna_levels $scratch/fit_short} missing
+write_file $scratch/fit_short/lna_fit_params.dat "index f_one f_two t_settle t_gap t_window levels\n0 44e6 48e6 100e-9 30e-9 500e-9 many\n"
+fails fit.garbled_params {fit::lna_levels $scratch/fit_short} "not a number"
 
 # Chain run: 4 MHz outputs of 0.1 and 0.9 of the 6.325 and 63.25 mV EMF,
-# I 1 dB under Q, on offsets of 2 and -3 mV.
-proc chain_run {folder {level 0.7}} {
+# I 1 dB under Q, on offsets of 2 and -3 mV, each level read over one
+# period from 0.1 and 0.4 us. drift adds a ramp to the I offset.
+proc chain_run {folder {level 0.7} {drift 0.0}} {
     global pi bias_names
     set rows {}
-    for {set step 0} {$step <= 1111} {incr step} {
-        set time [expr {0.199e-6 + $step * 1e-9}]
-        set scale [expr {$time < 0.705e-6 ? 0.1 * 6.325e-3 : 0.9 * 63.25e-3}]
+    for {set step 0} {$step <= 560} {incr step} {
+        set time [expr {0.099e-6 + $step * 1e-9}]
+        set scale [expr {$time < 0.355e-6 ? 0.1 * 6.325e-3 : 0.9 * 63.25e-3}]
         set tone [expr {$scale * sin(2.0 * $pi * 4e6 * $time)}]
-        set i [expr {pow(10.0, -1.0 / 20.0) * $tone + 2e-3}]
+        set i [expr {pow(10.0, -1.0 / 20.0) * $tone + 2e-3 + $drift * $time}]
         set q [expr {$tone - 3e-3}]
         lappend rows [list $time [expr {$level + $i / 2}] [expr {$level - $i / 2}] [expr {$level + $q / 2}] [expr {$level - $q / 2}] \
                           50e-6 50e-6 50e-6 50e-6 50e-6 50e-6 50e-6]
     }
     write_table $folder/chain.dat {time bb_ip bb_in bb_qp bb_qn i_lna i_mix_i i_mix_q i_dac_i i_dac_q i_cmp_i i_cmp_q} $rows
-    fit_params $folder/chain_params.dat {f_bb t_low_from t_high_from emf_low emf_high} {4e6 0.2e-6 0.81e-6 6.325e-3 63.25e-3}
+    fit_params $folder/chain_params.dat {f_bb t_window t_low_from t_high_from emf_low emf_high} {4e6 0.25e-6 0.1e-6 0.4e-6 6.325e-3 63.25e-3}
     return $folder
 }
 set operating {i_lna 50e-6 i_mix_i 50e-6 i_mix_q 50e-6 i_dac_i 50e-6 i_dac_q 50e-6 i_cmp_i 50e-6 i_cmp_q 50e-6}
 set chain [fit::chain [chain_run $scratch/fit_chain] $operating 1.2]
 near chain.low_i {lindex [dict get $chain gains low] 0} [expr {20.0 * log10(0.2) - 1.0}] 0.01
 near chain.low_q {lindex [dict get $chain gains low] 1} [expr {20.0 * log10(0.2)}] 0.01
+near chain.high_i {lindex [dict get $chain gains high] 0} [expr {20.0 * log10(1.8) - 1.0}] 0.01
 near chain.high_q {lindex [dict get $chain gains high] 1} [expr {20.0 * log10(1.8)}] 0.01
 near chain.offset_i {lindex [dict get $chain offsets] 0} 2e-3 1e-6
 near chain.offset_q {lindex [dict get $chain offsets] 1} -3e-3 1e-6
+
+# A drift of 1 mV/us moves the offset 0.25 mV over the window, more than
+# the 0.2 mV allowed; 0.5 mV/us moves it 0.125 mV.
+fails chain.drifting_offset {fit::chain [chain_run $scratch/fit_chain_drift 0.7 1e3] $operating 1.2} "drifts by 0.00025"
+near chain.slow_drift {lindex [dict get [fit::chain [chain_run $scratch/fit_chain_drift 0.7 500.0] $operating 1.2] offsets] 0} \
+    [expr {2e-3 + 500.0 * 0.225e-6}] 1e-6
 circuit_fails chain.dead_outputs {fit::chain [chain_run $scratch/fit_chain_dead 1.15] $operating 1.2} dead
 circuit_fails chain.starved {fit::chain [chain_run $scratch/fit_chain] [dict replace $operating i_mix_q 200e-6] 1.2} "i_mix_q"
 file delete $scratch/fit_chain_dead/chain_params.dat
 fails chain.missing_params {fit::chain $scratch/fit_chain_dead $operating 1.2} missing
+fit_params $scratch/fit_chain/chain_params.dat {f_bb t_window t_low_from t_high_from emf_low emf_high} {4e6 0.3e-6 0.1e-6 0.4e-6 6.325e-3 63.25e-3}
+fails chain.part_period {fit::chain $scratch/fit_chain $operating 1.2} "whole periods"
+fit_params $scratch/fit_chain/chain_params.dat {f_bb t_window t_low_from t_high_from emf_low emf_high} {4e6 0.25e-6 0.1e-6 0.5e-6 6.325e-3 63.25e-3}
+fails chain.late_window {fit::chain $scratch/fit_chain $operating 1.2} "not its high window"
 
 # Model runs: one bin of the LO scaled by the step, 2181 x 64 steps a
 # repeat. A tone of 0.1 V at bin 4 on an EMF of 20 mV is 20 dB. The
@@ -966,8 +1121,8 @@ fails flow.figures_no_report {flow::figures $cases/logic_flow_route.log [list sl
 # verdict word. Two unknown outputs of eight give unknown_outputs = 2.
 
 proc logic_log {name} {
-    global here
-    set handle [open [file join $here cases $name.log]]
+    global generated
+    set handle [open [file join $generated $name.log]]
     set text [read $handle]
     close $handle
     return $text
@@ -1019,13 +1174,33 @@ fails chain_noise.missing_deck {chain_noise::simulate $noise_folder/decks/none.s
 # ------------------------------------------------------------------------
 # Bench cases
 # ------------------------------------------------------------------------
-# Each folder in tests/cases holds the data files of one run and the
-# figures expected from it, or the error that it must give.
+# Each folder in tests/cases holds an 'expect' file, and the folder of
+# the same name that generate.tcl writes holds the files of the run. The
+# expect file names the bench, then gives figure, value and tolerance
+# triples, 'fails' and a word that the input error must contain, or
+# 'failed' and a word that the reason for a failed circuit must contain
+# (every figure then reads 'failed').
+
+if {$generator_error ne ""} {
+    report case.generate 0 $generator_error
+}
 
 set ::env(SIGNOFF_VDD) 1.2
-foreach case [lsort [glob -nocomplain -type d [file join $here cases *]]] {
-    set name case.[file tail $case]
-    set handle [open [file join $case expect]]
+set folders [lsort -unique [lmap path [concat [glob -nocomplain -type d [file join $here cases *]] \
+                                              [glob -nocomplain -type d [file join $generated *]]] {file tail $path}]]
+foreach folder $folders {
+    set name case.$folder
+    set case [file join $generated $folder]
+    set expect_file [file join $here cases $folder expect]
+    if {![file isdirectory $case]} {
+        report $name 0 "generate.tcl wrote no folder $folder"
+        continue
+    }
+    if {![file isfile $expect_file]} {
+        report $name 0 "tests/cases/$folder has no expect file"
+        continue
+    }
+    set handle [open $expect_file]
     set expect [read $handle]
     close $handle
     set bench [lindex $expect 0]

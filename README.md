@@ -18,56 +18,53 @@ Fatrix is a zero-IF receive front end for the 2.17 to 2.20 GHz DVB-SH satellite 
 
 ## 1 Results
 
-The datasheet (doc/datasheet.rst) gives the functions, the trim procedure and the electrical characteristics over the corners, with curves. The table below gives each row of the specification with the run that made its figure. Corners are tt, ss_cold, ss_hot and ff_cold, with lbond 1.8, 2.3 and 2.8 nH where the row asks. The receiver's configuration (signoff/fatrix.toml) simulates the drawn LNA from its extraction with resistance and capacitance, fingers merged (section 2), and the mixer, bias, trim DAC and comparator from their schematics. The mixer's own configuration (signoff/mixer.toml) simulates its row on the extracted mixer with the other blocks from their schematics. The tank inductor is a lumped L with series R at Q = 10, and the logic is calib_fsm under Verilator in d_cosim. "signoff sim" in the last column means `signoff sim CONFIG BENCH --corner tt,ss_cold,ss_hot,ff_cold` on the committed design, without mismatch unless stated.
+The datasheet (doc/datasheet.rst) gives the functions, the trim procedure and the electrical characteristics over the corners, with curves. The table below gives each row of the specification with the run that made its figure. Corners are tt, ss_cold, ss_hot and ff_cold, with lbond 1.8, 2.3 and 2.8 nH where the row asks. The receiver's configuration (signoff/fatrix.toml) simulates both drawn cells, the LNA and the mixer, from their extractions with resistance and capacitance, fingers merged and wire networks reduced (section 2), in every bench; the bias, trim DACs and comparators, which are not drawn, come from their schematics (signoff prints such rows as "met on the schematic" because of them). The tank inductor is a lumped L with series R at Q = 10, and the logic is calib_fsm under Verilator in d_cosim. Unless another run is named, every figure comes from the CI run of commit 6cfb7d3 on a clean clone (`bash .ci/run`), with mismatch where the row asks for samples.
 
 | Row | Limit | tt | Worst over corners | Source, run |
 |---|---|---|---|---|
-| Conversion gain, extracted mixer | 16 to 22 dB | 19.06 dB | 17.37 dB (ss_hot) to 19.61 dB (ff_cold) | extracted mixer, chain_gain, CI run of 50cca0c (signoff/mixer.toml) |
-| Conversion gain, I and Q | 16 to 22 dB | 21.31, 21.31 dB | 19.73 dB (ss_hot) to 21.94 dB (ff_cold) | extracted LNA, receive at four corners, CI run of 50cca0c |
-| LNA noise figure | at most 3.5 dB | 2.52 dB (1.8 nH) | 3.05 dB (ss_hot, 1.8 nH) | extracted LNA, lna_noise, signoff sim |
-| S11 with package | at most -10 dB | -15.1 dB (1.8 nH) | -12.1 dB (ss_cold, 1.8 nH) | extracted LNA, input_match, signoff sim (signoff/lna.toml on signoff's own netlist) |
-| Supply power | at most 23 mW | 17.21 mW | (tt only) | receive, CI run of 50cca0c |
-| LNA stability margin | at least 45 deg | 55.4 deg (2.8 nH) | 54.9 deg (ff_cold, 2.8 nH) | extracted LNA, lna_loop, signoff sim |
-| Bias start-up | at most 5 us | 1.14 us (1 us ramp) | 2.2 us (ff_cold, 100 us ramp) | startup, signoff sim |
-| Residual offset after trim | at most 8 mV | 1.87 mV without mismatch | 2.41 mV (ff_cold sample 1 of five a corner, CI run of ce9d8bb) | extracted LNA, calib, signoff sim and the CI run; 2.91 mV at most over 30 mismatch samples at ss_hot (make spread, Fatrix recorded runs, section 5) |
+| Conversion gain, I and Q | 16 to 22 dB | 19.35 dB | 17.64 dB (ss_hot) to 19.95 dB (ff_cold) | both cells extracted, receive |
+| Conversion gain of the drawn mixer | 16 to 22 dB | 19.06 dB | 17.39 dB (ss_hot) to 19.60 dB (ff_cold) | extracted mixer, chain_gain (signoff/mixer.toml) |
+| LNA noise figure | at most 3.5 dB | 2.52 dB (worst bond wire) | 3.05 dB (ss_hot, 1.8 nH) | both cells extracted, lna_noise |
+| S11 with package | at most -10 dB | -16.3 dB (worst bond wire) | -11.2 dB (ss_cold, 1.8 nH); -12.1 dB on signoff's own extraction of the LNA (signoff/lna.toml) | both cells extracted, input_match |
+| Supply power | at most 23 mW | 17.06 mW | (tt only) | both cells extracted, receive |
+| LNA stability margin | at least 45 deg | 55.5 deg | 55.0 deg (ff_cold, 2.8 nH) | both cells extracted, lna_loop |
+| Bias start-up | at most 5 us | 1.14 us | 2.2 us (ff_cold, 100 us ramp) | startup |
+| Residual offset after trim | at most 8 mV | 2.55 mV (five samples) | 2.98 mV (ss_hot sample 3) | both cells extracted, calib, five mismatch samples a corner |
 | Calibration cycles | at most 8 | 7 | 7 in every run | calib, as above |
-| Chain IIP3 (model) | at least -12 dBm | -8.79 dBm | -9.16 dBm (ss_hot); -7.49 dBm at ss_cold; no LNA fit at ff_cold | model, CI run of 50cca0c (schematic mixer, extracted LNA); open at ff_cold (signoff/pending) |
-| Model agreement | at most 1 dB | 0.15 dB | 0.15 dB (tt); not measured at ff_cold | model, CI run of 50cca0c |
-| Logic bench (calib_fsm around the model) | 0 failures | 0 | (no corner) | logic_sim, 59 runs of 58 cases in Icarus, signoff sim |
-| Outputs unknown after reset | 0 | 0 | (no corner) | logic_sim, Icarus, signoff sim |
-| Routing violations | 0 | 0 | (no corner) | logic_flow, stock OpenROAD flow on sg13g2_stdcell, signoff sim |
-| Setup and hold slack, slow and fast, 5% derate | at least 0 ns | 8.876 and 0.086 ns | (worst of both corners) | logic_flow, signoff sim |
-| Chain noise figure (stretch) | at most 6 dB | 23.1 dB | 24.1 dB (ss_hot) | chain_noise estimate from block runs, CI run of 50cca0c; not met (signoff/pending) |
-| LNA mute attenuation (review case) | at least 30 dB | 38.4 dB | 35.7 dB (ff_cold) | extracted LNA, lna_mute, signoff sim |
-| Trim step (review case) | 3.6 to 4.4 mV | 3.70 mV | (tt only; 2.87 to 4.05 mV over the corners) | dac_transfer, signoff sim |
-| Smallest and largest step over the mean, with mismatch | 0.8 to 1.2 | 0.90 and 1.18 | (tt, five samples) | dac_transfer, CI run of 9ed10ad |
-| Span cases, +50 and -50 mV (review case) | within 8 mV in 7 cycles | 0.72 and 0.73 mV in 7 cycles | 1.59 mV in 7 cycles at ss_hot, from +48.9 mV | calib_span_high, calib_span_low, CI run of ce9d8bb |
-| Mixer pair margin above saturation | at least 0.05 V | 0.17 V | 0.071 V (ss_hot) | mixer_bias, signoff sim |
-| Mixer switch current a side | at least 170 uA | 544 uA | 348 uA (ss_cold) | mixer_bias, signoff sim |
-| Mixer common-mode loop margin | at least 45 deg | 53.8 deg | 51.4 deg (ff_cold) | mixer_cm_loop, signoff sim |
+| Chain IIP3 (model) | at least -12 dBm | -9.47 dBm | -10.54 dBm (ff_cold); -7.58 dBm at ss_cold | model, fitted to block runs on both extracted cells |
+| Model agreement | at most 1 dB | 0.076 dB | 0.076 dB (tt) | model against the transistor chain, both cells extracted |
+| Logic bench (calib_fsm around the model) | 0 failures | 0 | (no corner) | logic_sim, Icarus |
+| Outputs unknown after reset | 0 | 0 | (no corner) | logic_sim, Icarus |
+| Routing violations | 0 | 0 | (no corner) | logic_flow, stock OpenROAD flow on sg13g2_stdcell |
+| Setup and hold slack, slow and fast, 5% derate | at least 0 ns | 8.876 and 0.086 ns | (worst of both corners) | logic_flow |
+| Chain IIP3 (stretch) | at least -8 dBm | -9.47 dBm | -10.54 dBm (ff_cold) | model; not met |
+| Chain noise figure (stretch) | at most 6 dB | 24.6 dB | 25.8 dB (ss_hot) | chain_noise estimate from block runs; not met (signoff/pending) |
+| LNA mute attenuation (review case) | at least 30 dB | 38.4 dB | 35.7 dB (ff_cold) | both cells extracted, lna_mute |
+| Residual offset with a -40 dBm tone (review case) | at most 8 mV | 1.50 mV | (tt only) | both cells extracted, calib_tone |
+| Trim step (review case) | 3.6 to 4.4 mV | 3.75 mV | (tt only; 3.02 to 4.11 mV over the corners, model bench) | both cells extracted, dac_transfer |
+| Smallest and largest step over the mean, with mismatch | 0.8 to 1.2 | 0.83 and 1.06 | (tt, five samples) | dac_transfer |
+| Span cases, +50 and -50 mV (review case) | within 8 mV in 7 cycles | 0.67 mV in 7 cycles, from +39.6 and -49.4 mV | 1.79 mV in 7 cycles at ss_hot, from +35.8 and -44.9 mV | both cells extracted, calib_span |
+| Mixer pair margin above saturation | at least 0.05 V | 0.160 V | 0.062 V (ss_hot) | both cells extracted, mixer_bias |
+| Mixer switch current a side | at least 170 uA | 561 uA | 353 uA (ss_cold) | both cells extracted, mixer_bias |
+| Mixer common-mode loop margin | at least 45 deg | 55.3 deg | 53.6 deg (ff_cold) | both cells extracted, mixer_cm_loop |
 
-The receiver's benches read the mixer from its schematic, which holds no estimate of the about 160 fF of wiring and device coupling on each switching node of the drawn mixer, so they read 3 to 3.6 dB more conversion gain than the extracted mixer (Fatrix design failures, section 5). With both cells extracted, the whole-receiver benches ran more than three times as long, which the CI run cannot afford (signoff/pending, mixer_in_receiver_benches).
+The CI run ends with SIGNOFF PASS for the receiver, the LNA and the mixer, and `355 passed, 0 failed`. Every binding row is met at every corner, and the four planted faults are caught: the start-up fault, the logic fault and the mixer slip in the receiver's configuration (the slip reads -13.36 dBm at ff_cold against -12 dBm, and -11.80 dBm at tt), and the broken wire by LVS in the mixer's. The two stretch rows are not; the chain noise estimate is dominated by the mixer's gate feed resistors with the LO frozen (signoff/pending). The model's chain IIP3 at ff_cold, -10.54 dBm, stands 0.2 dB above the whole chain's two-tone run on transistors at ff_cold, -10.74 dBm, which misses the -10 dBm asked of that record; at ss_cold the run reads -7.62 dBm against the model's -7.58 dBm (Fatrix recorded runs, section 8). The mixer's fit reads +1.53 dBm (ff_cold) to +3.94 dBm (ss_cold) at its rf pin, short of its +5 dBm budget, and the conversion gain keeps only 0.24 dB above its lower limit at the crossing ff_wcs_hot_high (16.24 dB, Fatrix recorded runs, section 9). These wait for the mixer's switching nodes to be redrawn, and every open item is listed in signoff/pending with its reason.
 
-The chain's linearity row stays open at one corner, for want of a fit there. Half the mixer's bleed now feeds its outputs, so the switches carry more of the pair's current (Fatrix recorded runs, section 12). The mixer's fit reads +2.71 to +4.16 dBm at its rf pin, 2.0 to 2.9 dB over the earlier mixer and still short of its +5 dBm budget. The model bench reads a chain IIP3 of -8.79 dBm at tt, -7.49 dBm at ss_cold and -9.16 dBm at ss_hot, against -12 dBm, and the model agrees with the transistor chain within 0.15 dB (section 10). At ff_cold it stops at the LNA's fit. The mixer's input now loads the tank so linearly that the tank's products lie within 20 dB of the run's floor at every level where they still grow 3 dB per dB. The chain's two-tone run on transistors meets the IIP3 definition at -9.27 dBm at ff_cold (section 8), and from the mixer's fit there and the LNA's gain the chain estimate is about -9.4 dBm. The earlier mixer read -12.42 dBm at ff_cold. At one crossing (ss_bcs_hot_low) the pair keeps only 0.033 V above saturation, against 0.05 V (section 9).
+### CPU time
 
-The extracted mixer keeps 1.37 dB above the lower gain limit at ss_hot, but the receiver's benches, on the mixer's schematic, read 21.94 dB at ff_cold, 0.06 dB under the upper limit. These, and every other open item, are listed in signoff/pending with their reasons.
+The CI run of commit 6cfb7d3 on a clean clone, alone on 8 cores, took 99 minutes (5963 s) against a budget of 45 and a ceiling of 60 (signoff/pending, ci_time), on 6.6 cores on average. The three configurations run side by side, and the receiver's runs go 8 at a time while the model bench's three long runs go side by side inside each of its runs, so the machine ran with up to 16 ngspice processes and each run's CPU time below is taken under that load. The budget column is the share of each bench in 300 CPU minutes, 45 minutes on 8 cores; where the measured time exceeds it the cut is named in signoff/pending (ci_time and model_bench_time).
 
-The CI run (`bash .ci/run`) builds both cells, runs the measurement tests, then `signoff run` on the three configurations side by side. The CI run of this design on a clean clone (commit 50cca0c, `bash .ci/run`, 8 cores, beside four chain two-tone runs) passed in 118 minutes (7106 s), `310 passed, 0 failed`: SIGNOFF PASS for the LNA and the mixer, and SIGNOFF OPEN for the receiver, whose failing rows, chain_iip3 and model_agreement at ff_cold, are in signoff/pending. The extracted mixer read 17.37 to 19.61 dB. The CPU time of each bench's run is listed below, from the runs named in the table above, each on one core of a machine with 5 to 9 runs on 8 cores.
-
-| Bench | Runs in CI | CPU time a run |
-|---|---|---|
-| receive | 4 | 13.8 min at tt |
-| calib | 20 (five mismatch samples a corner) | 8.2 min at tt, 8.9 min at ss_hot |
-| calib_tone, calib_span_high, calib_span_low | 1, 2, 2 | about 9 min each |
-| chain_gain (receiver, mixer's schematic) | 4 | 4.3 min at tt |
-| chain_gain (mixer's configuration, extracted mixer) | 4 | about 46 min (CI run of 9ed10ad, with up to 13 runs on 8 cores) |
-| model | 4 | 40.5 min at tt (mixer run 12.1, LNA run 13.9, chain run 13.6), make model beside up to seven other runs on 8 cores |
-| chain_noise | 4 | 1.2 to 1.3 min |
-| dac_transfer | 4, and 5 mismatch samples | 0.6 min |
-| startup | 4 | about 1 min |
-| input_match, lna_noise, lna_loop, lna_mute, mixer_bias, mixer_cm_loop | 12 or 4 each | a few seconds each |
-| logic_sim | 1 | 0.3 min |
-| logic_flow | 1 | 1.1 min (two threads for the flow) |
+| Bench | Configuration | Runs in CI | Budget a run | Measured a run (CI run of 6cfb7d3) | Measured in all |
+|---|---|---|---|---|---|
+| receive | receiver | 4 | 12 min | 21.0 min | 84 min |
+| calib | receiver | 20 (five mismatch samples a corner) | 5 min | 7.6 min | 152 min |
+| calib_span | receiver | 2 | 5 min | 7.6 min | 15 min |
+| calib_tone | receiver | 1 | 5 min | 16.2 min | 16 min |
+| model | receiver | 4 | 10 min | 39.2 to 40.1 min (LNA run 15.0 to 15.8, mixer run 12.1 to 12.3, chain run 10.1 to 10.6) | 159 min |
+| model, in the mixer-slip fault | receiver, patched copy | 4 | 10 min | 32.6 to 34.4 min | 134 min |
+| chain_gain | mixer | 4 | 6 min | 10.9 min | 44 min |
+| the rest: build, measurement tests, DRC, LVS and extraction, input_match, lna_noise, lna_loop, lna_mute, startup and its fault, dac_transfer, chain_noise, mixer_bias, mixer_cm_loop, logic_sim, logic_flow and the logic fault | all three | | 33 min in all | | 51 min (the run's total less the rows above) |
+| Sum | | | 300 min | | 655 min (user and system time of the whole run) |
 
 ## 2 Layout
 
@@ -81,7 +78,7 @@ The drawn core is the LNA without its tank inductor, and one mixer cell that bot
 ![LNA layout](doc/lna_layout.png)
 ![Mixer layout](doc/mixer_layout.png)
 
-Magic extracts every finger of a multi-finger device as a device of its own, and signoff's extraction gives the project no way to set Magic's extresist tolerance. On those netlists the receiver's benches did not end within their time-outs. The benches therefore simulate the extraction with the fingers of each row merged (`make merged`, layout/merge_fingers.py). The wiring resistance and capacitance between the rows and the ports is kept. The mixer's fingers each have a gate node of their own in the poly, so they are merged across their gates too. On the LNA at tt the merge moves S11 by at most 0.04 dB and the noise figure by 0.003 dB against signoff's own netlist. The receiver's configuration simulates the extracted LNA in every bench, and the mixer from its schematic, because with both cells extracted the whole-receiver benches ran more than three times as long as on the schematic. The mixer's row (conversion gain) runs on the extracted mixer in signoff/mixer.toml.
+Magic extracts every finger of a multi-finger device as a device of its own, and signoff's extraction gives the project no way to set Magic's extresist tolerance. On those netlists the receiver's benches did not end within their time-outs. The benches therefore simulate the extraction with the fingers of each row merged (`make merged`, layout/merge_fingers.py), then its wire network reduced (layout/reduce_wires.py): wire nodes are eliminated by the star-mesh transform, the mixer's MOS body pieces, which carry no DC current, go to their nearest node, and the meshes left are thinned within 1% and 5 mohm of every resistance of a net. The wiring resistance and capacitance between the rows and the ports is kept, and so is every femtofarad. The mixer's fingers each have a gate node of their own in the poly, so they are merged across their gates too. On the LNA at tt the merge moves S11 by at most 0.04 dB and the noise figure by 0.003 dB against signoff's own netlist; against the merged netlists the reduction moves S11 by at most 0.011 dB (tt and ss_cold), the noise figure by 0.0003 dB (tt) and the conversion gain by 0.007 dB at tt and 0.020 dB at ss_hot, the corner with the least gain, and chain_gain takes 8.7 instead of 15.5 CPU minutes at tt. Both configurations, the receiver's and the mixer's, simulate the reduced extraction of each drawn cell in every bench (signoff/pending, extraction_reduction).
 
 The gm pair is simulated on the kit's RF model (rfmode=1) and the switching quad on the quasi-static model, because the quad's RF model made a mixer transient 27 times slower and moved the conversion gain by 0.13 dB at tt.
 
@@ -96,12 +93,12 @@ make typ      # builds the logic library, then the whole receiver at typical
 bash .ci/run  # installs what it uses, then make test
 ```
 
-`make test` builds everything from source (the logic library, both GDS files and the merged extractions), runs the measurement tests, runs `signoff run` on each configuration in signoff/ (the receiver, the LNA and the mixer), prints signoff/pending and ends with a line `N passed, N failed`. The other targets are listed below. The long runs are recorded in Fatrix recorded runs.
+`make test` builds everything from source (the logic library, both GDS files and the merged and reduced extractions), runs the measurement tests, runs `signoff run` on each configuration in signoff/ (the receiver, the LNA and the mixer), prints signoff/pending and ends with a line `N passed, N failed`. The measurement tests write the synthetic bench runs of their cases into build/tests/cases with tests/cases/generate.tcl and hold the figures read from them to the expected results committed in tests/cases. The other targets are listed below. The long runs are recorded in Fatrix recorded runs.
 
 | Target | What it does |
 |---|---|
 | `make core` | Builds the GDS of the LNA and the mixer from their Magic scripts and runs their sign-off configurations |
-| `make merged` | Extracts both cells and merges their fingers, for the benches |
+| `make merged` | Extracts both cells, merges their fingers and reduces their wire networks, for the benches |
 | `make plot` | Draws doc/lna_layout.png and doc/mixer_layout.png from the GDS |
 | `make calib SEED=7` | The calibration at every corner for mismatch draw 7, five samples a corner |
 | `make iip3` | The mixer's two-tone sweep at the four corners |
@@ -126,7 +123,7 @@ The pins of the top cell fatrix are listed below. Buses are single pins in SPICE
 | lo_ip, lo_in, lo_qp, lo_qn | in | Quadrature LO, rail to rail |
 | bb_ip, bb_in, bb_qp, bb_qn | out | Baseband outputs to the channel filter |
 | clk | in | 10 MHz calibration clock, the comparators decide on its falling edge |
-| code_i[4:0], code_q[4:0] | in | Trim codes, offset binary, 10000 at mid-scale. A higher code raises bb_p - bb_n by 2 I_u R_L a step, with I_u about 1.47 uA at tt and R_L the mixer load |
+| code_i[4:0], code_q[4:0] | in | Trim codes, offset binary, 10000 at mid-scale. A higher code raises bb_p - bb_n by 2 I_u R_L a step, with I_u about 1.72 uA at tt and R_L the mixer load |
 | search | in | High during the search. Lowers bb_p - bb_n by half a step and mutes the LNA |
 | cmp_i, cmp_q | out | Comparator decisions, high when bb_p is above bb_n |
 | vdd, vss | supply | 1.14 to 1.26 V |
