@@ -42,13 +42,16 @@ let i_cmp_i = @n.xdut.xbias.xmo6.nsg13_lv_pmos[ids]
 let i_cmp_q = @n.xdut.xbias.xmo7.nsg13_lv_pmos[ids]
 wrdata op.dat i_lna i_mix_i i_mix_q i_dac_i i_dac_q i_cmp_i i_cmp_q
 
-* Trim and receive run
+* Trim and receive run. The gain is read over one period of the 4 MHz
+* tone, from 0.80 to 1.05 us. Over two periods, to 1.31 us, it read
+* within 0.002 dB of one at tt and ss_hot (the same runs cut at 1.06 us),
+* and the run is 19% shorter.
 save v(bb_ip) v(bb_in) v(bb_qp) v(bb_qn) vdd#branch v(clk) v(rst_n) v(done)
 + v(code_i4) v(code_i3) v(code_i2) v(code_i1) v(code_i0) v(code_q4) v(code_q3) v(code_q2) v(code_q1) v(code_q0)
 + @n.xdut.xbias.xmo1.nsg13_lv_pmos[ids] @n.xdut.xbias.xmo2.nsg13_lv_pmos[ids] @n.xdut.xbias.xmo3.nsg13_lv_pmos[ids]
 + @n.xdut.xbias.xmo4.nsg13_lv_pmos[ids] @n.xdut.xbias.xmo5.nsg13_lv_pmos[ids] @n.xdut.xbias.xmo6.nsg13_lv_pmos[ids]
 + @n.xdut.xbias.xmo7.nsg13_lv_pmos[ids]
-tran 11.46p 1.31u
+tran 11.46p 1.06u
 let i_supply = -vdd#branch
 let i_lna   = @n.xdut.xbias.xmo1.nsg13_lv_pmos[ids]
 let i_mix_i = @n.xdut.xbias.xmo2.nsg13_lv_pmos[ids]

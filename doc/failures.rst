@@ -791,3 +791,17 @@ in the run named in its row.
      - The switching sets most of the steps, so the cap saves little,
        and the coarser step raises the floor.
      - The step stays at T_LO/64.
+   * - reduce_wires.py
+     - With the LNA's MOS devices in parallel merged as the mixer's are
+       (--parallel, 19 devices into 8), S11 at ss_cold and 1.8 nH read
+       -10.23 dB against -11.25 dB, and the noise figure at ss_hot and
+       1.8 nH 3.098 dB against 3.047 dB (signoff sim input_match and
+       lna_noise, all corners, against the same merged extraction
+       reduced without the merge).
+     - Not separated by a run. The merged device enters its nets at the
+       pieces of its largest part only, so the wiring of the input
+       device's other rows no longer carries their share of the gate
+       and source current, and the match at the edge of its bond-wire
+       spread follows that wiring.
+     - The LNA is reduced without the merge; the mixer, whose devices
+       sit behind the tank, keeps it (signoff/fatrix.toml, cell mixer).

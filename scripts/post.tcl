@@ -684,9 +684,10 @@ proc post::receive {folder} {
     set frequency [measure::param $values f_bb]
     set reference [expr {[measure::param $values emf] / 2.0}]
     set tone_from [measure::param $values t_tone_from]
+    # One period of the baseband tone (receive.spice ends just after it)
     foreach channel {i q} {
         set difference [differential $run bb_${channel}p bb_${channel}n]
-        set amplitude [measure::tone_amplitude $times $difference $frequency $tone_from 2]
+        set amplitude [measure::tone_amplitude $times $difference $frequency $tone_from 1]
         figure cg_db [expr {20.0 * log10($amplitude / $reference)}]
     }
 }
