@@ -803,5 +803,22 @@ in the run named in its row.
        device's other rows no longer carries their share of the gate
        and source current, and the match at the edge of its bond-wire
        spread follows that wiring.
-     - The LNA is reduced without the merge; the mixer, whose devices
-       sit behind the tank, keeps it (signoff/fatrix.toml, cell mixer).
+     - The LNA is reduced without the merge.
+   * - reduce_wires.py
+     - With the mixer's parallel MOS devices merged (--parallel, 60
+       devices into 25 on that run's extraction), the CI run of 2919272
+       failed: every calib and calib_span run stopped on its offset
+       window before trim, which still settled (halves 0.31 to 0.36 mV
+       apart against 0.2 mV); the transient of chain_noise stopped at
+       0.11 ps at every corner (timestep too small at lo_ip); and the
+       mixer's fit at ss_hot stood 21.4 dB above its floor, short of the
+       23 dB it asks. receive, at T_LO/40, passed at every corner.
+     - Not found in the time there was. Magic's extraction of the mixer
+       differs from run to run (2416, 2421 and 2446 wires after the
+       finger merge in three builds of the same GDS script), so the
+       parts merged and the pieces kept differ too; on another build's
+       extraction (61 devices into 25) chain_noise at tt ran past its
+       start.
+     - The build does not merge the mixer's devices; the option stays
+       in reduce_wires.py with its tests, unused, and the mixer is
+       simulated as before.

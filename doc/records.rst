@@ -1339,3 +1339,117 @@ a patched copy of this design at tt and ff_cold. The mixer's fit fell to
 +0.02 dBm at tt and -1.43 dBm at ff_cold, with 13.06 and 14.12 dB of
 gain, and the chain IIP3 to -12.34 and -13.62 dBm, so the slip fails
 chain_iip3 at both corners.
+
+13 Cost of a step on the drawn mixer
+====================================
+
+Where a whole-receiver transient spends its time on the drawn mixer, and
+what merging the mixer's parallel devices saves. Each row is the receive
+deck of `signoff sim signoff/fatrix.toml receive` at tt, cut to 30 ns
+after its .op (2652 accepted steps at T_LO/40, about 8930 Newton
+iterations) and run by hand with ngspice's `rusage all`, both cells
+extracted and reduced, one run each with up to five other ngspice runs
+on the 8 cores. Only the mixer's subcircuit differs between rows; the
+third and fourth rows are timing cases only, not netlists of the cell.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 12 12 12 12
+
+   * - Mixer netlist
+     - Equations
+     - Analysis, s
+     - Device load, s
+     - Factor, s
+   * - Reduced extraction, 61 MOS, 675 wires (as simulated before the merge)
+     - 3342
+     - 29.5
+     - 22.7
+     - 4.6
+   * - Schematic, 25 MOS
+     - 2184
+     - 18.4
+     - 15.8
+     - 1.5
+   * - Reduced extraction with every wire shorted (timing only)
+     - 3030
+     - 25.9
+     - 21.8
+     - 2.1
+   * - Reduced extraction with no capacitor (timing only)
+     - 3342
+     - 30.7
+     - 25.1
+     - 3.5
+   * - Reduced extraction with its parallel MOS merged, 25 MOS, 369 wires
+     - 2644
+     - 23.8
+     - 18.5
+     - 3.4
+
+The wiring's resistors cost about 12% of a step and its capacitors
+nothing; the rest of the drawn mixer's cost over its schematic is its 61
+device evaluations against 25. A capacitance-only extraction would
+therefore save at most about 12%, and it would lose the 10 and 11 ohm
+of wiring between R_S and the pair's sources, which add to the 150 ohm
+of degeneration that sets the gain, so it was not taken. The merge of
+parallel devices (layout/reduce_wires.py --parallel) cut the step by 19%,
+but the CI run that took it failed (below), so the build does not use
+it.
+
+The merge against the same reduction without it, each bench one run by
+`signoff sim` from one merged extraction:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 24 24 24
+
+   * - Bench, corner
+     - Without the merge
+     - Merged
+     - CPU time
+   * - receive, tt
+     - 19.343 dB, offset before trim -5.18 mV, code 17
+     - 19.338 dB, offset before trim -6.25 mV, code 18
+     - 26.3 against 21.6 min
+   * - receive, ss_hot
+     - 17.630 dB, offset before trim -4.84 mV, code 17
+     - 17.616 dB, offset before trim -5.78 mV, code 18
+     - 26.6 against 22.1 min
+   * - chain_gain, crossing ff_wcs_hot_high (benches/crossings.toml)
+     - 16.247 dB
+     - 16.245 dB
+     - 14.9 against 11.5 min
+   * - input_match, all corners and bond wires
+     - -11.251 dB worst (ss_cold, 1.8 nH)
+     - -11.251 dB worst; every value within 0.001 dB
+     - (AC)
+   * - LNA run of the model bench, first 40 ns at tt (by hand)
+     - 41.4 s
+     - 31.6 s
+     -
+   * - mixer run of the model bench, first 40 ns at tt (by hand)
+     - 26.9 s
+     - 21.9 s
+     -
+
+The receive runs shared the 8 cores with up to seven other runs. The
+same runs, cut at 1.06 us and read over one period of the 4 MHz tone in
+place of two, gave the conversion gain within 0.002 dB of the two-period
+figure (19.337 and 19.339 dB at tt, 17.615 and 17.618 dB at ss_hot), so
+receive now ends at 1.06 us.
+
+The merge on the LNA (19 devices into 8) was tried the same way and
+dropped: S11 at ss_cold and 1.8 nH read -10.23 dB against -11.25 dB
+(Fatrix design failures, section 7).
+
+The CI run of 2919272, with the mixer merged and receive read over one
+period, on a clean clone alone on 8 cores, took 78.4 minutes and 519 CPU
+minutes (user and system time), against 99 and 655 before: a receive run
+took 14.4 to 14.8 CPU minutes (21.0 before), a calib run 5.7 to 6.7
+(7.6), the model bench 34.7 to 35.1 a corner (39.2 to 40.1; the LNA's run
+11.9 to 12.2, the mixer's 11.4 to 11.5, the chain 9.9 to 10.2). It
+failed: the calib and calib_span runs, the chain_noise runs and the
+mixer's fit at ss_hot gave no figure, and so the mixer-slip fault could
+catch nothing (Fatrix design failures, section 7). The merge was taken
+out; the one-period receive window stays.

@@ -66,11 +66,11 @@ $(EXTRACTED_DIR)/%_merged.spice: $(GDS_DIR)/%.gds $(LAYOUT_DIR)/merge_fingers.py
 # kept within that, on every net, supplies included. The mixer's MOS
 # bodies and resistor substrates, which carry no DC current, move to the
 # nearest node too; the LNA's stay, as its input device's body moved S11
-# by 0.2 dB at 2.8 nH. The mixer's MOS devices in parallel are merged as
-# well (--parallel): the ends and turned halves of its rows, 61 devices,
-# become its 25, and a tied-off dummy goes. The LNA's are not, as merging
-# its 19 into 8 moved S11 by 1.0 dB at ss_cold and 1.8 nH.
-REDUCE_FLAGS_mixer := --bodies --parallel
+# by 0.2 dB at 2.8 nH. The merge of parallel MOS devices (--parallel) is
+# not used: on the mixer it failed the calib and chain_noise benches in
+# CI, and on the LNA it moved S11 by 1.0 dB (Fatrix design failures,
+# section 7).
+REDUCE_FLAGS_mixer := --bodies
 
 $(EXTRACTED_DIR)/%_reduced.spice: $(EXTRACTED_DIR)/%_merged.spice $(LAYOUT_DIR)/reduce_wires.py
 	$(PYTHON_EXE) $(LAYOUT_DIR)/reduce_wires.py $(REDUCE_FLAGS_$*) $< $@

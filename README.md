@@ -78,7 +78,7 @@ The drawn core is the LNA without its tank inductor, and one mixer cell that bot
 ![LNA layout](doc/lna_layout.png)
 ![Mixer layout](doc/mixer_layout.png)
 
-Magic extracts every finger of a multi-finger device as a device of its own, and signoff's extraction gives the project no way to set Magic's extresist tolerance. On those netlists the receiver's benches did not end within their time-outs. The benches therefore simulate the extraction with the fingers of each row merged (`make merged`, layout/merge_fingers.py), then its wire network reduced (layout/reduce_wires.py): wire nodes are eliminated by the star-mesh transform, the mixer's MOS body pieces, which carry no DC current, go to their nearest node, and the meshes left are thinned within 1% and 5 mohm of every resistance of a net. The wiring resistance and capacitance between the rows and the ports is kept, and so is every femtofarad. The mixer's fingers each have a gate node of their own in the poly, so they are merged across their gates too. On the LNA at tt the merge moves S11 by at most 0.04 dB and the noise figure by 0.003 dB against signoff's own netlist; against the merged netlists the reduction moves S11 by at most 0.011 dB (tt and ss_cold), the noise figure by 0.0003 dB (tt) and the conversion gain by 0.007 dB at tt and 0.020 dB at ss_hot, the corner with the least gain, and chain_gain takes 8.7 instead of 15.5 CPU minutes at tt. The mixer's MOS devices in parallel, the end fingers and turned halves of its rows, are then merged, 61 devices into 25, and a tied-off dummy dropped (`--parallel`): against the same reduction without the merge, the conversion gain moves by -0.005 dB at tt, -0.014 dB at ss_hot and -0.003 dB at the crossing ff_wcs_hot_high, S11 by at most 0.001 dB, and receive takes 18% and chain_gain 23% less CPU time (signoff sim, one run each). The LNA is not merged: there the merge moved S11 by 1.0 dB at ss_cold (Fatrix design failures, section 7). Both configurations, the receiver's and the mixer's, simulate the reduced extraction of each drawn cell in every bench (signoff/pending, extraction_reduction).
+Magic extracts every finger of a multi-finger device as a device of its own, and signoff's extraction gives the project no way to set Magic's extresist tolerance. On those netlists the receiver's benches did not end within their time-outs. The benches therefore simulate the extraction with the fingers of each row merged (`make merged`, layout/merge_fingers.py), then its wire network reduced (layout/reduce_wires.py): wire nodes are eliminated by the star-mesh transform, the mixer's MOS body pieces, which carry no DC current, go to their nearest node, and the meshes left are thinned within 1% and 5 mohm of every resistance of a net. The wiring resistance and capacitance between the rows and the ports is kept, and so is every femtofarad. The mixer's fingers each have a gate node of their own in the poly, so they are merged across their gates too. On the LNA at tt the merge moves S11 by at most 0.04 dB and the noise figure by 0.003 dB against signoff's own netlist; against the merged netlists the reduction moves S11 by at most 0.011 dB (tt and ss_cold), the noise figure by 0.0003 dB (tt) and the conversion gain by 0.007 dB at tt and 0.020 dB at ss_hot, the corner with the least gain, and chain_gain takes 8.7 instead of 15.5 CPU minutes at tt. A merge of the mixer's parallel MOS devices, which cut a whole-receiver step by 19%, failed in CI and is not used (Fatrix recorded runs, section 13). Both configurations, the receiver's and the mixer's, simulate the reduced extraction of each drawn cell in every bench (signoff/pending, extraction_reduction).
 
 The gm pair is simulated on the kit's RF model (rfmode=1) and the switching quad on the quasi-static model, because the quad's RF model made a mixer transient 27 times slower and moved the conversion gain by 0.13 dB at tt.
 
