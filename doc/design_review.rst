@@ -415,8 +415,8 @@ conversion_gain_margin, chain_noise_figure_stretch).
      - serious
      - Each long bench was measured on both drawn cells before the
        budget was written, and the extracted netlists were reduced; a
-       calib sample then took 7.6 CPU minutes on average in the CI run
-       of 6cfb7d3.
+       calib sample then took 7.1 CPU minutes on average in the CI run
+       of 7a066e5.
      - The budget table in the README, with the CPU minutes of one CI
        run
    * - 24
@@ -435,7 +435,7 @@ conversion_gain_margin, chain_noise_figure_stretch).
        schematic.
      - serious
      - receive at ss_hot and chain_gain at ff_wcs_hot_high were run on
-       both drawn cells: 17.64 dB (CI run of 6cfb7d3) and 16.24 dB
+       both drawn cells: 17.64 dB (CI run of 7a066e5) and 16.24 dB
        (Fatrix recorded runs, section 9), so the crossing keeps 0.24 dB
        to the limit. The mixer is not resized here.
      - conversion_gain at every corner (bench receive);

@@ -734,7 +734,7 @@ in the run named in its row.
        run separated the parts of the 9% fall.
      - The DAC's reference is shared by 29 units in place of 32, so
        each unit carries 1.72 uA in place of 1.56 uA. The step reads
-       3.75 mV at tt (bench dac_transfer, CI run of 6cfb7d3). The mixer is not
+       3.75 mV at tt (bench dac_transfer, CI run of 7a066e5). The mixer is not
        resized.
    * - mixer_bias
      - The bench found no vector for the pair's and the switches'

@@ -1037,7 +1037,7 @@ mixer.
 ==============
 
 Run: the command bench model (model/model_bench.tcl) at the four corners
-in the CI run of 6cfb7d3, both cells simulated from their reduced
+in the CI run of 7a066e5, both cells simulated from their reduced
 extractions. Each corner runs the mute and trim step from their own
 benches, the mixer's two-tone run (two levels 6 dB apart, 0.5 us
 windows), the LNA's stepped run (-36 to -27 dBm available a tone, 3 dB
@@ -1062,25 +1062,25 @@ side on one thread each.
      - 7.31 dB, +2.77 dBm
      - -9.47 dBm
      - 0.076 dB
-     - 40.1 min
+     - 39.4 min
    * - ss_cold
      - 11.32 dB, +7.78 dBm (-36 to -30 dBm)
      - 7.55 dB, +3.94 dBm
      - -7.58 dBm
      - 0.060 dB
-     - 39.9 min
+     - 39.0 min
    * - ss_hot
      - 12.07 dB, +7.37 dBm (-33 to -27 dBm)
      - 5.68 dB, +2.78 dBm
      - -9.46 dBm
      - 0.063 dB
-     - 39.6 min
+     - 38.9 min
    * - ff_cold
      - 11.97 dB, +11.85 dBm (-33 to -27 dBm)
      - 8.07 dB, +1.53 dBm
      - -10.54 dBm
-     - 0.053 dB
-     - 39.2 min
+     - 0.052 dB
+     - 39.3 min
 
 The chain IIP3 meets -12 dBm at every corner, by 1.46 dB at ff_cold, and
 the model agrees with the transistor chain within 0.08 dB. At ss_cold
@@ -1088,9 +1088,11 @@ the pair from -33 to -27 dBm did not meet the definition, and the fit
 took the pair below it. The LNA's products at ff_cold lie 78 to 87
 degrees from the phase of a cubic's, and are fitted by their size as
 compressive (Fatrix design failures, section 7). Each corner's runs took
-39 to 40 CPU minutes (the LNA's run 15.0 to 15.8, the mixer's 12.1 to
-12.3, the chain 10.1 to 10.6) with up to 16 ngspice processes on the 8
-cores.
+38.9 to 39.4 CPU minutes (the LNA's run 15.2 to 15.6, the mixer's 11.5 to
+11.8, the chain 10.5 to 10.6) with up to 16 ngspice processes on the 8
+cores. An earlier CI run of the same circuits and benches, on a commit that
+did not land, read the same figures but a gain error of 0.053 dB at ff_cold,
+in 39.2 to 40.1 CPU minutes a corner.
 
 One-off runs of this design or the one before, each through ``signoff
 sim signoff/fatrix.toml model`` alone at one corner, with up to six
@@ -1453,3 +1455,9 @@ failed: the calib and calib_span runs, the chain_noise runs and the
 mixer's fit at ss_hot gave no figure, and so the mixer-slip fault could
 catch nothing (Fatrix design failures, section 7). The merge was taken
 out; the one-period receive window stays.
+
+The CI run of 7a066e5, with the merge out and receive read over one
+period, on a clean clone alone on 8 cores, took 98.6 minutes and 616 CPU
+minutes, with `365 passed, 0 failed` and SIGNOFF PASS on all three
+configurations; receive took 16.2 to 16.7 CPU minutes a corner, and its
+conversion gain read as before to 0.01 dB (README, section 1).

@@ -18,7 +18,7 @@ Fatrix is a zero-IF receive front end for the 2.17 to 2.20 GHz DVB-SH satellite 
 
 ## 1 Results
 
-The datasheet (doc/datasheet.rst) gives the functions, the trim procedure and the electrical characteristics over the corners, with curves. The table below gives each row of the specification with the run that made its figure. Corners are tt, ss_cold, ss_hot and ff_cold, with lbond 1.8, 2.3 and 2.8 nH where the row asks. The receiver's configuration (signoff/fatrix.toml) simulates both drawn cells, the LNA and the mixer, from their extractions with resistance and capacitance, fingers merged and wire networks reduced (section 2), in every bench; the bias, trim DACs and comparators, which are not drawn, come from their schematics (signoff prints such rows as "met on the schematic" because of them). The tank inductor is a lumped L with series R at Q = 10, and the logic is calib_fsm under Verilator in d_cosim. Unless another run is named, every figure comes from the CI run of commit 6cfb7d3 on a clean clone (`bash .ci/run`), with mismatch where the row asks for samples.
+The datasheet (doc/datasheet.rst) gives the functions, the trim procedure and the electrical characteristics over the corners, with curves. The table below gives each row of the specification with the run that made its figure. Corners are tt, ss_cold, ss_hot and ff_cold, with lbond 1.8, 2.3 and 2.8 nH where the row asks. The receiver's configuration (signoff/fatrix.toml) simulates both drawn cells, the LNA and the mixer, from their extractions with resistance and capacitance, fingers merged and wire networks reduced (section 2), in every bench; the bias, trim DACs and comparators, which are not drawn, come from their schematics (signoff prints such rows as "met on the schematic" because of them). The tank inductor is a lumped L with series R at Q = 10, and the logic is calib_fsm under Verilator in d_cosim. Unless another run is named, every figure comes from the CI run of commit 7a066e5 on a clean clone (`bash .ci/run`), with mismatch where the row asks for samples.
 
 | Row | Limit | tt | Worst over corners | Source, run |
 |---|---|---|---|---|
@@ -48,23 +48,23 @@ The datasheet (doc/datasheet.rst) gives the functions, the trim procedure and th
 | Mixer switch current a side | at least 170 uA | 561 uA | 353 uA (ss_cold) | both cells extracted, mixer_bias |
 | Mixer common-mode loop margin | at least 45 deg | 55.3 deg | 53.6 deg (ff_cold) | both cells extracted, mixer_cm_loop |
 
-The CI run ends with SIGNOFF PASS for the receiver, the LNA and the mixer, and `355 passed, 0 failed`. Every binding row is met at every corner, and the four planted faults are caught: the start-up fault, the logic fault and the mixer slip in the receiver's configuration (the slip reads -13.36 dBm at ff_cold against -12 dBm, and -11.80 dBm at tt), and the broken wire by LVS in the mixer's. The two stretch rows are not; the chain noise estimate is dominated by the mixer's gate feed resistors with the LO frozen (signoff/pending). The model's chain IIP3 at ff_cold, -10.54 dBm, stands 0.2 dB above the whole chain's two-tone run on transistors at ff_cold, -10.74 dBm, which misses the -10 dBm asked of that record; at ss_cold the run reads -7.62 dBm against the model's -7.58 dBm (Fatrix recorded runs, section 8). The mixer's fit reads +1.53 dBm (ff_cold) to +3.94 dBm (ss_cold) at its rf pin, short of its +5 dBm budget, and the conversion gain keeps only 0.24 dB above its lower limit at the crossing ff_wcs_hot_high (16.24 dB, Fatrix recorded runs, section 9). These wait for the mixer's switching nodes to be redrawn, and every open item is listed in signoff/pending with its reason.
+The CI run ends with SIGNOFF PASS for the receiver, the LNA and the mixer, and `365 passed, 0 failed`. Every binding row is met at every corner, and the four planted faults are caught: the start-up fault, the logic fault and the mixer slip in the receiver's configuration (the slip reads -13.36 dBm at ff_cold against -12 dBm, and -11.80 dBm at tt), and the broken wire by LVS in the mixer's. The two stretch rows are not; the chain noise estimate is dominated by the mixer's gate feed resistors with the LO frozen (signoff/pending). The model's chain IIP3 at ff_cold, -10.54 dBm, stands 0.2 dB above the whole chain's two-tone run on transistors at ff_cold, -10.74 dBm, which misses the -10 dBm asked of that record; at ss_cold the run reads -7.62 dBm against the model's -7.58 dBm (Fatrix recorded runs, section 8). The mixer's fit reads +1.53 dBm (ff_cold) to +3.94 dBm (ss_cold) at its rf pin, short of its +5 dBm budget, and the conversion gain keeps only 0.24 dB above its lower limit at the crossing ff_wcs_hot_high (16.24 dB, Fatrix recorded runs, section 9). These wait for the mixer's switching nodes to be redrawn, and every open item is listed in signoff/pending with its reason.
 
 ### CPU time
 
-The CI run of commit 6cfb7d3 on a clean clone, alone on 8 cores, took 99 minutes (5963 s) against a budget of 45 and a ceiling of 60 (signoff/pending, ci_time), on 6.6 cores on average. The three configurations run side by side, and the receiver's runs go 8 at a time while the model bench's three long runs go side by side inside each of its runs, so the machine ran with up to 16 ngspice processes and each run's CPU time below is taken under that load. The budget column is the share of each bench in 300 CPU minutes, 45 minutes on 8 cores; where the measured time exceeds it the cut is named in signoff/pending (ci_time and model_bench_time).
+The CI run of commit 7a066e5 on a clean clone, alone on 8 cores, took 99 minutes (5918 s) against a budget of 45 and a ceiling of 60 (signoff/pending, ci_time), on 6.2 cores on average. The three configurations run side by side, and the receiver's runs go 8 at a time while the model bench's three long runs go side by side inside each of its runs, so the machine ran with up to 16 ngspice processes and each run's CPU time below is taken under that load. The budget column is the share of each bench in 300 CPU minutes, 45 minutes on 8 cores; where the measured time exceeds it the cut is named in signoff/pending (ci_time and model_bench_time).
 
-| Bench | Configuration | Runs in CI | Budget a run | Measured a run (CI run of 6cfb7d3) | Measured in all |
+| Bench | Configuration | Runs in CI | Budget a run | Measured a run (CI run of 7a066e5) | Measured in all |
 |---|---|---|---|---|---|
-| receive | receiver | 4 | 12 min | 21.0 min | 84 min |
-| calib | receiver | 20 (five mismatch samples a corner) | 5 min | 7.6 min | 152 min |
-| calib_span | receiver | 2 | 5 min | 7.6 min | 15 min |
-| calib_tone | receiver | 1 | 5 min | 16.2 min | 16 min |
-| model | receiver | 4 | 10 min | 39.2 to 40.1 min (LNA run 15.0 to 15.8, mixer run 12.1 to 12.3, chain run 10.1 to 10.6) | 159 min |
-| model, in the mixer-slip fault | receiver, patched copy | 4 | 10 min | 32.6 to 34.4 min | 134 min |
-| chain_gain | mixer | 4 | 6 min | 10.9 min | 44 min |
-| the rest: build, measurement tests, DRC, LVS and extraction, input_match, lna_noise, lna_loop, lna_mute, startup and its fault, dac_transfer, chain_noise, mixer_bias, mixer_cm_loop, logic_sim, logic_flow and the logic fault | all three | | 33 min in all | | 51 min (the run's total less the rows above) |
-| Sum | | | 300 min | | 655 min (user and system time of the whole run) |
+| receive | receiver | 4 | 12 min | 16.2 to 16.7 min | 66 min |
+| calib | receiver | 20 (five mismatch samples a corner) | 5 min | 6.4 to 8.4 min | 142 min |
+| calib_span | receiver | 2 | 5 min | 7.6 to 7.8 min | 15 min |
+| calib_tone | receiver | 1 | 5 min | 16.0 min | 16 min |
+| model | receiver | 4 | 10 min | 38.9 to 39.4 min (LNA run 15.2 to 15.6, mixer run 11.5 to 11.8, chain run 10.5 to 10.6) | 157 min |
+| model, in the mixer-slip fault | receiver, patched copy | 4 | 10 min | 33.2 to 35.4 min | 136 min |
+| chain_gain | mixer | 4 | 6 min | 9.7 to 10.0 min | 40 min |
+| the rest: build, measurement tests, DRC, LVS and extraction, input_match, lna_noise, lna_loop, lna_mute, startup and its fault, dac_transfer, chain_noise, mixer_bias, mixer_cm_loop, logic_sim, logic_flow and the logic fault | all three | | 33 min in all | | 45 min (the run's total less the rows above) |
+| Sum | | | 300 min | | 616 min (user and system time of the whole run) |
 
 ## 2 Layout
 
