@@ -819,6 +819,5 @@ in the run named in its row.
        parts merged and the pieces kept differ too; on another build's
        extraction (61 devices into 25) chain_noise at tt ran past its
        start.
-     - The build does not merge the mixer's devices; the option stays
-       in reduce_wires.py with its tests, unused, and the mixer is
-       simulated as before.
+     - The merge was taken out of reduce_wires.py and its tests; the
+       mixer is simulated as before. The code stands in commit 2919272.

@@ -1395,9 +1395,9 @@ device evaluations against 25. A capacitance-only extraction would
 therefore save at most about 12%, and it would lose the 10 and 11 ohm
 of wiring between R_S and the pair's sources, which add to the 150 ohm
 of degeneration that sets the gain, so it was not taken. The merge of
-parallel devices (layout/reduce_wires.py --parallel) cut the step by 19%,
-but the CI run that took it failed (below), so the build does not use
-it.
+parallel devices (an option of layout/reduce_wires.py in commit 2919272)
+cut the step by 19%, but the CI run that took it failed (below), and it
+was taken out.
 
 The merge against the same reduction without it, each bench one run by
 `signoff sim` from one merged extraction:

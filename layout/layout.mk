@@ -66,9 +66,9 @@ $(EXTRACTED_DIR)/%_merged.spice: $(GDS_DIR)/%.gds $(LAYOUT_DIR)/merge_fingers.py
 # kept within that, on every net, supplies included. The mixer's MOS
 # bodies and resistor substrates, which carry no DC current, move to the
 # nearest node too; the LNA's stay, as its input device's body moved S11
-# by 0.2 dB at 2.8 nH. The merge of parallel MOS devices (--parallel) is
-# not used: on the mixer it failed the calib and chain_noise benches in
-# CI, and on the LNA it moved S11 by 1.0 dB (Fatrix design failures,
+# by 0.2 dB at 2.8 nH. A merge of parallel MOS devices (commit 2919272)
+# failed the calib and chain_noise benches on the mixer in CI and moved
+# the LNA's S11 by 1.0 dB, and was taken out (Fatrix design failures,
 # section 7).
 REDUCE_FLAGS_mixer := --bodies
 

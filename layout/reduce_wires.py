@@ -38,21 +38,6 @@
 # nodes, which left 14 of the 73 kept nodes of vss. It is for the mixer
 # only: in the LNA the input device's body moved S11 by 0.2 dB at 2.8 nH.
 #
-# With --parallel, MOS devices in parallel are merged first, as LVS
-# merges them: those of one model, channel length and finger width whose
-# gates are on one net, bodies on one net and drains and sources on the
-# same two nets, whichever way round, become one device with the sum of
-# their m, placed on the terminal nodes of the part with the largest m;
-# areas and perimeters are averaged over the fingers, each part's drain
-# and source taken as they face the kept part's. A device whose four
-# terminals are all on one net (a dummy tied off) is dropped. The pieces
-# that the merged parts sat on stay in the wire network, and so do the
-# resistances between them, but the current of those parts now enters
-# at the kept part's pieces. Magic's merge of fingers leaves each row's
-# end finger, and each half of a row whose drains alternate, as a device
-# of its own; each such device costs a full model evaluation at every
-# step of a transient.
-#
 # Wires are never shorted. Ports, device terminals (bodies apart with
 # --bodies) and bare-named nodes keep their names, a net whose bare-named
 # piece merge_fingers.py joined away gets it back on its piece with the
@@ -60,7 +45,7 @@
 # the same terminals as those of the input. The order of work is fixed,
 # so the output is the same from run to run.
 #
-# Usage: $PYTHON_EXE layout/reduce_wires.py [--bodies] [--parallel] [--tau PS] [--share F]
+# Usage: $PYTHON_EXE layout/reduce_wires.py [--bodies] [--tau PS] [--share F]
 #            [--tolerance F] [--ohms OHMS] MERGED.spice REDUCED.spice
 
 import argparse
@@ -97,7 +82,7 @@ def number(text, where):
 class Netlist:
     """One flat .subckt: its wire resistors (Rw) and capacitors apart, the rest as written."""
 
-    def __init__(self, path, parallel=False):
+    def __init__(self, path):
         try:
             with open(path) as handle:
                 lines = handle.read().splitlines()
@@ -144,30 +129,22 @@ class Netlist:
                 self.caps.append((words[1], words[2], number(words[3], where)))
             else:
                 # Devices, and resistors that are no wire (Rfloat), as
-                # written; their nodes are read below
+                # written; their nodes are kept
+                nodes = [word for word in words[1:] if "=" not in word]
+                if card[0] == "x" and len(nodes) >= 2:
+                    nodes, model = nodes[:-1], nodes[-1].lower()
+                    quiet = QUIET.get((model, len(nodes)))
+                    if quiet is not None:
+                        self.quiet.add(nodes[quiet])
+                        nodes = nodes[:quiet] + nodes[quiet + 1:]
+                elif card[0] in "rlcvie" and len(nodes) >= 3:
+                    nodes = nodes[:2]
+                else:
+                    fail(f"{where}: cannot read the element '{line.strip()[:60]}'")
+                self.kept.update(nodes)
                 self.body.append(line)
         if state != "tail":
             fail(f"{path}: no .subckt ... .ends; is it the netlist of one extracted cell?")
-        self.merged = self.dropped = 0
-        if parallel:
-            self.body, self.merged, self.dropped = merge_parallel(self.body, path)
-        for line in self.body:
-            words = line.split()
-            if not words or words[0].startswith("*"):
-                continue
-            nodes = [word for word in words[1:] if "=" not in word]
-            card = words[0].lower()
-            if card[0] == "x" and len(nodes) >= 2:
-                nodes, model = nodes[:-1], nodes[-1].lower()
-                quiet = QUIET.get((model, len(nodes)))
-                if quiet is not None:
-                    self.quiet.add(nodes[quiet])
-                    nodes = nodes[:quiet] + nodes[quiet + 1:]
-            elif card[0] in "rlcvie" and len(nodes) >= 3:
-                nodes = nodes[:2]
-            else:
-                fail(f"{path}: cannot read the element '{line.strip()[:60]}'")
-            self.kept.update(nodes)
         if not self.wires:
             fail(f"{path}: no wire resistor (Rw...); is it an extraction with resistance?")
         self.kept.update(self.ports)
@@ -184,62 +161,6 @@ class Netlist:
 
 def net_of(node):
     return node.split("__")[0]
-
-
-MOS = ("sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos")
-
-
-def merge_parallel(body, where):
-    """The body with MOS devices in parallel merged and tied-off dummies dropped; also the counts."""
-    parts, order, out = {}, [], []
-    dropped = 0
-    for position, line in enumerate(body):
-        words = line.split()
-        nodes = [word for word in words[1:] if "=" not in word] if words and not words[0].startswith("*") else []
-        if not words or words[0][0] not in "Xx" or len(nodes) != 5 or nodes[4].lower() not in MOS:
-            out.append((position, line))
-            continue
-        values = {}
-        for word in words[1:]:
-            if "=" in word:
-                key, _, value = word.partition("=")
-                values[key.lower()] = value
-        for key in ("l", "w", "m", "as", "ad", "ps", "pd"):
-            if key not in values:
-                fail(f"{where}: {words[0]} has no {key}=")
-        drain, gate, source, body_node = (net_of(node) for node in nodes[:4])
-        if drain == gate == source == body_node:
-            dropped += 1
-            continue
-        key = (nodes[4].lower(), values["l"], values["w"], values.get("ng", "1"), gate, body_node,
-               tuple(sorted((drain, source))))
-        if key not in parts:
-            parts[key] = []
-            order.append(key)
-        parts[key].append((position, words, nodes, values))
-    merged = 0
-    for key in order:
-        group = parts[key]
-        anchor = max(group, key=lambda part: (number(part[3]["m"], where), -part[0]))
-        position, words, nodes, values = anchor
-        drain = net_of(nodes[0])
-        total = 0.0
-        sums = dict.fromkeys(("as", "ad", "ps", "pd"), 0.0)
-        for _, _, part_nodes, part_values in group:
-            m = number(part_values["m"], where)
-            swap = net_of(part_nodes[0]) != drain
-            total += m
-            for key_name in sums:
-                faced = {"as": "ad", "ad": "as", "ps": "pd", "pd": "ps"}[key_name] if swap else key_name
-                sums[key_name] += m * number(part_values[faced], where)
-        if total != round(total):
-            fail(f"{where}: {words[0]} and its parallel parts have m={total:g}, not a whole number")
-        new = {"m": f"{int(round(total))}", **{key_name: f"{value / total:.6g}" for key_name, value in sums.items()}}
-        rewritten = [f"{word.partition('=')[0]}={new[word.partition('=')[0].lower()]}"
-                     if "=" in word and word.partition("=")[0].lower() in new else word for word in words]
-        out.append((position, " ".join(rewritten)))
-        merged += len(group) - 1
-    return [line for _, line in sorted(out)], merged, dropped
 
 
 # ------------------------------------------------------------------------
@@ -395,11 +316,10 @@ def main():
     parser.add_argument("--tolerance", type=float, default=0.01, help="relative rise of a net's resistances allowed by dropping resistors (default 0.01)")
     parser.add_argument("--ohms", type=float, default=0.005, help="and absolute rise (default 0.005)")
     parser.add_argument("--bodies", action="store_true", help="move MOS bodies and resistor substrates to the nearest node")
-    parser.add_argument("--parallel", action="store_true", help="merge MOS devices in parallel and drop tied-off dummies first")
     parser.add_argument("source")
     parser.add_argument("target")
     options = parser.parse_args()
-    netlist = Netlist(options.source, options.parallel)
+    netlist = Netlist(options.source)
 
     links = defaultdict(dict)
     for a, b, siemens in netlist.wires:
@@ -440,8 +360,7 @@ def main():
     body += [f"Rw{n} {name(a)} {name(b)} {ohms:.6g}" for n, (a, b, ohms) in enumerate(wires)]
     body += [f"Cw{n} {name(a)} {name(b)} {farads:.6g}" for n, (a, b, farads) in enumerate(capacitors)]
     before, after = sum(farads for *_, farads in netlist.caps), sum(farads for *_, farads in capacitors)
-    merged = f"{netlist.merged} MOS merged into parallel ones and {netlist.dropped} tied-off dropped; " if options.parallel else ""
-    figures = (f"{merged}{len(netlist.wires)} resistors, {len(netlist.caps)} capacitors and {len(nodes_before)} wire nodes "
+    figures = (f"{len(netlist.wires)} resistors, {len(netlist.caps)} capacitors and {len(nodes_before)} wire nodes "
                f"into {len(wires)}, {len(capacitors)} and {len(set(links) | set(caps))}")
     note = (f"* wires reduced by {TOOL} (tau {options.tau:g} ps, share {options.share:g}, tolerance {options.tolerance:g} "
             f"and {options.ohms:g} ohm{', bodies moved' if options.bodies else ''}): {figures}")

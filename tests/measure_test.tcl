@@ -779,34 +779,6 @@ near reduce.body_stays {wire $lines s s__b1} 1 1e-9
 set lines [reduced $python $reduce $scratch/reduce_body $body --bodies]
 near reduce.body_moved {llength [lsearch -all -inline -exact $lines "X0 d s s s sg13_lv_nmos w=1u l=0.13u"]} 1 0
 
-# With --parallel, two devices on the same nets, the second turned round
-# (its drain on the first's source net), become one with the sum of their
-# m, on the larger part's nodes, with its areas and perimeters averaged
-# over the fingers as they face that part: as (3 x 1 + 1 x 6) / 4 = 2.25,
-# ad 2.75, ps 4.25, pd 4.75 (in um and um^2). A dummy with all four
-# terminals on one net goes, and a device with its gate on another net
-# stays as it is.
-set pair "* cell\n.subckt cell d g s h\n"
-append pair "X0 d__t1 g__t1 s__t1 s__t1 sg13_lv_nmos l=0.13u w=1u as=1e-12 ad=2e-12 ps=3e-6 pd=4e-6 m=3\n"
-append pair "X1 s__t2 g__t2 d__t2 s__t2 sg13_lv_nmos l=0.13u w=1u as=5e-12 ad=6e-12 ps=7e-6 pd=8e-6 m=1\n"
-append pair "X2 s__t3 s__t3 s__t3 s__t3 sg13_lv_nmos l=0.13u w=1u as=1e-12 ad=1e-12 ps=1e-6 pd=1e-6 m=2\n"
-append pair "X3 d__t1 h s__t1 s__t1 sg13_lv_nmos l=0.13u w=1u as=1e-12 ad=1e-12 ps=1e-6 pd=1e-6 m=1\n"
-append pair "Rw0 d d__t1 1\nRw1 d d__t2 2\nRw2 g g__t1 1\nRw3 g g__t2 1\nRw4 s s__t1 1\nRw5 s s__t2 2\nRw6 s s__t3 3\n.ends cell\n"
-set lines [reduced $python $reduce $scratch/reduce_parallel $pair]
-near reduce.parallel_unmerged {llength [lsearch -all -inline -regexp $lines {^X}]} 4 0
-set lines [reduced $python $reduce $scratch/reduce_parallel $pair --parallel]
-near reduce.parallel_devices {llength [lsearch -all -inline -regexp $lines {^X}]} 2 0
-near reduce.parallel_other_gate {llength [lsearch -all -inline -regexp $lines {^X3 d__t1 h s__t1 s__t1 .* m=1$}]} 1 0
-set merged_pair [lsearch -inline -regexp $lines {^X0 }]
-near reduce.parallel_anchor {string equal [lrange $merged_pair 1 5] {d__t1 g__t1 s__t1 s__t1 sg13_lv_nmos}} 1 0
-foreach {key expected} {m 4 as 2.25e-12 ad 2.75e-12 ps 4.25e-6 pd 4.75e-6} {
-    near reduce.parallel_$key {
-        regexp " $key=(\\S+)" $merged_pair -> value
-        set value
-    } $expected [expr {$expected * 1e-6}]
-}
-fails reduce.parallel_no_m {reduced $python $reduce $scratch/reduce_parallel_no_m [string map {" m=3" ""} $pair] --parallel} "X0 has no m="
-
 fails reduce.missing_file {exec $python $reduce $scratch/reduce_none/in.spice $scratch/reduce_none/out.spice} "cannot read"
 fails reduce.garbled_value {reduced $python $reduce $scratch/reduce_garbled [string map {"3\nCw0" "3x\nCw0"} $chain]} "cannot read the value '3x'"
 fails reduce.no_subckt {reduced $python $reduce $scratch/reduce_nosub "Rw0 a b 1\n"} "outside the .subckt"

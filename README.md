@@ -48,7 +48,7 @@ The datasheet (doc/datasheet.rst) gives the functions, the trim procedure and th
 | Mixer switch current a side | at least 170 uA | 561 uA | 353 uA (ss_cold) | both cells extracted, mixer_bias |
 | Mixer common-mode loop margin | at least 45 deg | 55.3 deg | 53.6 deg (ff_cold) | both cells extracted, mixer_cm_loop |
 
-The CI run ends with SIGNOFF PASS for the receiver, the LNA and the mixer, and `365 passed, 0 failed`. Every binding row is met at every corner, and the four planted faults are caught: the start-up fault, the logic fault and the mixer slip in the receiver's configuration (the slip reads -13.36 dBm at ff_cold against -12 dBm, and -11.80 dBm at tt), and the broken wire by LVS in the mixer's. The two stretch rows are not; the chain noise estimate is dominated by the mixer's gate feed resistors with the LO frozen (signoff/pending). The model's chain IIP3 at ff_cold, -10.54 dBm, stands 0.2 dB above the whole chain's two-tone run on transistors at ff_cold, -10.74 dBm, which misses the -10 dBm asked of that record; at ss_cold the run reads -7.62 dBm against the model's -7.58 dBm (Fatrix recorded runs, section 8). The mixer's fit reads +1.53 dBm (ff_cold) to +3.94 dBm (ss_cold) at its rf pin, short of its +5 dBm budget, and the conversion gain keeps only 0.24 dB above its lower limit at the crossing ff_wcs_hot_high (16.24 dB, Fatrix recorded runs, section 9). These wait for the mixer's switching nodes to be redrawn, and every open item is listed in signoff/pending with its reason.
+The CI run of 7a066e5 ended with SIGNOFF PASS for the receiver, the LNA and the mixer, and `365 passed, 0 failed`; the 10 tests of the unused parallel merge were taken out after it, with the merge, so the next run counts 355. Every binding row is met at every corner, and the four planted faults are caught: the start-up fault, the logic fault and the mixer slip in the receiver's configuration (the slip reads -13.36 dBm at ff_cold against -12 dBm, and -11.80 dBm at tt), and the broken wire by LVS in the mixer's. The two stretch rows are not; the chain noise estimate is dominated by the mixer's gate feed resistors with the LO frozen (signoff/pending). The model's chain IIP3 at ff_cold, -10.54 dBm, stands 0.2 dB above the whole chain's two-tone run on transistors at ff_cold, -10.74 dBm, which misses the -10 dBm asked of that record; at ss_cold the run reads -7.62 dBm against the model's -7.58 dBm (Fatrix recorded runs, section 8). The mixer's fit reads +1.53 dBm (ff_cold) to +3.94 dBm (ss_cold) at its rf pin, short of its +5 dBm budget, and the conversion gain keeps only 0.24 dB above its lower limit at the crossing ff_wcs_hot_high (16.24 dB, Fatrix recorded runs, section 9). These wait for the mixer's switching nodes to be redrawn, and every open item is listed in signoff/pending with its reason.
 
 ### CPU time
 
