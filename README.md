@@ -120,7 +120,7 @@ The pins of the top cell fatrix are listed below. Buses are single pins in SPICE
 | Pin | Direction | Function |
 |---|---|---|
 | rf_in | in | RF input, from the pad |
-| lo_ip, lo_in, lo_qp, lo_qn | in | Quadrature LO, rail to rail |
+| lo_ip, lo_in, lo_qp, lo_qn | in | Quadrature LO at 2.181 GHz, Q a quarter period late. The figures were made with each phase driven from 50 ohm, 0 V to vdd, with tanh-shaped edges of 40 ps (10% to 90%) |
 | bb_ip, bb_in, bb_qp, bb_qn | out | Baseband outputs to the channel filter |
 | clk | in | 10 MHz calibration clock, the comparators decide on its falling edge |
 | code_i[4:0], code_q[4:0] | in | Trim codes, offset binary, 10000 at mid-scale. A higher code raises bb_p - bb_n by 2 I_u R_L a step, with I_u about 1.72 uA at tt and R_L the mixer load |
