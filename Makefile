@@ -56,7 +56,7 @@ lna_iip3: all
 
 # Each block's short bench at the crossings of process, passives, supply
 # and temperature that the corners leave out; recorded outside CI
-CROSSINGS       := ff_hot_low,ss_bcs_cold_low,ss_bcs_cold_high,ss_bcs_hot_low,ss_bcs_hot_high,ff_wcs_cold_low,ff_wcs_cold_high,ff_wcs_hot_low,ff_wcs_hot_high
+CROSSINGS       := ff_bcs_hot_low,ff_bcs_hot_high,ss_bcs_cold_low,ss_bcs_cold_high,ss_bcs_hot_low,ss_bcs_hot_high,ff_wcs_cold_low,ff_wcs_cold_high,ff_wcs_hot_low,ff_wcs_hot_high
 CROSSING_BENCHES := startup input_match lna_noise lna_loop lna_mute dac_transfer chain_gain mixer_bias mixer_cm_loop
 crossings: all
 	signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 -j $(JOBS) --out build/records/crossings

@@ -41,14 +41,16 @@ XRf     fbmid  gate   vss         rppd              w=4u    l=3.9u   b=0        
 * ------------------------------------------------------------------------
 * Tank tuning
 * ------------------------------------------------------------------------
-* The tank capacitance is 70% NMOS gate and 30% MIM. The gate capacitance
-* moves by -5 to +5% over the corners while the MIM moves by +10 to -10%,
-* so the mix holds the resonance within 1%. The gate capacitor uses short
-* channels for a Q of about 64 in the RF model. The resonance sits about
-* 0.6% above the band centre at tt, which balances the input match of the
-* cold and hot corners.
+* The tank capacitance is about 70% NMOS gate and 30% MIM. The gate
+* capacitance moves by -5 to +5% over the corners while the MIM moves by
+* +10 to -10%, so the mix holds the resonance within 1% at the corners.
+* At their crossings (ff transistors with wcs passives, ss with bcs) both
+* move the same way, and the input match at 1.8 nH sets the MIM: it is
+* sized with both drawn mixers as the load, so that those two crossings
+* keep the same margin. The gate capacitor uses short channels for a Q of
+* about 64 in the RF model.
 
-XCt     out    vdd    cap_cmim                      w=22.63u l=22.63u m=4            $ 3.1 pF, four plates quarter the series resistance
+XCt     out    vdd    cap_cmim                      w=21.42u l=21.42u m=4            $ 2.77 pF, four plates quarter the series resistance
 XMct    vss    out    vss    vss  sg13_lv_nmos      w=6u    l=0.2u   ng=2  m=400 rfmode=1  $ 7.2 pF in inversion, Q 64
 
 * ------------------------------------------------------------------------

@@ -39,13 +39,13 @@ XMnc     ng    vbg   x     vss  sg13_lv_nmos  w=1.4u  l=0.25u m=2    $ pair repl
 XMnr     x     ng    vss   vss  sg13_lv_nmos  w=4u    l=0.25u m=4
 XMtailp  src_p ng    vss   vss  sg13_lv_nmos  w=4u    l=0.25u m=60   $ 0.88 mA at tt, 0.51 mA at ss_cold
 XMtailn  src_n ng    vss   vss  sg13_lv_nmos  w=4u    l=0.25u m=60
-XRs      src_p src_n vss        rppd          w=4.8u  l=2.7u  b=0    $ 150 ohm, 1 + gm R_S/2 = 1.6 at tt; the drawn switching nodes' 160 fF take what 360 ohm left
+XRs      src_p src_n vss        rppd          w=4.8u  l=2.7u  b=0    $ 150 ohm, 1 + gm R_S/2 = 1.6 at tt; the drawn switching nodes' 120 to 135 fF take what 360 ohm left
 
 * ------------------------------------------------------------------------
 * RF coupling and AC ground
 * ------------------------------------------------------------------------
 
-XCin     gate_p rf      cap_cmim  w=26u  l=26u  m=2                 $ 2 pF coupling, two plates, bottom plates on rf
+XCin     gate_p rf      cap_cmim  w=26u  l=26u  m=3                 $ 3 pF coupling against about 0.25 pF at the gate, bottom plates on rf
 XCgnd    gate_n vss     cap_cmim  w=25.38u l=25.38u m=2            $ 2 pF AC ground, two plates of the 36 um plate's capacitance
 
 * ------------------------------------------------------------------------

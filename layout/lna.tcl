@@ -376,7 +376,7 @@ proc mim_bar {cap layer edge} {
 
 set ct_bottom [expr {$column_high + 5.0}]
 set cin   [mim cin      0.0   -82.5 26    5 5]
-set ct    [mim ct       0.0 [expr {$ct_bottom + 24.43}] 22.63 2 2]
+set ct    [mim ct       0.0 [expr {$ct_bottom + 23.22}] 21.42 2 2]
 set ccasc [mim ccasc  -59.525 [expr {$column_high + 6.5 + 34.695}] 21.33 3 3]
 set cf    [mim cf     -96.7   -39.8 25    2 2]
 set cbias [mim cbias -116.02 [expr {$column_high + 6.5 + 21.8}] 20 2 2]

@@ -44,6 +44,13 @@ set spine_pitch 1.6
 set supply_width 2.0
 set strap_width 0.5
 
+# The switching nodes carry the RF current, so their buses are narrower
+# and stand further from their neighbours than the rest. The 17 fF that
+# the two nodes had between their buses cost 0.5 dB of conversion gain.
+set quiet_nets  {sw_p sw_n}
+set quiet_width 0.4
+set quiet_space 1.6
+
 set rfn sg13g2::sg13_lv_rfnmos
 set nmos sg13g2::sg13_lv_nmos
 set pmos sg13g2::sg13_lv_pmos
@@ -263,6 +270,14 @@ proc place_row {y w cells tie} {
 # Buses and spines
 # ------------------------------------------------------------------------
 
+# Width of the bus of NET and its space from the bus of PREVIOUS
+proc track {net previous} {
+    global bus_width bus_space quiet_nets quiet_width quiet_space
+    set width [expr {$net in $quiet_nets ? $quiet_width : $bus_width}]
+    set space [expr {$net in $quiet_nets || $previous in $quiet_nets ? $quiet_space : $bus_space}]
+    return [list $width $space]
+}
+
 set spines {}
 set reach  {}
 
@@ -346,17 +361,23 @@ proc buses {straps bottom top below above tie {early {}} {yield {}}} {
     set tracks {}
     set y [expr {$bottom - $tie_height}]
     dict set tracks $tie [list $y $bottom]
+    set previous {}
     foreach net $below {
-        set y2 [expr {$y - $bus_space}]
-        set y  [expr {$y2 - $bus_width}]
+        lassign [track $net $previous] width space
+        set y2 [expr {$y - $space}]
+        set y  [expr {$y2 - $width}]
         dict set tracks "$net,-1" [list $y $y2]
+        set previous $net
     }
     set lowest $y
     set y $top
+    set previous {}
     foreach net $above {
-        set y1 [expr {$y + $bus_space}]
-        set y  [expr {$y1 + $bus_width}]
+        lassign [track $net $previous] width space
+        set y1 [expr {$y + $space}]
+        set y  [expr {$y1 + $width}]
         dict set tracks "$net,1" [list $y1 $y]
+        set previous $net
     }
     set highest $y
 
@@ -525,7 +546,14 @@ set extents {}
 set channels {}
 foreach row $rows {
     lassign $row cells w tie below above carried
-    set down [expr {$w / 2.0 + 0.67 + $tie_height + [llength $below] * ($bus_width + $bus_space)}]
+    set depth 0.0
+    set previous {}
+    foreach net $below {
+        lassign [track $net $previous] width space
+        set depth [expr {$depth + $width + $space}]
+        set previous $net
+    }
+    set down [expr {$w / 2.0 + 0.67 + $tie_height + $depth}]
     set yc [expr {$y + $down}]
     set straps [place_row $yc $w $cells $tie]
     set own {}
@@ -739,6 +767,7 @@ set capacitors {
     {ccm   -1 20    cm    vss}
     {cin0  -1 26    gate_p rf}
     {cin1  -1 26    gate_p rf}
+    {cin2  -1 26    gate_p rf}
     {cifn   1 26    bb_n  vdd}
     {cgnd0  1 25.38 gate_n vss}
     {cgnd1  1 25.38 gate_n vss}
