@@ -164,7 +164,7 @@ follows.
      - rst_n stays low for at least 7 us after vdd reaches 1.14 V: 5 us
        for the bias start-up row and 2 us for the gate bias (the LNA
        gate's 10 kohm feed with about 16 pF, tau 0.16 us; the mixer
-       gates' 20 kohm with 3 pF, tau 60 ns).
+       gates' 20 kohm with about 3.3 pF, tau 65 ns).
      - Rule in the README trim procedure; make ramp, a whole-receiver
        run from a 1 us supply ramp with rst_n released 7 us after vdd
        reaches 1.14 V (bench supply_ramp, Fatrix recorded runs, section
@@ -319,7 +319,7 @@ each.
        about 4 on the kit's RF model, which the quasi-static model hid
        (Q 440), and S11 fell to -6.7 dB at ss_hot and 1.8 nH.
      - serious
-     - The tank capacitor is four MIM plates (3.1 pF) and 400 RF units
+     - The tank capacitor is four MIM plates (2.77 pF) and 400 RF units
        of 6 x 0.2 um, 2 fingers each (Q about 64). Every RF device but the
        switching quad is simulated on the RF model. The quad stays
        quasi-static because its RF model made a mixer transient 27 times
@@ -345,8 +345,8 @@ each.
        and missed 16 dB at every corner.
      - serious
      - R_S moved beside the pair and fell to 150 ohm, the input capacitor
-       has gate_p on its top plate and is 2 pF (Fatrix design failures,
-       section 5). The mixer's linearity sweep has not been repeated with
+       has gate_p on its top plate and is 3 pF (Fatrix design failures,
+       sections 5 and 8). The mixer's linearity sweep has not been repeated with
        the lower degeneration.
      - conversion_gain on the extracted mixer (signoff/mixer.toml); the
        receiver's benches on the mixer's schematic read high
@@ -449,6 +449,16 @@ conversion_gain_margin, chain_noise_figure_stretch).
        script, and its build remakes the reduced extraction.
      - The fault mixer_degeneration_shorted of signoff/fatrix.toml,
        which must fail chain_iip3 (check faults)
+   * - 27
+     - Gain 15.78 dB at ff, bcs passives, 1.14 V, 105 C, both cells drawn.
+     - moderate
+     - Switching-node buses set apart, input coupling 3 pF: 16.34 dB.
+     - crossing_gain (benches/crossings.toml, make crossings)
+   * - 28
+     - S11 -9.22 dB at ff, wcs passives, -40 C, 1.8 nH: drawn mixers detune the tank.
+     - moderate
+     - Tank MIM 2.77 pF: -10.56 dB; worst crossing -10.47 dB.
+     - crossing_match (benches/crossings.toml, make crossings)
 
 6 LNA hand calculation
 ======================

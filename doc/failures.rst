@@ -821,3 +821,59 @@ in the run named in its row.
        start.
      - The merge was taken out of reduce_wires.py and its tests; the
        mixer is simulated as before. The code stands in commit 2919272.
+
+8 Crossings on the drawn core
+=============================
+
+The failures met when the short benches ran at the crossings of
+benches/crossings.toml on both drawn cells, from their reduced
+extractions. Each was seen in the run named in its row.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 36 26 26
+
+   * - Part
+     - Failure
+     - Cause
+     - Fix
+   * - mixer
+     - chain_gain read 15.78 dB at ff transistors with bcs passives,
+       1.14 V and 105 C, against 16 dB, and 16.06 to 16.25 dB at the
+       other fast and hot crossings (``signoff sim benches/crossings.toml
+       chain_gain``, commit 493a44f). The corner ff_hot_low of the
+       crossings had typical passives and had never been run on the
+       drawn mixer.
+     - The drawn switching nodes. In a one-mixer deck at that crossing
+       (rf pin driven from 60 ohm, not kept in the project) the mixer
+       gave 3.90 dB on its extraction and 6.68 dB on its schematic, and
+       6.19 dB on the extraction with the wiring capacitance of sw_p and
+       sw_n taken out; the 17.3 fF between the two nodes' buses alone
+       cost 0.5 dB, and the 97 fF of wiring on gate_p 0.5 dB through the
+       2 pF input divider.
+     - The switching nodes' buses are 0.4 um wide with 1.6 um to their
+       neighbours (sw_p to sw_n 7.7 fF), +0.26 dB in the one-mixer deck,
+       and the input coupling is three plates, 3 pF, +0.25 dB more.
+       chain_gain reads 16.28 dB at that crossing (records, section 14).
+       Tried in the same deck and dropped: 3 um to the neighbours with
+       0.6 um buses (+0.09 dB against +0.21 dB at 1.6 um, as the fringe
+       goes to the substrate instead), the input plates at the foot of
+       their column (no gain, as the rf plates then couple 15 fF onto
+       sw_p) and gate_p's bus set apart as well (+0.01 dB).
+   * - lna
+     - S11 read -9.22 dB at ff transistors with wcs passives, -40 C,
+       1.14 V and 1.8 nH, and -9.47 dB at 1.26 V, against -10 dB
+       (``signoff sim benches/crossings.toml input_match``, commit
+       493a44f); with the 3 pF input coupling above, -8.97 dB.
+     - The tank's MOS and MIM capacitance both rise at this crossing,
+       and the drawn mixers add about 0.3 pF to the tank over their
+       schematics (rf wiring, MIM bottom plates and gate_p wiring
+       through the coupling capacitor), so the tank resonates low and
+       the input turns capacitive at the band's upper edge (45 - j34
+       ohm). With the mixers taken out the same case read -11.1 dB.
+     - The tank MIM is 2.77 pF in place of 3.1 pF. 0.3 pF less balances
+       this crossing against ss transistors with bcs passives at 105 C,
+       whose tank resonates high: -10.57 and -10.47 dB at 1.8 nH, the
+       worst over every corner and crossing (records, section 14). More
+       feedback resistance was tried in the same sweep and made the
+       first case worse (-8.25 dB with 30 ohm more).

@@ -1000,7 +1000,9 @@ of each bench is listed in the table below.
 Reading of the run:
 
 - Every row holds at every crossing on this configuration. S11 at
-  ff_wcs_cold and 1.8 nH keeps 0.04 dB, and is the smallest margin.
+  ff_wcs_cold and 1.8 nH keeps 0.04 dB, and is the smallest margin. On
+  both drawn cells this crossing missed the row until the tank was
+  retuned (section 14).
 - The chain gain comes from the mixer's schematic, which reads some dB
   more than the extracted mixer (Fatrix design failures, section 5). The
   extracted mixer has not been run at the crossings.
@@ -1461,3 +1463,92 @@ period, on a clean clone alone on 8 cores, took 98.6 minutes and 616 CPU
 minutes, with `365 passed, 0 failed` and SIGNOFF PASS on all three
 configurations; receive took 16.2 to 16.7 CPU minutes a corner, and its
 conversion gain read as before to 0.01 dB (README, section 1).
+
+14 Crossings on both drawn cells
+================================
+
+Run: ``make crossings`` at commit 73ae920, each block's short bench at
+the ten crossings of benches/crossings.toml with the receiver's
+configuration: the LNA and the mixer from their reduced extractions, the
+other blocks from their schematics, eight runs at a time on 8 cores
+(37 minutes; chain_gain took 16 to 18 CPU minutes a crossing). The fast
+and hot crossings now carry the passives of the fast corner
+(ff_bcs_hot_low and ff_bcs_hot_high) as well as the slow ones, where
+section 9's ff_hot_low had typical passives, and the
+file holds two rows of its own, crossing_gain (chain_gain at the four
+fast and hot crossings) and crossing_match (input_match where the tank's
+capacitances move together). Every bench ended at every crossing. The
+worst figure of each is listed in the table below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Worst figure
+     - Crossing
+     - Limit
+   * - chain_gain
+     - 16.34 dB; 20.36 dB at most (ss_bcs_cold_high)
+     - ff_bcs_hot_low
+     - 16 to 22 dB
+   * - input_match
+     - -10.47 dB (1.8 nH); -10.56 dB at ff_wcs_cold_low
+     - ss_bcs_hot_low
+     - at most -10 dB
+   * - lna_noise
+     - 3.04 dB (1.8 nH)
+     - ss_bcs_hot_low
+     - at most 3.5 dB
+   * - lna_loop
+     - 54.5 deg (2.8 nH)
+     - ss_bcs_hot_high
+     - at least 45 deg
+   * - lna_mute
+     - 35.6 dB
+     - ff_bcs_hot_high
+     - at least 30 dB
+   * - startup
+     - 4.1 us (100 us ramp)
+     - ss_bcs_hot_high
+     - at most 5 us
+   * - dac_transfer, smallest and largest step
+     - 0.985 (ff_bcs_hot_low) and 1.007 (ff_bcs_hot_low) of the mean step
+     - 
+     - 0.8 to 1.2
+   * - dac_transfer, step with the LO running
+     - 2.93 mV (ff_wcs_cold_high) to 4.84 mV (ss_bcs_hot_low)
+     - 
+     - 3.6 to 4.4 mV at tt only
+   * - mixer_bias, pair margin
+     - 0.023 V; 0.026 V at ff_bcs_hot_low
+     - ss_bcs_hot_low
+     - at least 0.05 V
+   * - mixer_bias, switch current
+     - 430 uA
+     - ff_wcs_cold_low
+     - at least 170 uA
+   * - mixer_cm_loop
+     - 53.9 deg
+     - ss_bcs_cold_high
+     - at least 45 deg
+
+The chain gain at the four fast and hot crossings reads 16.34 dB
+(ff_bcs_hot_low), 16.84 dB (ff_bcs_hot_high), 16.89 dB (ff_wcs_hot_low)
+and 17.12 dB (ff_wcs_hot_high). Before the switching nodes' buses were
+set apart and the input coupling grew to 3 pF (commit 493a44f, the same
+bench at those crossings) they read 15.78, 16.25, 16.06 and 16.25 dB
+(Fatrix design failures, section 8). S11 at ff_wcs_cold_low and 1.8 nH
+read -9.22 dB before the tank MIM fell to 2.77 pF; the retune was set
+by a sweep of an ideal capacitance added at the tank in input_match at
+every corner and crossing, which balanced the two ends at 0.32 pF less.
+
+The pair's margin misses its 0.05 V at ss_bcs_hot_low and at the new
+crossing ff_bcs_hot_low (signoff/pending, crossing_pair_margin). On
+both drawn cells it read 0.0231 V at ss_bcs_hot_low before this change
+and 0.0229 V after (``signoff sim benches/crossings.toml mixer_bias``
+at commits 493a44f and 73ae920), so the change moves it by 0.2 mV. The
+0.033 V of section 9 was read on the mixer's schematic. At the four
+corners the pair keeps 0.0615 V at ss_hot, against 0.0617 V before.
+
+The trim step follows I R_L, as in section 9, so the row trim_step,
+which holds at tt only, is printed as missed at the crossings.

@@ -73,7 +73,7 @@ The drawn core is the LNA without its tank inductor, and one mixer cell that bot
 | Cell | Size | Drawn as | Checks (CI run) |
 |---|---|---|---|
 | lna | 239.5 x 252.6 um | Input device and cascode as rows of 80 RF fingers of 5 x 0.13 um, sources on both sides of every drain, gate plates fed straight from the input capacitor. Tank MOS capacitor of 400 two-finger RF units under a TopMetal2 plate, supply port on the tank MIM | DRC 0 errors, LVS match, RF model kept on all 1000 RF fingers |
-| mixer | 170.3 x 133.8 um | Switching quad with the p side's switches mirrored in the left half (1 2 2 1) and the n side's in the right (3 4 4 3), gm pair interdigitated with an RF dummy at each end, tails interleaved, bleed cells in the order feed, bleed, bleed, feed for each side, loads interleaved p n n p; the switching nodes have no spines, and R_S lies under the pair's buses at its centre (11 and 10 ohm of wiring to the pair's sources); about 160 fF of wiring and device coupling on each switching node and 110 to 116 fF on the outputs | DRC 0 errors, LVS match, the broken-wire fault caught by LVS |
+| mixer | 170.3 x 169.9 um | Switching quad with the p side's switches mirrored in the left half (1 2 2 1) and the n side's in the right (3 4 4 3), gm pair interdigitated with an RF dummy at each end, tails interleaved, bleed cells in the order feed, bleed, bleed, feed for each side, loads interleaved p n n p. The switching nodes have no spines, and their buses are 0.4 um wide with 1.6 um to their neighbours. R_S lies under the pair's buses at its centre (11 and 10 ohm of wiring to the pair's sources). The three input coupling plates stand at the top of the left column. The extraction puts 123 and 134 fF of wiring and device coupling on sw_p and sw_n, and 145 to 147 fF on the outputs | DRC 0 errors, LVS match, the broken-wire fault caught by LVS |
 
 ![LNA layout](doc/lna_layout.png)
 ![Mixer layout](doc/mixer_layout.png)
@@ -130,7 +130,7 @@ The pins of the top cell fatrix are listed below. Buses are single pins in SPICE
 
 ## 5 Trim procedure
 
-The tuner holds rst_n low for at least 7 us after vdd has reached 1.14 V, with the LO running: 5 us for the bias to start (the bias start-up row) and 2 us for the gate bias of the LNA (10 kohm with about 16 pF, tau 0.16 us) and of the mixers (20 kohm with 3 pF, tau 60 ns) to settle. calib_fsm then sets both codes to 10000 and raises search on the first rising clock edge. On each later rising edge it clears the trial bit when the comparator output is high and sets the next lower bit. On the seventh rising edge search falls with the final codes in place, and done rises. A start pulse repeats the search, which the tuner does after a retune and after a change of temperature. While search is high the LNA is muted, so a signal at the antenna does not disturb the decisions.
+The tuner holds rst_n low for at least 7 us after vdd has reached 1.14 V, with the LO running: 5 us for the bias to start (the bias start-up row) and 2 us for the gate bias of the LNA (10 kohm with about 16 pF, tau 0.16 us) and of the mixers (20 kohm with about 3.3 pF, tau 65 ns) to settle. calib_fsm then sets both codes to 10000 and raises search on the first rising clock edge. On each later rising edge it clears the trial bit when the comparator output is high and sets the next lower bit. On the seventh rising edge search falls with the final codes in place, and done rises. A start pulse repeats the search, which the tuner does after a retune and after a change of temperature. While search is high the LNA is muted, so a signal at the antenna does not disturb the decisions.
 
 ## 6 Documents
 
