@@ -415,8 +415,8 @@ conversion_gain_margin, chain_noise_figure_stretch).
      - serious
      - Each long bench was measured on both drawn cells before the
        budget was written, and the extracted netlists were reduced; a
-       calib sample then took 7.1 CPU minutes on average in the CI run
-       of 7a066e5.
+       calib sample then took 7.7 CPU minutes on average in the CI run
+       of 2a9a5e0.
      - The budget table in the README, with the CPU minutes of one CI
        run
    * - 24
@@ -434,10 +434,10 @@ conversion_gain_margin, chain_noise_figure_stretch).
        under 16 dB at a crossing: ff_wcs_hot_high read 17.56 dB on the
        schematic.
      - serious
-     - receive at ss_hot and chain_gain at ff_wcs_hot_high were run on
-       both drawn cells: 17.64 dB (CI run of 7a066e5) and 16.24 dB
-       (Fatrix recorded runs, section 9), so the crossing keeps 0.24 dB
-       to the limit. The mixer is not resized here.
+     - receive at ss_hot and chain_gain at the fast and hot crossings
+       were run on both drawn cells: 18.23 dB (CI run of 2a9a5e0) and
+       16.34 dB at worst (ff_bcs_hot_low, Fatrix recorded runs, section
+       14), so the crossing keeps 0.34 dB to the limit.
      - conversion_gain at every corner (bench receive);
        signoff/pending, conversion_gain_margin
    * - 26

@@ -854,7 +854,8 @@ extractions. Each was seen in the run named in its row.
      - The switching nodes' buses are 0.4 um wide with 1.6 um to their
        neighbours (sw_p to sw_n 7.7 fF), +0.26 dB in the one-mixer deck,
        and the input coupling is three plates, 3 pF, +0.25 dB more.
-       chain_gain reads 16.28 dB at that crossing (records, section 14).
+       chain_gain reads 16.34 dB at that crossing with the retuned tank
+       below (Fatrix recorded runs, section 14).
        Tried in the same deck and dropped: 3 um to the neighbours with
        0.6 um buses (+0.09 dB against +0.21 dB at 1.6 um, as the fringe
        goes to the substrate instead), the input plates at the foot of
@@ -870,10 +871,12 @@ extractions. Each was seen in the run named in its row.
        schematics (rf wiring, MIM bottom plates and gate_p wiring
        through the coupling capacitor), so the tank resonates low and
        the input turns capacitive at the band's upper edge (45 - j34
-       ohm). With the mixers taken out the same case read -11.1 dB.
+       ohm). With the mixers taken out the same case read -11.1 dB
+       (one-off run of the bench's deck, not kept).
      - The tank MIM is 2.77 pF in place of 3.1 pF. 0.3 pF less balances
        this crossing against ss transistors with bcs passives at 105 C,
-       whose tank resonates high: -10.57 and -10.47 dB at 1.8 nH, the
-       worst over every corner and crossing (records, section 14). More
-       feedback resistance was tried in the same sweep and made the
-       first case worse (-8.25 dB with 30 ohm more).
+       whose tank resonates high: -10.56 and -10.47 dB at 1.8 nH, the
+       worst over every corner and crossing (Fatrix recorded runs,
+       section 14). More feedback resistance was tried in the same sweep
+       of one-off runs and made the first case worse (-8.25 dB with
+       30 ohm more).

@@ -18,53 +18,53 @@ Fatrix is a zero-IF receive front end for the 2.17 to 2.20 GHz DVB-SH satellite 
 
 ## 1 Results
 
-The datasheet (doc/datasheet.rst) gives the functions, the trim procedure and the electrical characteristics over the corners, with curves. The table below gives each row of the specification with the run that made its figure. Corners are tt, ss_cold, ss_hot and ff_cold, with lbond 1.8, 2.3 and 2.8 nH where the row asks. The receiver's configuration (signoff/fatrix.toml) simulates both drawn cells, the LNA and the mixer, from their extractions with resistance and capacitance, fingers merged and wire networks reduced (section 2), in every bench; the bias, trim DACs and comparators, which are not drawn, come from their schematics (signoff prints such rows as "met on the schematic" because of them). The tank inductor is a lumped L with series R at Q = 10, and the logic is calib_fsm under Verilator in d_cosim. Unless another run is named, every figure comes from the CI run of commit 7a066e5 on a clean clone (`bash .ci/run`), with mismatch where the row asks for samples.
+The datasheet (doc/datasheet.rst) gives the functions, the trim procedure and the electrical characteristics over the corners, with curves. The table below gives each row of the specification with the run that made its figure. Corners are tt, ss_cold, ss_hot and ff_cold, with lbond 1.8, 2.3 and 2.8 nH where the row asks. The receiver's configuration (signoff/fatrix.toml) simulates both drawn cells, the LNA and the mixer, from their extractions with resistance and capacitance, fingers merged and wire networks reduced (section 2), in every bench; the bias, trim DACs and comparators, which are not drawn, come from their schematics (signoff prints such rows as "met on the schematic" because of them). The tank inductor is a lumped L with series R at Q = 10, and the logic is calib_fsm under Verilator in d_cosim. Unless another run is named, every figure comes from the CI run of commit 2a9a5e0 on a clean clone (`bash .ci/run`), with mismatch where the row asks for samples.
 
 | Row | Limit | tt | Worst over corners | Source, run |
 |---|---|---|---|---|
-| Conversion gain, I and Q | 16 to 22 dB | 19.35 dB | 17.64 dB (ss_hot) to 19.95 dB (ff_cold) | both cells extracted, receive |
-| Conversion gain of the drawn mixer | 16 to 22 dB | 19.06 dB | 17.39 dB (ss_hot) to 19.60 dB (ff_cold) | extracted mixer, chain_gain (signoff/mixer.toml) |
+| Conversion gain, I and Q | 16 to 22 dB | 19.89 dB | 18.23 dB (ss_hot) to 20.48 dB (ff_cold); 16.34 dB at the crossing ff_bcs_hot_low (Fatrix recorded runs, section 14) | both cells extracted, receive; chain_gain at the crossings |
+| Conversion gain of the drawn mixer | 16 to 22 dB | 19.78 dB | 18.18 dB (ss_hot) to 20.28 dB (ff_cold) | extracted mixer, chain_gain (signoff/mixer.toml) |
 | LNA noise figure | at most 3.5 dB | 2.52 dB (worst bond wire) | 3.05 dB (ss_hot, 1.8 nH) | both cells extracted, lna_noise |
-| S11 with package | at most -10 dB | -16.3 dB (worst bond wire) | -11.2 dB (ss_cold, 1.8 nH); -12.1 dB on signoff's own extraction of the LNA (signoff/lna.toml) | both cells extracted, input_match |
-| Supply power | at most 23 mW | 17.06 mW | (tt only) | both cells extracted, receive |
-| LNA stability margin | at least 45 deg | 55.5 deg | 55.0 deg (ff_cold, 2.8 nH) | both cells extracted, lna_loop |
+| S11 with package | at most -10 dB | -14.6 dB (worst bond wire) | -12.5 dB (ss_cold, 1.8 nH); -11.6 dB on signoff's own extraction of the LNA (signoff/lna.toml); -10.5 dB at the crossing ss_bcs_hot_low, 1.8 nH (Fatrix recorded runs, section 14) | both cells extracted, input_match |
+| Supply power | at most 23 mW | 17.05 mW | (tt only) | both cells extracted, receive |
+| LNA stability margin | at least 45 deg | 55.3 deg | 54.8 deg (ff_cold, 2.8 nH) | both cells extracted, lna_loop |
 | Bias start-up | at most 5 us | 1.14 us | 2.2 us (ff_cold, 100 us ramp) | startup |
-| Residual offset after trim | at most 8 mV | 2.55 mV (five samples) | 2.98 mV (ss_hot sample 3) | both cells extracted, calib, five mismatch samples a corner |
+| Residual offset after trim | at most 8 mV | 2.75 mV (five samples) | 2.77 mV (ss_hot sample 3) | both cells extracted, calib, five mismatch samples a corner |
 | Calibration cycles | at most 8 | 7 | 7 in every run | calib, as above |
-| Chain IIP3 (model) | at least -12 dBm | -9.47 dBm | -10.54 dBm (ff_cold); -7.58 dBm at ss_cold | model, fitted to block runs on both extracted cells |
-| Model agreement | at most 1 dB | 0.076 dB | 0.076 dB (tt) | model against the transistor chain, both cells extracted |
+| Chain IIP3 (model) | at least -12 dBm | -9.82 dBm | -10.84 dBm (ff_cold); -8.00 dBm at ss_cold | model, fitted to block runs on both extracted cells |
+| Model agreement | at most 1 dB | 0.089 dB | 0.089 dB (tt) | model against the transistor chain, both cells extracted |
 | Logic bench (calib_fsm around the model) | 0 failures | 0 | (no corner) | logic_sim, Icarus |
 | Outputs unknown after reset | 0 | 0 | (no corner) | logic_sim, Icarus |
 | Routing violations | 0 | 0 | (no corner) | logic_flow, stock OpenROAD flow on sg13g2_stdcell |
 | Setup and hold slack, slow and fast, 5% derate | at least 0 ns | 8.876 and 0.086 ns | (worst of both corners) | logic_flow |
-| Chain IIP3 (stretch) | at least -8 dBm | -9.47 dBm | -10.54 dBm (ff_cold) | model; not met |
-| Chain noise figure (stretch) | at most 6 dB | 24.6 dB | 25.8 dB (ss_hot) | chain_noise estimate from block runs; not met (signoff/pending) |
-| LNA mute attenuation (review case) | at least 30 dB | 38.4 dB | 35.7 dB (ff_cold) | both cells extracted, lna_mute |
-| Residual offset with a -40 dBm tone (review case) | at most 8 mV | 1.50 mV | (tt only) | both cells extracted, calib_tone |
-| Trim step (review case) | 3.6 to 4.4 mV | 3.75 mV | (tt only; 3.02 to 4.11 mV over the corners, model bench) | both cells extracted, dac_transfer |
-| Smallest and largest step over the mean, with mismatch | 0.8 to 1.2 | 0.83 and 1.06 | (tt, five samples) | dac_transfer |
-| Span cases, +50 and -50 mV (review case) | within 8 mV in 7 cycles | 0.67 mV in 7 cycles, from +39.6 and -49.4 mV | 1.79 mV in 7 cycles at ss_hot, from +35.8 and -44.9 mV | both cells extracted, calib_span |
-| Mixer pair margin above saturation | at least 0.05 V | 0.160 V | 0.062 V (ss_hot) | both cells extracted, mixer_bias |
-| Mixer switch current a side | at least 170 uA | 561 uA | 353 uA (ss_cold) | both cells extracted, mixer_bias |
+| Chain IIP3 (stretch) | at least -8 dBm | -9.82 dBm | -10.84 dBm (ff_cold) | model; not met |
+| Chain noise figure (stretch) | at most 6 dB | 24.2 dB | 25.1 dB (ss_hot) | chain_noise estimate from block runs; not met (signoff/pending) |
+| LNA mute attenuation (review case) | at least 30 dB | 38.0 dB | 35.3 dB (ff_cold) | both cells extracted, lna_mute |
+| Residual offset with a -40 dBm tone (review case) | at most 8 mV | 1.65 mV | (tt only) | both cells extracted, calib_tone |
+| Trim step (review case) | 3.6 to 4.4 mV | 3.81 mV | (tt only; 3.05 to 4.18 mV over the corners, model bench) | both cells extracted, dac_transfer |
+| Smallest and largest step over the mean, with mismatch | 0.8 to 1.2 | 0.93 and 1.10 | (tt, five samples) | dac_transfer |
+| Span cases, +50 and -50 mV (review case) | within 8 mV in 7 cycles | 0.58 mV in 7 cycles, from +40.2 and -50.2 mV | 1.91 mV in 7 cycles at ss_hot, from +36.3 and -45.7 mV | both cells extracted, calib_span |
+| Mixer pair margin above saturation | at least 0.05 V | 0.160 V | 0.062 V (ss_hot); 0.023 V at the crossing ss_bcs_hot_low, not met (signoff/pending) | both cells extracted, mixer_bias |
+| Mixer switch current a side | at least 170 uA | 563 uA | 354 uA (ss_cold) | both cells extracted, mixer_bias |
 | Mixer common-mode loop margin | at least 45 deg | 55.3 deg | 53.6 deg (ff_cold) | both cells extracted, mixer_cm_loop |
 
-The CI run of 7a066e5 ended with SIGNOFF PASS for the receiver, the LNA and the mixer, and `365 passed, 0 failed`; the 10 tests of the unused parallel merge were taken out after it, with the merge, so the next run counts 355. Every binding row is met at every corner, and the four planted faults are caught: the start-up fault, the logic fault and the mixer slip in the receiver's configuration (the slip reads -13.36 dBm at ff_cold against -12 dBm, and -11.80 dBm at tt), and the broken wire by LVS in the mixer's. The two stretch rows are not; the chain noise estimate is dominated by the mixer's gate feed resistors with the LO frozen (signoff/pending). The model's chain IIP3 at ff_cold, -10.54 dBm, stands 0.2 dB above the whole chain's two-tone run on transistors at ff_cold, -10.74 dBm, which misses the -10 dBm asked of that record; at ss_cold the run reads -7.62 dBm against the model's -7.58 dBm (Fatrix recorded runs, section 8). The mixer's fit reads +1.53 dBm (ff_cold) to +3.94 dBm (ss_cold) at its rf pin, short of its +5 dBm budget, and the conversion gain keeps only 0.24 dB above its lower limit at the crossing ff_wcs_hot_high (16.24 dB, Fatrix recorded runs, section 9). These wait for the mixer's switching nodes to be redrawn, and every open item is listed in signoff/pending with its reason.
+The CI run of 2a9a5e0 ended with SIGNOFF PASS for the receiver, the LNA and the mixer, and `355 passed, 0 failed`. Every binding row is met at every corner, and the four planted faults are caught: the start-up fault, the logic fault and the mixer slip in the receiver's configuration (the slip reads -13.69 dBm at ff_cold against -12 dBm, and -12.18 dBm at tt), and the broken wire by LVS in the mixer's. The two stretch rows are not; the chain noise estimate is dominated by the mixer's gate feed resistors with the LO frozen (signoff/pending). The whole chain's two-tone run on transistors (Fatrix recorded runs, section 8) was made on the mixer with 2 pF of input coupling and was not repeated on this design: it read -10.74 dBm at ff_cold, 0.2 dB under the model's -10.54 dBm of that design and short of the -10 dBm asked of that record, and -7.62 dBm at ss_cold. The mixer's fit reads +1.32 dBm (ff_cold) to +3.73 dBm (ss_cold) at its rf pin, short of its +5 dBm budget. At the crossings of process, passives, supply and temperature (make crossings, Fatrix recorded runs, section 14) every row of the receiver holds but the mixer's pair margin at ss_bcs_hot_low and ff_bcs_hot_low, and the conversion gain keeps 0.34 dB above its lower limit at ff_bcs_hot_low. Every open item is listed in signoff/pending with its reason.
 
 ### CPU time
 
-The CI run of commit 7a066e5 on a clean clone, alone on 8 cores, took 99 minutes (5918 s) against a budget of 45 and a ceiling of 60 (signoff/pending, ci_time), on 6.2 cores on average. The three configurations run side by side, and the receiver's runs go 8 at a time while the model bench's three long runs go side by side inside each of its runs, so the machine ran with up to 16 ngspice processes and each run's CPU time below is taken under that load. The budget column is the share of each bench in 300 CPU minutes, 45 minutes on 8 cores; where the measured time exceeds it the cut is named in signoff/pending (ci_time and model_bench_time).
+The CI run of commit 2a9a5e0 on a clean clone, alone on 8 cores, took 102 minutes (6145 s) against a budget of 45 and a ceiling of 60 (signoff/pending, ci_time), on 6.4 cores on average. The three configurations run side by side, and the receiver's runs go 8 at a time while the model bench's three long runs go side by side inside each of its runs, so the machine ran with up to 16 ngspice processes and each run's CPU time below is taken under that load. The budget column is the share of each bench in 300 CPU minutes, 45 minutes on 8 cores; where the measured time exceeds it the cut is named in signoff/pending (ci_time and model_bench_time).
 
-| Bench | Configuration | Runs in CI | Budget a run | Measured a run (CI run of 7a066e5) | Measured in all |
+| Bench | Configuration | Runs in CI | Budget a run | Measured a run (CI run of 2a9a5e0) | Measured in all |
 |---|---|---|---|---|---|
-| receive | receiver | 4 | 12 min | 16.2 to 16.7 min | 66 min |
-| calib | receiver | 20 (five mismatch samples a corner) | 5 min | 6.4 to 8.4 min | 142 min |
-| calib_span | receiver | 2 | 5 min | 7.6 to 7.8 min | 15 min |
-| calib_tone | receiver | 1 | 5 min | 16.0 min | 16 min |
-| model | receiver | 4 | 10 min | 38.9 to 39.4 min (LNA run 15.2 to 15.6, mixer run 11.5 to 11.8, chain run 10.5 to 10.6) | 157 min |
-| model, in the mixer-slip fault | receiver, patched copy | 4 | 10 min | 33.2 to 35.4 min | 136 min |
-| chain_gain | mixer | 4 | 6 min | 9.7 to 10.0 min | 40 min |
-| the rest: build, measurement tests, DRC, LVS and extraction, input_match, lna_noise, lna_loop, lna_mute, startup and its fault, dac_transfer, chain_noise, mixer_bias, mixer_cm_loop, logic_sim, logic_flow and the logic fault | all three | | 33 min in all | | 45 min (the run's total less the rows above) |
-| Sum | | | 300 min | | 616 min (user and system time of the whole run) |
+| receive | receiver | 4 | 12 min | 19.1 to 19.4 min | 77 min |
+| calib | receiver | 20 (five mismatch samples a corner) | 5 min | 6.5 to 9.2 min | 154 min |
+| calib_span | receiver | 2 | 5 min | 6.5 to 6.7 min | 13 min |
+| calib_tone | receiver | 1 | 5 min | 15.6 min | 16 min |
+| model | receiver | 4 | 10 min | 39.6 to 39.8 min (LNA run 15.3 to 15.7, mixer run 11.5 to 12.0, chain run 10.7 to 10.8) | 159 min |
+| model, in the mixer-slip fault | receiver, patched copy | 4 | 10 min | 32.8 to 36.4 min | 138 min |
+| chain_gain | mixer | 4 | 6 min | 11.8 to 12.1 min | 48 min |
+| the rest: build, measurement tests, DRC, LVS and extraction, input_match, lna_noise, lna_loop, lna_mute, startup and its fault, dac_transfer, chain_noise, mixer_bias, mixer_cm_loop, logic_sim, logic_flow and the logic fault | all three | | 33 min in all | | 53 min (the run's total less the rows above) |
+| Sum | | | 300 min | | 658 min (user and system time of the whole run) |
 
 ## 2 Layout
 
